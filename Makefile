@@ -16,6 +16,7 @@ build/venv/.done:
 -include rtl/rtl.mk
 -include circuits/circuits.mk
 -include benches/benches.mk
+-include model/model.mk
 
 build: venv channel rtl driver
 

@@ -3,8 +3,8 @@
 xdut iref en win1 win2 rst gpd gpu gvs xpd xpu xvs vpuref ibpd ibpu ibvs vpd hpd vpu hpu vdd vss cal_integ
 
 * comparators as the next stage
-xcmppd hpd vpd clk qpd vdd vss cal_cmp
-xcmppu vpu hpu clk qpu vdd vss cal_cmp
+xcmppd hpd vpd clk qpd valid_pd vdd vss cal_cmp
+xcmppu vpu hpu clk qpu valid_pu vdd vss cal_cmp
 
 vsupply vdd 0 {vdd}
 vground vss 0 0

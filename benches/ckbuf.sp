@@ -58,19 +58,22 @@ cw_ckqb_3 ckqb_3 0 5f
 cw_ckqb_a ckqb_a 0 5f
 
 * ckq loads: main and post mux4, the retime clock pin and wire
+* With the same data and loads the two muxes are identical, so they are one instance with m=2.
 vpark park 0 0
 vdata data 0 0
-xmain data data data data ckq_0 ckq_1 ckq_2 ckq_3 park y_main yb_main vdd 0 mux4
-xpost data data data data ckq_0 ckq_1 ckq_2 ckq_3 park y_post yb_post vdd 0 mux4
-cload_y_main y_main 0 90f
-cload_yb_main yb_main 0 90f
-cload_y_post y_post 0 90f
-cload_yb_post yb_post 0 90f
+xmux data data data data ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd 0 mux4 m=2
+cload_y y 0 180f
+cload_yb yb 0 180f
 * retime clock pin, 6 fF from the charge of its input inverter at tt
 cpin_0 ckq_0 0 6f
 cpin_1 ckq_1 0 6f
 cpin_2 ckq_2 0 6f
 cpin_3 ckq_3 0 6f
+* ckmon clock pin on every phase (one monitor, three held in reset), 5.9 fF at tt in the ckmon bench
+cmon_0 ckq_0 0 6f
+cmon_1 ckq_1 0 6f
+cmon_2 ckq_2 0 6f
+cmon_3 ckq_3 0 6f
 cw_ckq_0 ckq_0 0 20f
 cw_ckq_1 ckq_1 0 20f
 cw_ckq_2 ckq_2 0 20f

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Replica trim on the transistor loop, then the driver's impedance at the trimmed codes and at code 16."""
+"""Continuous replica trim with tx_digital co-simulated, then the driver at its codes and at 16."""
 
+import argparse
 import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,14 +14,72 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "circuits"))
 import calibrate  # noqa: E402
 import driver_netlist  # noqa: E402
 
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TX_CAL = ROOT / "circuits" / "tx_cal.sp"
+COSIM_TOP = "tx_digital_cosim"
+
+SimulationError = calibrate.SimulationError
+
 FFE_SETTING = 8
 PAD_VOLTS = 0.6
 TARGET_OHMS = 1200.0
-BITS = calibrate.BITS
+BITS = 5
+MID_CODE = 16
+TOP_CODE = 31
+SIDES = ("pu", "pd")
 
-FIGURES = ("zpu_ohm", "zpd_ohm", "zpu_untrimmed_ohm", "zpd_untrimmed_ohm",
-           "code_pu", "code_pd", "residual_pu_lsb", "residual_pd_lsb",
-           "cal_fail_pu", "cal_fail_pd")
+# ck312 from the bench, and the logic's schedule (doc/tx_digital.md): two cycles before rstb
+# rises, the reset synchroniser, reset, bias, six frames and the code load
+PERIOD = 3.2e-9
+EDGE = 50e-12
+FIRST_EDGE = 1e-9
+RELEASE = 5.8e-9
+EARLY_CYCLES = 2
+SYNC_CYCLES = 2
+RESET_CYCLES = 16
+BIAS_CYCLES = 313
+FRAME_CYCLES = 64
+FRAMES = 6
+LOAD_CYCLES = 4
+CLOCK_CYCLES = (EARLY_CYCLES + SYNC_CYCLES + RESET_CYCLES + BIAS_CYCLES + FRAMES * FRAME_CYCLES
+                + LOAD_CYCLES)
+TRIM_STOP = FIRST_EDGE + CLOCK_CYCLES * PERIOD + PERIOD / 4
+
+# q and valid are read as the logic's first synchroniser takes them, mid count 61, and the caps
+# a nanosecond before cal_clk rises, after win2 has closed and before the comparator kicks them
+SAMPLE_DELAY = 4.5 * PERIOD
+HELD_BEFORE = 1e-9
+
+# largest time step, from doc/notes/imped-step.md
+DEFAULT_STEP = 1e-9
+
+# After the trim the clock stops and the bench takes over the replica lines and cal_en. Each
+# segment holds one replica setting and one driver setting for at least its time, and a replica
+# segment goes on in chunks until both conductances have settled.
+SEGMENTS = (
+    ("half", 200e-9, "trimmed", "pu"),
+    ("low", 100e-9, "trimmed", "pd"),
+    ("high", 100e-9, "untrimmed", "pu"),
+    ("last", 20e-9, "untrimmed", "pd"),
+)
+SETTLE_WINDOW = 40e-9
+SETTLE_LIMIT = 5e-5
+CHUNK = 50e-9
+MAX_CHUNKS = 40
+
+# logic outputs in the wrapper's order; the first seventeen drive tx_cal
+OUTPUTS = (["cal_en", "cal_win1", "cal_win2", "cal_clk", "cal_rst"]
+           + [f"rep_pub_{k}" for k in range(BITS)] + [f"rep_pd_{k}" for k in range(BITS)]
+           + ["rep_halfb", "rep_half"]
+           + [f"pub_{k}" for k in range(BITS)] + [f"pd_{k}" for k in range(BITS)]
+           + ["cal_done", "cal_fail_pu", "cal_fail_pd", "timeout", "park"])
+TO_CAL = OUTPUTS[:17]
+STATUS = OUTPUTS[17:]
+REPLICA_LINES = TO_CAL[5:]
+# lines that the bench can offset after the trim
+TAKEN_OVER = ["cal_en"] + REPLICA_LINES
+INPUTS = ["ck312", "rstb", "qpu", "qpd", "valid_pu", "valid_pd", "vss", "vss"]
 
 # replica current: the pass cascodes in series with each replica's pad node
 REPLICA_CURRENT = {
@@ -26,87 +87,322 @@ REPLICA_CURRENT = {
     "pd": "@n.xcal.xinteg.xmpdq.nsg13_lv_pmos[ids]",
 }
 
+FIGURES = ("zpu_ohm", "zpd_ohm", "zpu_untrimmed_ohm", "zpd_untrimmed_ohm",
+           "code_pu", "code_pd", "residual_pu_lsb", "residual_pd_lsb",
+           "cal_fail_pu", "cal_fail_pd", "cal_timeout", "cal_time_us")
+
 VALUE = re.compile(r"^imped_value\s+(\w+)\s+(\S+)\s*$")
+FRAME = re.compile(r"^imped_frame\s+(.*)$")
+FRAME_FIELDS = (["index", "time", "volts_pu", "volts_pd", "q_pu", "q_pd", "valid_pu", "valid_pd"]
+                + REPLICA_LINES)
+
+# a logic level is within this fraction of vdd from its rail
+LEVEL_MARGIN = 0.2
 
 
-def driver_bench(driver_path):
-    """Netlist lines of the driver at h = 8 with its own code sources and the pads held."""
+def compile_logic(workdir):
+    """Icarus build of the co-simulation wrapper in workdir; returns its path."""
+    image = Path(workdir) / f"{COSIM_TOP}.vvp"
+    sources = sorted(str(path) for path in RTL.glob("*.sv"))
+    if not sources:
+        raise SimulationError(f"no SystemVerilog sources in {RTL}")
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-s", COSIM_TOP, "-o", str(image), *sources],
+                              capture_output=True, text=True, timeout=300)
+    except FileNotFoundError as error:
+        raise SimulationError("iverilog is not installed") from error
+    if done.returncode != 0 or not image.exists():
+        raise SimulationError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def driver_lines(h):
+    """The p side of tx_driver at setting h, with the netlister's groups; only pad_p is measured."""
+    side = driver_netlist.SIDES["p"]
+    banks = " ".join(f"drv_pub_{k}" for k in range(BITS)) + " " + " ".join(
+        f"drv_pd_{k}" for k in range(BITS))
+    lines = []
+    for (cell, cursor), m in driver_netlist.multipliers(h).items():
+        group = f"{cursor}" if cell == "slice" else f"half_{cursor}"
+        gate = f"drv_in_{group}"
+        sel = "vss" if cursor == "main" else "vdd"
+        lines += [
+            f"xpredrv_{group} drv_{side['main']} drv_{side['post']} {sel} {gate} vdd vss predrv m={m}",
+            f"xslice_{group} {gate} pad_p {banks} vdd vss {cell} m={m}",
+            f"cw_{group} {gate} vss {driver_netlist.GATE_WIRE_FF * m:g}f",
+        ]
+    lines += [f"cw_drv_{net} drv_{net} vss {driver_netlist.Y_WIRE_FF:g}f"
+              for net in (side["main"], side["post"])]
+    return lines
+
+
+def clock_source():
+    """ck312 as a PWL of CLOCK_CYCLES periods, then low.
+
+    A PULSE source here lost the breakpoint at the end of some rising edges once the
+    co-simulation was in the deck, and the step then jumped the edge (doc/notes/imped-step.md).
+    """
+    points = ["0 0"]
+    for cycle in range(CLOCK_CYCLES):
+        rise = FIRST_EDGE + cycle * PERIOD
+        fall = rise + PERIOD / 2
+        points += [f"{rise:.10g} 0", f"{rise + EDGE:.10g} {{vdd}}",
+                   f"{fall:.10g} {{vdd}}", f"{fall + EDGE:.10g} 0"]
+    lines = ["vck312 ck312_source 0 pwl("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def netlist_text(vdd, image):
+    """Sources, bridges, the co-simulated logic, tx_cal and the driver's p side."""
+    driven = calibrate.driven
     lines = [
-        f".include {driver_path}",
+        "* supplies and references",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        *driven("vref", "vref", "{vref}"),
+        "iiref vdd iref {iref}",
         "",
-        "* mux outputs, static, through the source impedance",
+        "* logic clock and reset",
+        *clock_source(),
+        "rck312 ck312_source ck312 100",
+        f"vrstb rstb_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {{vdd}})",
+        "rrstb rstb_source rstb 100",
+        "",
+        "* tx_digital on Icarus",
+        ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
+        ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
+        f'.model tx_digital d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p',
+        "alogic_in [" + " ".join(INPUTS) + "] [" + " ".join(f"d_in{k}" for k in range(len(INPUTS)))
+        + "] logic_in",
+        "alogic [" + " ".join(f"d_in{k}" for k in range(len(INPUTS))) + "] ["
+        + " ".join(f"d_{name}" for name in OUTPUTS) + "] tx_digital",
+        "alogic_out [" + " ".join(f"d_{name}" for name in OUTPUTS) + "] ["
+        + " ".join(f"{name}_logic" for name in OUTPUTS) + "] logic_out",
+        "",
+        "* logic to tx_cal through 100 ohm; the bench offsets some lines after the trim",
     ]
-    for net in ("ym", "ymb", "yp", "ypb"):
-        lines += calibrate.driven(net, f"drv_{net}", 0)
-    lines += ["", "* driver codes"]
-    for k in range(BITS):
-        lines += calibrate.driven(f"dpub{k}", f"drv_pub_{k}", "{vdd}")
-        lines += calibrate.driven(f"dpd{k}", f"drv_pd_{k}", 0)
+    for name in TO_CAL:
+        if name in TAKEN_OVER:
+            lines += [f"vset_{name} {name}_source {name}_logic 0", f"r{name} {name}_source {name} 100"]
+        else:
+            lines.append(f"r{name} {name}_logic {name} 100")
     lines += [
         "",
-        "* both pads held at 0.6 V, the p pad's source sensing the current",
-        f"vpadp pad_p 0 {PAD_VOLTS}",
-        f"vpadn pad_n 0 {PAD_VOLTS}",
-        "xdriver drv_ym drv_ymb drv_yp drv_ypb pad_p pad_n "
-        + " ".join(f"drv_pub_{k}" for k in range(BITS)) + " "
-        + " ".join(f"drv_pd_{k}" for k in range(BITS)) + " vdd vss tx_driver",
+        "xcal vref iref cal_en cal_win1 cal_win2 cal_rst cal_clk "
+        + " ".join(f"rep_pub_{k}" for k in range(BITS)) + " "
+        + " ".join(f"rep_pd_{k}" for k in range(BITS))
+        + " rep_halfb rep_half qpu qpd valid_pu valid_pd vdd vss tx_cal",
+        "cw_qpu qpu vss 5f",
+        "cw_qpd qpd vss 5f",
+        "cw_valid_pu valid_pu vss 5f",
+        "cw_valid_pd valid_pd vss 5f",
         "",
+        f"* driver at h = {FFE_SETTING}, p side, its pad held at {PAD_VOLTS} V",
     ]
+    side = driver_netlist.SIDES["p"]
+    for net in (side["main"], side["post"]):
+        lines += driven(net, f"drv_{net}", 0)
+    for k in range(BITS):
+        lines += driven(f"dpub{k}", f"drv_pub_{k}", "{vdd}")
+        lines += driven(f"dpd{k}", f"drv_pd_{k}", 0)
+    lines += [f"vpadp pad_p 0 {PAD_VOLTS}", *driver_lines(FFE_SETTING), ""]
     return "\n".join(lines)
+
+
+def bit_expression(code, k):
+    return f"(floor(({code}) / {2**k}) - 2 * floor(({code}) / {2**(k + 1)}))"
+
+
+def last(expression):
+    return f"{expression}[length(time) - 1]"
 
 
 def echo(name, expression):
     return [f"let {name} = {expression}", f"echo imped_value {name} $&{name}"]
 
 
-def conductance(label, vdd):
-    """Control lines that print both replicas' conductances under the given label."""
+def trim_control(vdd):
+    """Control lines run at the end of the trim: frames, timing, flags and the codes in use."""
+    half = vdd / 2
+    lines = [
+        "",
+        "* compares: cal_clk rises, integrators against their hold caps, decisions and codes",
+        f"let vh = {half}",
+        "let tail = length(time) - 1",
+        "let over = v(cal_clk) gt vh",
+        "let compares = floor(mean((over[1,tail] - over[0,tail - 1]) gt 0.5) * tail + 0.5)",
+        "echo imped_value compares $&compares",
+        "let volts_pu = v(xcal.vpu) - v(xcal.hpu)",
+        "let volts_pd = v(xcal.vpd) - v(xcal.hpd)",
+        "let k = 1",
+        "while k le compares",
+        "meas tran t_compare when v(cal_clk)=$&vh rise=$&k",
+        f"let t_sample = t_compare + {SAMPLE_DELAY:.6g}",
+        f"let t_held = t_compare - {HELD_BEFORE:.6g}",
+        "meas tran frame_volts_pu find volts_pu at=$&t_held",
+        "meas tran frame_volts_pd find volts_pd at=$&t_held",
+    ]
+    fields = ["$&k", "$&t_compare", "$&frame_volts_pu", "$&frame_volts_pd"]
+    for net in ("qpu", "qpd", "valid_pu", "valid_pd"):
+        lines.append(f"meas tran frame_{net} find v({net}) at=$&t_sample")
+        fields.append(f"$&frame_{net}")
+    for name in REPLICA_LINES:
+        lines.append(f"meas tran frame_{name} find v({name}_logic) at=$&t_compare")
+        fields.append(f"$&frame_{name}")
+    lines += [
+        "echo imped_frame " + " ".join(fields),
+        "let k = k + 1",
+        "end",
+        "",
+        "* enable and the end of the verify frame",
+        "meas tran t_enable when v(cal_en_logic)=$&vh rise=1",
+        "echo imped_value t_enable $&t_enable",
+        "let t_done = -1",
+        f"if {last('v(cal_done_logic)')} gt vh",
+        "meas tran t_done when v(cal_done_logic)=$&vh rise=1",
+        "end",
+        "echo imped_value t_done $&t_done",
+        "let t_trim = time[tail]",
+        "echo imped_value t_trim $&t_trim",
+    ]
+    for name in STATUS:
+        lines += echo(f"level_{name}", last(f"v({name}_logic)"))
+    return lines
+
+
+REPLICA_CODE = {
+    "half": "code_{side}",
+    "low": f"code_{{side}} - floor(code_{{side}} / {TOP_CODE})",
+    "high": f"code_{{side}} - floor(code_{{side}} / {TOP_CODE}) + 1",
+}
+
+
+def segment_control(vdd, label, driver_code, driver_side):
+    """Control lines that set one post-trim segment: replica codes and the driver.
+
+    The half segment has both replicas at the logic's codes with their half legs on; low and
+    high are one bank step apart with the half legs off, the step below the code at code 31.
+    """
+    lines = ["", f"* segment {label}: driver {driver_code}, {driver_side}"]
+    if label in REPLICA_CODE:
+        on = label == "half"
+        for side, prefix in (("pu", "rep_pub"), ("pd", "rep_pd")):
+            lines.append(f"let replica = {REPLICA_CODE[label].format(side=side)}")
+            for k in range(BITS):
+                bit = bit_expression("replica", k)
+                target = f"{vdd} * (1 - {bit})" if side == "pu" else f"{vdd} * {bit}"
+                lines += [f"let level = {target} - base_{prefix}_{k}",
+                          f"alter vset_{prefix}_{k} dc = $&level"]
+        lines += [f"let level = {0 if on else vdd} - base_rep_halfb",
+                  "alter vset_rep_halfb dc = $&level",
+                  f"let level = {vdd if on else 0} - base_rep_half",
+                  "alter vset_rep_half dc = $&level"]
+
+    code = ({"pu": "code_pu", "pd": "code_pd"} if driver_code == "trimmed"
+            else {"pu": MID_CODE, "pd": MID_CODE})
+    for k in range(BITS):
+        lines += [f"let level = {vdd} * (1 - {bit_expression(code['pu'], k)})",
+                  f"alter vdpub{k} dc = $&level",
+                  f"let level = {vdd} * {bit_expression(code['pd'], k)}",
+                  f"alter vdpd{k} dc = $&level"]
+
+    # pull-up: main y high and post yb high, so every p-side slice input is low
+    side = driver_netlist.SIDES["p"]
+    level = vdd if driver_side == "pu" else 0
+    lines += [f"alter v{side['main']} dc = {level}", f"alter v{side['post']} dc = {level}"]
+    return lines
+
+
+def drift_control(vdd):
+    """Control lines that find both replicas' conductances now and their drift over the window."""
     lines = []
-    for side in calibrate.SIDES:
+    for side in SIDES:
         volts = f"({vdd} - v(xcal.xpu))" if side == "pu" else "v(xcal.xpd)"
-        lines += echo(f"g_{label}_{side}", f"{REPLICA_CURRENT[side]} / {volts}")
+        lines += [f"let g_wave = {REPLICA_CURRENT[side]} / {volts}",
+                  f"let t_early = time[length(time) - 1] - {SETTLE_WINDOW:.6g}",
+                  "meas tran g_early find g_wave at=$&t_early",
+                  f"let g_{side} = {last('g_wave')}",
+                  f"let drift_{side} = abs(g_{side} - g_early) / g_{side}"]
     return lines
 
 
-def replica_control(vdd):
-    """Replicas at the found codes with the half leg on, and one step of their banks.
+def run_for(duration):
+    """Control lines that resume the transient for duration."""
+    return [f"let t_stop = time[length(time) - 1] + {duration:.6g}", "delete all",
+            "stop when time > $&t_stop", "resume"]
 
-    The search leaves the found codes on the replica sources with the half legs on."""
-    lines = ["", "* replicas at the found codes, half legs on", "op"]
-    lines += conductance("half", vdd)
-    lines += ["", "* one bank step from the found code, the step below it at code 31",
-              "let half_pu = 0", "let half_pd = 0"]
-    for label, offset in (("low", 0), ("high", 1)):
-        for side in calibrate.SIDES:
-            lines.append(f"let trial_{side} = code_{side} - floor(code_{side} / "
-                         f"{calibrate.TOP_CODE}) + {offset}")
-        lines += calibrate.set_codes_control(vdd)
-        lines.append("op")
-        lines += conductance(label, vdd)
+
+def settle_control(label, vdd):
+    """Control lines that run a replica segment on in chunks until both replicas settle."""
+    lines = drift_control(vdd)
+    lines += ["let chunks = 0",
+              f"let waiting = (drift_pu gt {SETTLE_LIMIT:g}) + (drift_pd gt {SETTLE_LIMIT:g})",
+              "while waiting gt 0",
+              "let chunks = chunks + 1"]
+    lines += run_for(CHUNK)
+    lines += drift_control(vdd)
+    lines += [f"let waiting = (drift_pu gt {SETTLE_LIMIT:g}) + (drift_pd gt {SETTLE_LIMIT:g})",
+              f"if chunks ge {MAX_CHUNKS}", "let waiting = 0", "end",
+              "end",
+              f"echo imped_value chunks_{label} $&chunks"]
+    for side in SIDES:
+        lines += [f"echo imped_value g_{label}_{side} $&g_{side}",
+                  f"echo imped_value drift_{label}_{side} $&drift_{side}"]
     return lines
 
 
-def driver_control(vdd):
-    """Driver impedance with the trimmed codes, then with code 16, pull-up then pull-down."""
-    lines = []
-    for label, code in (("trimmed", None), ("untrimmed", calibrate.MID_CODE)):
-        lines += ["", f"* driver, {label} codes"]
-        for k in range(BITS):
-            for side, source in (("pu", f"vdpub{k}"), ("pd", f"vdpd{k}")):
-                value = f"code_{side}" if code is None else str(code)
-                lines.append(f"let bit = floor({value} / {2**k}) - 2 * floor({value} / {2**(k + 1)})")
-                level = f"{vdd} * (1 - bit)" if side == "pu" else f"{vdd} * bit"
-                lines += [f"let level = {level}", f"alter {source} dc = $&level"]
-        # pull-up: main y high, post yb high, so every p-side slice input is low
-        for net, level in (("vym", vdd), ("vypb", vdd), ("vymb", 0), ("vyp", 0)):
-            lines.append(f"alter {net} dc = {level}")
-        lines.append("op")
-        lines += echo(f"i_pu_{label}", "i(vpadp)")
-        for net, level in (("vym", 0), ("vypb", 0), ("vymb", vdd), ("vyp", vdd)):
-            lines.append(f"alter {net} dc = {level}")
-        lines.append("op")
-        lines += echo(f"i_pd_{label}", "-i(vpadp)")
+def control(vdd, step):
+    """The whole .control block: the trim, then the post-trim segments."""
+    end = (TRIM_STOP + sum(duration for _, duration, _, _ in SEGMENTS)
+           + len(REPLICA_CODE) * MAX_CHUNKS * CHUNK)
+    lines = [
+        ".control",
+        "set num_threads=1",
+        "save all " + " ".join(REPLICA_CURRENT.values()),
+        f"stop when time > {TRIM_STOP:.6g}",
+        f"tran 0.1n {end:.6g} 0 {step:.6g}",
+    ]
+    lines += trim_control(vdd)
+
+    # codes in use, pub active low
+    lines += ["", "* the logic's codes, and the levels it leaves on the lines the bench takes over",
+              "let code_pu = 0", "let code_pd = 0"]
+    for k in range(BITS):
+        lines += [f"let code_pu = code_pu + {2**k} * (level_pub_{k} lt vh)",
+                  f"let code_pd = code_pd + {2**k} * (level_pd_{k} gt vh)"]
+    for name in TAKEN_OVER:
+        lines.append(f"let base_{name} = {last(f'v({name}_logic)')}")
+    lines += [f"let level = {vdd} - base_cal_en", "alter vset_cal_en dc = $&level"]
+
+    for label, duration, driver_code, driver_side in SEGMENTS:
+        lines += segment_control(vdd, label, driver_code, driver_side)
+        lines += run_for(duration)
+        lines += ["", f"* end of segment {label}"]
+        if label in REPLICA_CODE:
+            lines += settle_control(label, vdd)
+        current = "i(vpadp)" if driver_side == "pu" else "-i(vpadp)"
+        lines += echo(f"i_{driver_side}_{driver_code}", last(current))
+    lines += ["rusage all", "echo imped_done", ".endc"]
     return lines
+
+
+def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP):
+    """Deck text: header, cells, tx_cal, the logic, the driver's p side and the control block."""
+    vdd = float(corner_params["vdd"])
+    lines = [
+        "* imped: replica trim with tx_digital co-simulated, then the driver",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {TX_CAL}",
+        "",
+        netlist_text(vdd, image),
+    ]
+    lines += control(vdd, step)
+    lines += [".end", ""]
+    return "\n".join(lines)
 
 
 def parse_values(text):
@@ -117,69 +413,174 @@ def parse_values(text):
         if line.startswith("imped_value"):
             match = VALUE.match(line)
             if not match:
-                raise calibrate.SimulationError(f"unreadable value line: {line!r}")
+                raise SimulationError(f"unreadable value line: {line!r}")
             try:
                 values[match.group(1)] = float(match.group(2))
             except ValueError as error:
-                raise calibrate.SimulationError(f"unreadable value line: {line!r}") from error
+                raise SimulationError(f"unreadable value line: {line!r}") from error
     return values
+
+
+def logic_level(volts, vdd, what):
+    """0 or 1 from a line's voltage; a voltage between the levels raises."""
+    if volts <= LEVEL_MARGIN * vdd:
+        return 0
+    if volts >= (1 - LEVEL_MARGIN) * vdd:
+        return 1
+    raise SimulationError(f"{what} is {volts:.3f} V, no logic level at vdd {vdd} V")
+
+
+def parse_frames(text, vdd):
+    """One dict a compare: its time, both integrator voltages, decisions, valid flags, trial codes."""
+    frames = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("imped_frame"):
+            continue
+        fields = FRAME.match(line).group(1).split()
+        if len(fields) != len(FRAME_FIELDS):
+            raise SimulationError(f"unreadable frame line: {line!r}")
+        try:
+            raw = dict(zip(FRAME_FIELDS, map(float, fields)))
+        except ValueError as error:
+            raise SimulationError(f"unreadable frame line: {line!r}") from error
+        frame = {"index": int(raw["index"]), "time": raw["time"]}
+        for side in SIDES:
+            frame[f"volts_{side}"] = raw[f"volts_{side}"]
+            frame[f"above_{side}"] = logic_level(raw[f"q_{side}"], vdd,
+                                                 f"q_{side} in frame {frame['index']}")
+            frame[f"valid_{side}"] = logic_level(raw[f"valid_{side}"], vdd,
+                                                 f"valid_{side} in frame {frame['index']}")
+        bits = {name: logic_level(raw[name], vdd, f"{name} in frame {frame['index']}")
+                for name in REPLICA_LINES}
+        frame["code_pu"] = sum((1 - bits[f"rep_pub_{k}"]) << k for k in range(BITS))
+        frame["code_pd"] = sum(bits[f"rep_pd_{k}"] << k for k in range(BITS))
+        frame["half_pu"] = 1 - bits["rep_halfb"]
+        frame["half_pd"] = bits["rep_half"]
+        frames.append(frame)
+    if [frame["index"] for frame in frames] != list(range(1, len(frames) + 1)):
+        raise SimulationError(f"frames out of order: {[frame['index'] for frame in frames]}")
+    return frames
+
+
+def logic_result(values, vdd):
+    """Codes, flags and calibration time from the logic's outputs at the end of the trim."""
+    needed = ["t_enable", "t_done", "t_trim", "compares"] + [f"level_{name}" for name in STATUS]
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise SimulationError(f"missing logic values: {', '.join(missing)}")
+    level = {name: logic_level(values[f"level_{name}"], vdd, name) for name in STATUS}
+    done = level["cal_done"]
+    timeout = level["timeout"]
+    if done and values["t_done"] <= values["t_enable"]:
+        raise SimulationError(f"cal_done rose at {values['t_done']:g} s, before cal_en")
+    end = values["t_done"] if done else values["t_trim"]
+    return {
+        "code_pu": sum((1 - level[f"pub_{k}"]) << k for k in range(BITS)),
+        "code_pd": sum(level[f"pd_{k}"] << k for k in range(BITS)),
+        "cal_fail_pu": level["cal_fail_pu"],
+        "cal_fail_pd": level["cal_fail_pd"],
+        "cal_timeout": int(timeout or not done),
+        "cal_time_us": (end - values["t_enable"]) * 1e6,
+        "compares": int(values["compares"]),
+    }
 
 
 def residual_lsb(g_half, g_low, g_high):
     """Distance of the replica from 1200 ohm in bank steps, positive when its resistance is above."""
     step = g_high - g_low
     if step <= 0:
-        raise calibrate.SimulationError(f"bank step {step:g} S is not positive")
+        raise SimulationError(f"bank step {step:g} S is not positive")
     return (1.0 / TARGET_OHMS - g_half) / step
 
 
-def figures(search, values, vdd):
-    """The printed figures from the search result and the measured values."""
+def figures(values, vdd):
+    """The printed figures from the measured values."""
+    result = logic_result(values, vdd)
     needed = ["i_pu_trimmed", "i_pd_trimmed", "i_pu_untrimmed", "i_pd_untrimmed"]
-    needed += [f"g_{base}_{side}" for base in ("half", "low", "high") for side in calibrate.SIDES]
-    missing = [name for name in needed if name not in values]
+    conductances = [f"g_{base}_{side}" for base in ("half", "low", "high") for side in SIDES]
+    missing = [name for name in needed + conductances if name not in values]
     if missing:
-        raise calibrate.SimulationError(f"missing measurements: {', '.join(missing)}")
-    for name in needed:
+        raise SimulationError(f"missing measurements: {', '.join(missing)}")
+    for name in needed + conductances:
         if values[name] <= 0:
-            raise calibrate.SimulationError(f"{name} = {values[name]:g} is not positive")
-    result = {
+            raise SimulationError(f"{name} = {values[name]:g} is not positive")
+    for name in conductances:
+        drift = values.get(name.replace("g_", "drift_"))
+        if drift is None or drift > SETTLE_LIMIT:
+            raise SimulationError(f"{name} still moved by {drift} over its last "
+                                  f"{SETTLE_WINDOW * 1e9:.0f} ns")
+    result.update({
         "zpu_ohm": (vdd - PAD_VOLTS) / values["i_pu_trimmed"],
         "zpd_ohm": PAD_VOLTS / values["i_pd_trimmed"],
         "zpu_untrimmed_ohm": (vdd - PAD_VOLTS) / values["i_pu_untrimmed"],
         "zpd_untrimmed_ohm": PAD_VOLTS / values["i_pd_untrimmed"],
-        "code_pu": search["code_pu"],
-        "code_pd": search["code_pd"],
-        "cal_fail_pu": search["cal_fail_pu"],
-        "cal_fail_pd": search["cal_fail_pd"],
-    }
-    for side in calibrate.SIDES:
+    })
+    for side in SIDES:
         result[f"residual_{side}_lsb"] = residual_lsb(
             values[f"g_half_{side}"], values[f"g_low_{side}"], values[f"g_high_{side}"])
     return result
 
 
-def run(header, netlist, workdir, corner_params):
+def parse_run(text, vdd):
+    """Figures and frames of a finished run; a failed or cut-short run raises."""
+    calibrate.check_log(text)
+    if "imped_done" not in text:
+        raise SimulationError("the deck did not run to its end")
+    values = parse_values(text)
+    frames = parse_frames(text, vdd)
+    result = figures(values, vdd)
+    if len(frames) != result["compares"]:
+        raise SimulationError(f"{result['compares']} compares but {len(frames)} frame lines")
+    return result, frames
+
+
+def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(corner_params["vdd"])
-    driver_path = workdir / "tx_driver.sp"
-    driver_netlist.write_driver(driver_path, FFE_SETTING)
-    control = replica_control(vdd) + driver_control(vdd)
-    deck = calibrate.build_deck(header, netlist, corner_params,
-                                extra_netlist=driver_bench(driver_path), extra_control=control)
+    image = compile_logic(workdir)
+    deck = build_deck(Path(header).resolve(), Path(netlist).resolve(), corner_params,
+                      image.resolve(), step)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = calibrate.run_deck(deck, workdir, name="imped")
-    search = calibrate.parse_search(text, vdd)
-    return figures(search, parse_values(text), vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    result, frames = parse_run(text, vdd)
+    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+    return result, frames, cpu, int(points.group(1)) if points else None
+
+
+def frame_report(frames):
+    """One line a compare, for the log and the step study."""
+    lines = []
+    for frame in frames:
+        lines.append(
+            f"compare {frame['index']} at {frame['time'] * 1e9:.2f} ns:"
+            f" pu code {frame['code_pu']} half {frame['half_pu']}"
+            f" {frame['volts_pu'] * 1e3:+.3f} mV {'above' if frame['above_pu'] else 'below'}"
+            f" valid {frame['valid_pu']},"
+            f" pd code {frame['code_pd']} half {frame['half_pd']}"
+            f" {frame['volts_pd'] * 1e3:+.3f} mV {'above' if frame['above_pd'] else 'below'}"
+            f" valid {frame['valid_pd']}")
+    return lines
 
 
 def main(argv=None):
-    args = calibrate.bench_arguments(__doc__, argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--step", type=float, default=DEFAULT_STEP, help="largest time step, seconds")
+    args, rest = parser.parse_known_args(argv)
+    bench = calibrate.bench_arguments(__doc__, rest)
     try:
-        result = run(args.header, args.netlist, args.workdir, calibrate.corner_from_environment())
-    except calibrate.SimulationError as error:
+        result, frames, cpu, points = run(bench.header, bench.netlist, bench.workdir,
+                                          calibrate.corner_from_environment(), args.step)
+    except SimulationError as error:
         print(f"imped failed: {error}", file=sys.stderr)
         return 1
+    for line in frame_report(frames):
+        print(line)
+    print(f"note: ngspice took {cpu:.1f} CPU seconds and {points} time points with the largest "
+          f"step at {args.step * 1e9:g} ns")
     for name in FIGURES:
         value = result[name]
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

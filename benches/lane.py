@@ -12,7 +12,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
+# one thread for numpy's BLAS: the simulators have the cores
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -23,17 +27,16 @@ import stimulus  # noqa: E402
 from driver_netlist import write_driver  # noqa: E402
 
 CODE_BITS = 5
-NOMINAL_CODE = 16
 MISSION_SETTING = 8
 SER16TO8 = ROOT / "build" / "rtl" / "ser16to8.sp"
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
-CALIBRATE = ROOT / "benches" / "calibrate.py"
+MODEL_BENCH = ROOT / "benches" / "model.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
-LEAVES = ["ckbuf", "ckdiv", "ser16to8", "retime", "mux4", "predrv", "slice", "slice_half",
-          "pad"]
+LEAVES = ["ckbuf", "ckdiv", "ckmon", "ser16to8", "retime", "mux4", "predrv", "slice",
+          "slice_half", "pad"]
 
 # far-end vectors written by ngspice, in this order
 VECTORS = ["v(far_p)", "v(far_n)", "i(vlane)", "v(xlane.ck312)", "v(wclk)"]
@@ -129,35 +132,36 @@ def cell_includes(cells, standins, workdir):
     return files, used
 
 
-def trim_codes(args, workdir):
-    """PU and PD codes from the replica trim, or the nominal code before the trim exists."""
+def model_codes(args, workdir):
+    """PU and PD codes that tx_digital finds on the model at this corner, and the model's figures.
+
+    The model bench runs in its own subfolder on the same header and cells. --codes skips it,
+    and then there is no model figure to compare.
+    """
     if args.codes:
-        return args.codes[0], args.codes[1], "set on the command line"
-    if not CALIBRATE.exists():
-        print(f"note: {CALIBRATE.relative_to(ROOT)} does not exist yet, so code {NOMINAL_CODE} "
-              f"is used untrimmed")
-        return NOMINAL_CODE, NOMINAL_CODE, "nominal"
-    spec = importlib.util.spec_from_file_location("calibrate", CALIBRATE)
-    calibrate = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(calibrate)
-    caldir = workdir / "calibrate"
-    caldir.mkdir(exist_ok=True)
+        return args.codes[0], args.codes[1], "set on the command line", None
+    if not MODEL_BENCH.exists():
+        raise BenchError(f"{MODEL_BENCH} is missing, so there are no codes")
+    spec = importlib.util.spec_from_file_location("model_bench", MODEL_BENCH)
+    model = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(model)
     params = {"corner": args.corner, "vdd": args.vdd, "vref": args.vref, "iref": args.iref}
     try:
-        codes = calibrate.trim(str(args.header), str(args.cells), str(caldir), params)
-    except Exception as error:
-        raise BenchError(f"replica trim failed: {error}") from error
+        figures, notes = model.run(str(args.header), str(args.cells), str(workdir / "model"),
+                                   params, args.corner, patterns=("prbs7",))
+    except (model.ModelError, model.calibrate.SimulationError, model.link.LinkError) as error:
+        raise BenchError(f"model bench failed: {error}") from error
+    for note in notes:
+        print(f"note: model: {note}")
     try:
-        code_pu, code_pd = int(codes["code_pu"]), int(codes["code_pd"])
+        code_pu, code_pd = int(figures["code_pu"]), int(figures["code_pd"])
+        float(figures["prbs7_eye_height_mv"])
     except (KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"calibrate.trim returned {codes!r}") from error
+        raise BenchError(f"the model bench returned no codes or eye: {error}") from error
     for code in (code_pu, code_pd):
         if not 0 <= code < 2 ** CODE_BITS:
-            raise BenchError(f"calibrate.trim returned code {code}, outside 0..31")
-    flags = [side for side in ("pu", "pd") if codes.get(f"cal_fail_{side}")]
-    if flags:
-        print(f"note: the replica trim flagged a failure on {', '.join(flags)}")
-    return code_pu, code_pd, "replica trim"
+            raise BenchError(f"the model bench returned code {code}, outside 0..31")
+    return code_pu, code_pd, "the logic on the model", figures
 
 
 def static_source(name, high):
@@ -171,7 +175,7 @@ def lane_deck(args, timing, words, includes, code_pu, code_pd, stop, datafile):
     ports = ([f"word_{k}" for k in range(stimulus.WORD_BITS)] + list(stimulus.PHASES)
              + ["rstb", "ck_en", "park"]
              + [f"pub_{k}" for k in range(CODE_BITS)] + [f"pd_{k}" for k in range(CODE_BITS)]
-             + ["pad_p", "pad_n", "wclk", "vdd", "0"])
+             + ["pad_p", "pad_n", "wclk", "mon", "vdd", "0"])
     lines = ["* inseries lane, PRBS7 through pads and channel", ""]
     lines += [f".include {path}" for path in includes]
 
@@ -200,6 +204,9 @@ def lane_deck(args, timing, words, includes, code_pu, code_pd, stop, datafile):
 
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=8",
+              # KLU takes the same time points as Sparse and factors the lane's 10k
+              # equations about four times faster.
+              "option klu",
               f"save {' '.join(VECTORS)}",
               f"tran 1p {stop * 1e9:.4f}n 0 {args.tmax * 1e12:.3f}p",
               f"wrdata {datafile} {' '.join(VECTORS)}",
@@ -288,7 +295,7 @@ def run(args):
     if standins and not standins.exists():
         raise BenchError(f"stand-in file {standins} is missing")
 
-    code_pu, code_pd, code_source = trim_codes(args, workdir)
+    code_pu, code_pd, code_source, model_figures = model_codes(args, workdir)
 
     driver = workdir / "tx_driver.sp"
     write_driver(str(driver), args.h)
@@ -354,6 +361,23 @@ def run(args):
     print(f"code_pu = {code_pu}")
     print(f"code_pd = {code_pd}")
     print(f"h = {args.h}")
+    model_comparison(model_figures, result.eye_height, args.h)
+
+
+def model_comparison(model_figures, eye_height, h):
+    """Prints the model's PRBS7 eye height and its error against the lane's, both at h = 8."""
+    if model_figures is None:
+        print("note: no model run, so no model_eye_error_pct")
+        return
+    if h != MISSION_SETTING:
+        print(f"note: the model runs at h = {MISSION_SETTING}, so no model_eye_error_pct at h = {h}")
+        return
+    model_eye = float(model_figures["prbs7_eye_height_mv"]) * 1e-3
+    print(f"model_eye_height_mv = {model_eye * 1e3:.1f}")
+    if eye_height <= 0:
+        print("note: the lane's eye is closed, so no model_eye_error_pct")
+        return
+    print(f"model_eye_error_pct = {100 * abs(model_eye - eye_height) / eye_height:.2f}")
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-mux4 bench: PRBS7 through the quarter-rate mux into 25 pre-drivers a side
+mux4 bench: every 4-bit sequence in each window through the quarter-rate mux into 25 pre-drivers a side
 
 * supplies
 vmux vdd_mux 0 {vdd}
@@ -15,43 +15,36 @@ rck2 ck_src2 ckq_2 100
 vck3 ck_src3 0 pulse(0 {vdd} 1.4n 50p 50p 750p 1.6n)
 rck3 ck_src3 ckq_3 100
 
-* data, PRBS7 bit 4n+k on d_k in period n, stable 150 ps before its window
+* data, bit 4n+k on d_k in period n, changing 200 to 150 ps before its window opens
+* After four ones, the 64 compared bits hold every 4-bit sequence once in each window phase,
+* so each window's edges meet every 3-bit history (runs of 1 to 7). Bits 4 to 67 have 32 edges.
 vd0 d_src0 0 pwl(
-+ 0n {vdd} 4.825n {vdd} 4.875n 0 9.625n 0 9.675n {vdd} 11.225n {vdd}
-+ 11.275n 0 14.425n 0 14.475n {vdd} 16.025n {vdd} 16.075n 0 19.225n 0
-+ 19.275n {vdd} 22.425n {vdd} 22.475n 0 24.025n 0 24.075n {vdd} 27.225n {vdd}
-+ 27.275n 0 28.825n 0 28.875n {vdd} 30.425n {vdd} 30.475n 0 32.025n 0
-+ 32.075n {vdd} 35.225n {vdd} 35.275n 0 36.825n 0 36.875n {vdd} 43.225n {vdd}
-+ 43.275n 0 44.825n 0 44.875n {vdd} 48.025n {vdd} 48.075n 0 52.825n 0
-+ 52.875n {vdd} 56.025n {vdd} 56.075n 0)
++ 0n {vdd} 3.225n {vdd} 3.275n 0 6.425n 0 6.475n {vdd} 11.225n {vdd} 11.275n 0
++ 14.425n 0 14.475n {vdd} 16.025n {vdd} 16.075n 0 17.625n 0 17.675n {vdd}
++ 19.225n {vdd} 19.275n 0 20.825n 0 20.875n {vdd} 24.025n {vdd} 24.075n 0
++ 27.225n 0 27.275n {vdd} 30.425n {vdd} 30.475n 0 32.025n 0 32.075n {vdd})
 rd0 d_src0 d_0 100
 vd1 d_src1 0 pwl(
-+ 0n {vdd} 5.225n {vdd} 5.275n 0 6.825n 0 6.875n {vdd} 8.425n {vdd}
-+ 8.475n 0 11.625n 0 11.675n {vdd} 13.225n {vdd} 13.275n 0 14.825n 0
-+ 14.875n {vdd} 19.625n {vdd} 19.675n 0 21.225n 0 21.275n {vdd} 26.025n {vdd}
-+ 26.075n 0 29.225n 0 29.275n {vdd} 32.425n {vdd} 32.475n 0 35.625n 0
-+ 35.675n {vdd} 37.225n {vdd} 37.275n 0 38.825n 0 38.875n {vdd} 40.425n {vdd}
-+ 40.475n 0 42.025n 0 42.075n {vdd} 43.625n {vdd} 43.675n 0 45.225n 0
-+ 45.275n {vdd} 56.425n {vdd} 56.475n 0)
++ 0n {vdd} 6.825n {vdd} 6.875n 0 8.425n 0 8.475n {vdd} 10.025n {vdd} 10.075n 0
++ 13.225n 0 13.275n {vdd} 14.825n {vdd} 14.875n 0 18.025n 0 18.075n {vdd}
++ 21.225n {vdd} 21.275n 0 22.825n 0 22.875n {vdd} 24.425n {vdd} 24.475n 0
++ 27.625n 0 27.675n {vdd})
 rd1 d_src1 d_1 100
 vd2 d_src2 0 pwl(
-+ 0n {vdd} 5.625n {vdd} 5.675n 0 15.225n 0 15.275n {vdd} 16.825n {vdd}
-+ 16.875n 0 24.825n 0 24.875n {vdd} 28.025n {vdd} 28.075n 0 34.425n 0
-+ 34.475n {vdd} 36.025n {vdd} 36.075n 0 37.625n 0 37.675n {vdd} 39.225n {vdd}
-+ 39.275n 0 44.025n 0 44.075n {vdd} 50.425n {vdd} 50.475n 0 53.625n 0
-+ 53.675n {vdd} 56.825n {vdd} 56.875n 0)
++ 0n {vdd} 4.025n {vdd} 4.075n 0 5.625n 0 5.675n {vdd} 8.825n {vdd} 8.875n 0
++ 10.425n 0 10.475n {vdd} 13.625n {vdd} 13.675n 0 20.025n 0 20.075n {vdd}
++ 21.625n {vdd} 21.675n 0 23.225n 0 23.275n {vdd} 24.825n {vdd} 24.875n 0
++ 26.425n 0 26.475n {vdd} 31.225n {vdd} 31.275n 0)
 rd2 d_src2 d_2 100
 vd3 d_src3 0 pwl(
-+ 0n {vdd} 4.425n {vdd} 4.475n 0 9.225n 0 9.275n {vdd} 10.825n {vdd}
-+ 10.875n 0 12.425n 0 12.475n {vdd} 15.625n {vdd} 15.675n 0 18.825n 0
-+ 18.875n {vdd} 23.625n {vdd} 23.675n 0 25.225n 0 25.275n {vdd} 26.825n {vdd}
-+ 26.875n 0 28.425n 0 28.475n {vdd} 30.025n {vdd} 30.075n 0 33.225n 0
-+ 33.275n {vdd} 41.225n {vdd} 41.275n 0 42.825n 0 42.875n {vdd} 44.425n {vdd}
-+ 44.475n 0 50.825n 0 50.875n {vdd} 55.625n {vdd} 55.675n 0)
++ 0n {vdd} 6.025n {vdd} 6.075n 0 9.225n 0 9.275n {vdd} 12.425n {vdd} 12.475n 0
++ 15.625n 0 15.675n {vdd} 18.825n {vdd} 18.875n 0 20.425n 0 20.475n {vdd}
++ 22.025n {vdd} 22.075n 0 26.825n 0 26.875n {vdd} 31.625n {vdd} 31.675n 0
++ 33.225n 0 33.275n {vdd})
 rd3 d_src3 d_3 100
 
-* park after the last PRBS bit, while y is high
-vpark park_src 0 pwl(0 0 53.825n 0 53.875n {vdd})
+* park as window 2 opens, two bits after the last compared bit, with y high
+vpark park_src 0 pwl(0 0 29.825n 0 29.875n {vdd})
 rpark park_src park 100
 
 xdut d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd_mux 0 mux4
@@ -70,17 +63,20 @@ xslice_yb gate_yb pad pub pub pub pub 0 0 0 0 0 vdd_load vdd_load 0 slice m=25
 
 .control
 set num_threads=1
-tran 1p 57.825n
+tran 5p 33.825n
 
 * expected bits
-compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
+compose bits values 1 1 1 1 0 1 0 1 0 1 1 0 1 0 1 0 1 1 0 1 1 0 1 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1
+let nbits = length(bits)
 let ui = 0.4e-9
 let vh = 0.5*v(vdd)[0]
 meas tran t0 when v(ckq_0)=$&vh rise=2 > /dev/null
-let tstop = t0 + 128*ui
+let tstop = t0 + nbits*ui
 
-* supply power over the 128 bits
-meas tran imux avg i(vmux) from=$&t0 to=$&tstop > /dev/null
+* supply power over bits 4 to 67, one edge in two bits as in PRBS7
+let tp0 = t0 + 4*ui
+let tp1 = t0 + 68*ui
+meas tran imux avg i(vmux) from=$&tp0 to=$&tp1 > /dev/null
 let mux4_power_mw = -imux*v(vdd)[0]*1e3
 let mux4_pair_power_mw = 2*mux4_power_mw
 echo "mux4_power_mw = $&mux4_power_mw"
@@ -101,7 +97,7 @@ let last = -1
 let n = 0
 let prev = bits[3]
 let i = 0
-while i < 128
+while i < nbits
   if bits[i] ne prev
     let n = n + 1
     let ty = -1
@@ -169,13 +165,15 @@ let above = v(y) gt vh
 let crossings = mean(abs(above[1,len-1] - above[0,len-2])*span)*(len-1)
 let above = v(yb) gt vh
 let crossings = crossings + mean(abs(above[1,len-1] - above[0,len-2])*span)*(len-1)
-let extra = abs(crossings - 2*n)
+* The count is a mean times a length, so it is rounded. Unrounded it read 1.4e-14 extra
+* crossings with a 5 ps step.
+let extra = abs(floor(crossings + 0.5) - 2*n)
 
 * bit order, sampled mid-bit after the mean delay
 let dmean = dsum/(2*n)
 let errors = 0
 let i = 0
-while i < 128
+while i < nbits
   let ts = t0 + i*ui + dmean + 0.5*ui
   let vy = -1
   let vyb = -1
@@ -192,9 +190,9 @@ while i < 128
 end
 
 * park with the clocks and data running
-meas tran park_delay trig v(park) val=$&vh td=53.625n rise=1 targ v(y) val=$&vh td=53.625n fall=1 > /dev/null
-meas tran park_y max v(y) from=55.425n to=57.825n > /dev/null
-meas tran park_yb max v(yb) from=55.425n to=57.825n > /dev/null
+meas tran park_delay trig v(park) val=$&vh td=29.625n rise=1 targ v(y) val=$&vh td=29.625n fall=1 > /dev/null
+meas tran park_y max v(y) from=31.425n to=33.825n > /dev/null
+meas tran park_yb max v(yb) from=31.425n to=33.825n > /dev/null
 
 let mux4_skew_ps = skew*1e12
 let mux4_duty_error_ps = duty*1e12
@@ -204,7 +202,7 @@ let mux4_delay_max_ps = dmax*1e12
 let mux4_bit_errors = errors + missing + extra
 let mux4_edge_ps = edge*1e12
 let mux4_edges = n
-let mux4_bits = 2*128
+let mux4_bits = 2*nbits
 let mux4_park_ps = park_delay*1e12
 let mux4_park_mv = park_y*1e3
 if park_yb > park_y

@@ -101,7 +101,7 @@ cload_yb_post yb_post 0 90f
 
 .control
 set num_threads=1
-tran 5p 44n
+tran 5p 39n
 
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]

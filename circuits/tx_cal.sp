@@ -1,7 +1,7 @@
 * tx_cal: impedance calibration, one integrating loop for each replica
 
 .subckt tx_cal vref iref en win1 win2 rst clk pub_0 pub_1 pub_2 pub_3 pub_4 pd_0 pd_1 pd_2 pd_3 pd_4
-+ halfb half qpu qpd vdd vss
++ halfb half qpu qpd valid_pu valid_pd vdd vss
 
 * replicas
 xreplica pub_0 pub_1 pub_2 pub_3 pub_4 pd_0 pd_1 pd_2 pd_3 pd_4 halfb half xpu xpd vdd vss cal_replica
@@ -18,8 +18,8 @@ xvshift vsense vpuref vdd vss cal_vshift
 xinteg iref en win1 win2 rst gpd gpu vgate xpd xpu vsense vpuref ibpd ibpu ibvs vpd hpd vpu hpu vdd vss cal_integ
 
 * comparators: the cap ends below its hold when the replica conducts more than the target
-xcmppd hpd vpd clk qpd vdd vss cal_cmp
-xcmppu hpu vpu clk qpu vdd vss cal_cmp
+xcmppd hpd vpd clk qpd valid_pd vdd vss cal_cmp
+xcmppu hpu vpu clk qpu valid_pu vdd vss cal_cmp
 
 * wires
 cw_xpd xpd vss 15f

@@ -4,13 +4,20 @@
 + word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
 + ck0 ck90 ck180 ck270 rstb ck_en park
 + pub_0 pub_1 pub_2 pub_3 pub_4 pd_0 pd_1 pd_2 pd_3 pd_4
-+ pad_p pad_n wclk vdd vss
++ pad_p pad_n wclk mon vdd vss
 
 * quarter-rate clock buffers, gated
 xckbuf_0 ck0 ck_en ckq_0 ckqb_0 vdd vss ckbuf
 xckbuf_1 ck90 ck_en ckq_1 ckqb_1 vdd vss ckbuf
 xckbuf_2 ck180 ck_en ckq_2 ckqb_2 vdd vss ckbuf
 xckbuf_3 ck270 ck_en ckq_3 ckqb_3 vdd vss ckbuf
+
+* gated-clock monitor on ckq_0
+* Each other phase carries a ckmon held in reset, so the four buffers see the same pin.
+xckmon ckq_0 rstb mon vdd vss ckmon
+xckmon_dummy_1 ckq_1 vss mon_dummy_1 vdd vss ckmon
+xckmon_dummy_2 ckq_2 vss mon_dummy_2 vdd vss ckmon
+xckmon_dummy_3 ckq_3 vss mon_dummy_3 vdd vss ckmon
 
 * divider clock, always on
 xckbuf_div ck0 vdd ckdiv_in ckdiv_inb vdd vss ckbuf
@@ -43,12 +50,18 @@ cw_ck90 ck90 vss 10f
 cw_ck180 ck180 vss 10f
 cw_ck270 ck270 vss 10f
 
-* Each phase runs past the retimer and both muxes.
+* Each phase runs past the retimer, both muxes and its ckmon.
 cw_ckq_0 ckq_0 vss 30f
 cw_ckq_1 ckq_1 vss 30f
 cw_ckq_2 ckq_2 vss 30f
 cw_ckq_3 ckq_3 vss 30f
 cw_ckdiv_in ckdiv_in vss 5f
+
+* mon back to the logic, and the dummies' unused outputs
+cw_mon mon vss 30f
+cw_mon_dummy_1 mon_dummy_1 vss 1f
+cw_mon_dummy_2 mon_dummy_2 vss 1f
+cw_mon_dummy_3 mon_dummy_3 vss 1f
 
 * ck312 spans the 16:8's flops and the retimer
 cw_ck312 ck312 vss 40f

@@ -36,18 +36,18 @@ in this repository yet.
      - blocks mission
      - Only states that wait for an event (bias, each calibration, FFE load, the ck_en handshake,
        wake) have time-outs.
-     - logic bench holding mission, PRBS and idle for twice the largest count, and one case per
-       timed state with its event stuck
-     - not yet (sequencer pending)
+     - ``logic`` cases hold_mission, hold_prbs and hold_idle (626 cycles, twice the longest
+       count); N3 below replaced the fix
+     - yes
    * - R3
      - The sign-only search truncates, so quantisation is a full step
      - Five decisions end at G(c) <= G_target < G(c+1), an error of up to 3 % in one direction.
      - loses margin on zpu, zpd
      - A half-LSB leg makes the trimmed slice land within half a step (see S1 for how it is
        switched).
-     - ``imped`` prints the codes and the residual in LSB; logic-bench sweep of the model replica
-       across one step
-     - ``imped`` yes; logic bench not yet
+     - ``imped`` prints the codes and the residual in LSB; ``logic`` case round_sweep moves both
+       model replicas across one step in 0.1-step increments from both sides
+     - yes
    * - R4
      - The impedance budget missed terms
      - The kit draws MOS dW and dL once per instance, so replica and driver differ by 1.9 % 3σ.
@@ -65,8 +65,9 @@ in this repository yet.
      - Code 16 is the nominal slice at tt and 25 °C. The bank's ends come from replica sweeps at
        ss and ff with 5 % to spare. The step stays under 2 % (3 % at code 0).
      - ``replica_sweep`` at tt, ss and ff, with own rows replica_reach (crossing code between 3
-       and 28) and replica_step; logic bench for the 45 % flag
-     - ``replica_sweep`` yes; logic bench not yet
+       and 28) and replica_step; ``logic`` cases flag_pu_high, flag_pu_low, flag_pd_high and
+       flag_pd_low for the 45 % flag (N1 below changed the no-flag cases)
+     - yes
    * - R6
      - A zero multiplier at the lowest FFE setting
      - At h = 0 a multiplier of zero floats its nodes or stops ngspice.
@@ -93,7 +94,7 @@ in this repository yet.
        leg is off during the search, so the search truncates and the slice lands within half a
        step of the target.
      - ``imped`` prints residual_pu_lsb and residual_pd_lsb; own rows cal_round_pu and
-       cal_round_pd hold them within half an LSB at tt
+       cal_round_pd hold them within half an LSB at tt; ``logic`` case round_sweep
      - yes
    * - S2
      - The impedance rows could pass without the calibration circuit that sets the code
@@ -104,9 +105,105 @@ in this repository yet.
      - ``imped`` finds each code through the transistor op-amp, level shift, mirrors, integrator
        and StrongARM connected to the replica, with the search's decisions and verify, in the
        same mismatch sample as the driver it then measures.
-     - ``imped`` at tt, ss and ff with 10 samples
+     - ``imped`` at tt, ss and ff with 10 samples, now one continuous transient with
+       tx_digital's own search co-simulated (L1)
      - yes
 
 The op-amp's and the StrongARM's input common-mode range at 1.14 V and 125 °C and at 1.26 V and
 −40 °C were left to the block benches (``cal_opamp``, ``cal_cmp``) and the ``imped`` runs at ss
 and ff.
+
+Second round
+------------
+
+After the first lane carried PRBS7, its netlists, benches and far-end waveforms were read again,
+with the plan for the logic, the model, the corners, the layout and the flow. The eye was
+recomputed from the raw waveform by a separate script, and the channel's SDD21 by an AC run.
+The findings and what was done about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 10 22 16 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The trim bench never saw what one decision leaves to the next
+     - Each decision of ``imped`` started a new transient from an operating point with its trial
+       code already applied, so the op-amp's settling after a code step, the integrator reset and
+       any charge carried over were never simulated.
+     - hides a failure of zpu, zpd
+     - ``imped`` is one continuous transient per sample, from reset to both verified codes, with
+       tx_digital co-simulated by d_cosim on Icarus setting the replica codes from the StrongARM
+       outputs. It prints cal_time_us.
+     - ``imped`` at tt, ss and ff, 10 samples each
+     - yes
+   * - L2
+     - mux4 skew under mismatch was never judged
+     - Three mismatch samples at ss gave 9 to 13 ps of y/yb skew, while the 10 ps row ran without
+       mismatch.
+     - loses eye width
+     - The mux4 skew and duty rows run five mismatch samples at every corner. Larger merge and
+       output stages with one-finger PMOS instances cut the spread of edge offsets from 3.75 to
+       2.2 ps, but one ss sample still gives 10.1 ps of skew and three give up to 13.1 ps of
+       duty error, so both rows stand in ``signoff/pending`` (``doc/notes/mux4-mismatch.md``).
+     - ``mux4`` with samples
+     - yes, unmet
+   * - L3
+     - The lane's CPU time threatened the 30 minute aim
+     - The tt lane took 998 CPU s for 215 bits on a slow machine, and a continuous trim at a
+       0.1 ns step would have added about 39 minutes to CI on 8 cores.
+     - blocks the CI aim
+     - A step study set the trim's largest step (``doc/notes/imped-step.md``), both searches
+       share frames, the block benches were cut to what their figures need, and the lane's
+       solver time was studied (``doc/notes/lane-cpu.md``). ``doc/notes/bench-cpu.md`` keeps
+       the CPU seconds of each bench.
+     - CI wall time printed by ``.ci/run``; the table in ``doc/notes/bench-cpu.md``
+     - yes
+   * - N1
+     - The no-flag cases of R5 lay outside the bank
+     - As built, the tt replica crosses 1200 Ω at code 16.45 and the bank reaches 0.75 to 1.23
+       of nominal resistance, so a replica 30 % off saturates the code and is flagged.
+     - blocks logic_failures
+     - The no-flag cases lie inside the reach measured from the replica tables, cases just past
+       each end must flag, and 45 % above and below must flag.
+     - ``logic`` cases reach_inside, reach_outside and flag_pu_high, flag_pu_low, flag_pd_high,
+       flag_pd_low
+     - yes
+   * - N2
+     - A calibration fault aimed at a model row would not be caught
+     - With the replica copy drawn 1:4 the balance moves to 1500 Ω and the search ends near code
+       3 with its verify passing. reset_to_cal_us does not move, and the model and the lane move
+       together, so reset_cal and model_eye both pass while the driver ships 62.5 Ω.
+     - hides a failure
+     - reset_to_cal_us is printed only for calibrated codes. The model bench also prints the
+       driver's impedance at the model's codes from the slice tables, as own rows zpu_model and
+       zpd_model (46 to 54 Ω) at every corner.
+     - ``model`` at tt, ss and ff; the fault ``replica_copy_1to4`` (zpd_model 62.8 Ω at tt)
+     - yes
+   * - N3
+     - The timed states had no event to wait for, and R2 had dropped time-outs that are required
+     - The sequencer had no comparator-valid, clock-running or word-clock input, so a case with
+       its event held back had nothing to hold back. R2 had also removed the time-outs of PRBS,
+       mission and idle.
+     - blocks logic_failures
+     - Every state has a time-out whose action leaves a working lane running. Each decision
+       waits for cal_cmp's new valid output, idle entry and wake wait for the new ckmon cell,
+       mission watches the word clock returned by the core and parks only while it is stopped,
+       PRBS ends after its run length, and a long idle sets codes_stale and nothing else.
+     - ``logic`` cases timeout_valid_pu, timeout_valid_pd, timeout_idle_entry, timeout_wake,
+       timeout_wclk, timeout_prbs and long_idle, with hold_mission, hold_prbs and hold_idle
+     - yes
+   * - N4
+     - The logic bench cannot see the corners
+     - It runs once with the tt parameters, so an ss replica crossing past code 31 would pass it.
+     - hides a failure
+     - Start-to-mission with the codes checked against the replica tables runs in the model
+       bench at every corner, as the own row start_mission.
+     - ``model`` at tt, ss and ff
+     - yes

@@ -41,6 +41,19 @@ aout [q] [cq] standin_dac
 xq cq ck312 vdd vss standin_drive gon=20m
 .ends ckdiv
 
+* ckmon: ripple divide-by-8 of one gated phase
+.subckt ckmon ck rstb mon vdd vss
+cin_ck ck vss 4f
+cin_rstb rstb vss 2f
+ain [ck rstb] [ckd rstbd] standin_adc
+arst rstbd rst standin_inv
+aflop1 q1b ckd null rst q1 q1b standin_flop
+aflop2 q2b q1b null rst q2 q2b standin_flop
+aflop3 q3b q2b null rst q3 q3b standin_flop
+aout [q3] [cmon] standin_dac
+xmon cmon mon vdd vss standin_drive gon=20m
+.ends ckmon
+
 * ser16to8: wclk toggles on clk, the word is taken on the edge where wclk falls,
 * and the held high byte follows on the next edge
 .subckt ser16to8 clk rstb word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7

@@ -1,0 +1,202 @@
+// Lane sequencer on ck312: reset, bias, calibration and FFE load, then mission or a PRBS run, with
+// idle and wake from mission. Every state has a count in ck312 cycles, and the action at each
+// time-out leaves a working lane running. The outputs are flops loaded from the next state.
+`timescale 1ns / 1ps
+
+module tx_sequencer #(
+    parameter int RESET_COUNT        = 16,
+    parameter int BIAS_COUNT         = 313,
+    parameter int FFE_LOAD_COUNT     = 8,
+    parameter int MISSION_TIMEOUT    = 64,
+    parameter int PRBS_UNIT          = 128,
+    parameter int IDLE_ENTRY_TIMEOUT = 64,
+    parameter int IDLE_COUNT         = 1 << 20,
+    parameter int WAKE_TIMEOUT       = 64,
+    parameter int WAKE_SETTLE        = 2
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    // register block
+    input  logic       start,
+    input  logic       idle,
+    input  logic       prbs,
+    input  logic [7:0] prbs_len,
+    output logic       start_taken,
+    output logic [3:0] state,
+    output logic       timeout,
+    output logic       codes_stale,
+
+    // calibration
+    input  logic       frame_last,
+    input  logic       valid_pu,
+    input  logic       valid_pd,
+    input  logic       verifying,
+    output logic       cal_run_next,
+    output logic       search_clear,
+    output logic       decide,
+    output logic       load_codes,
+
+    // events
+    input  logic       ckmon_running,
+    input  logic       wclk_edge,
+
+    // PRBS and lane
+    output logic       prbs_load,
+    output logic       prbs_run,
+    output logic       park,
+    output logic       ck_en,
+    output logic       cal_en
+);
+
+    localparam logic [3:0] RESET      = 4'd0;
+    localparam logic [3:0] BIAS       = 4'd1;
+    localparam logic [3:0] CAL        = 4'd2;
+    localparam logic [3:0] FFE_LOAD   = 4'd3;
+    localparam logic [3:0] MISSION    = 4'd4;
+    localparam logic [3:0] PRBS       = 4'd5;
+    localparam logic [3:0] IDLE_ENTRY = 4'd6;
+    localparam logic [3:0] IDLE       = 4'd7;
+    localparam logic [3:0] WAKE       = 4'd8;
+    localparam logic [3:0] HALT       = 4'd9;
+
+    localparam int COUNT_WIDTH = 21;
+    localparam logic [COUNT_WIDTH-1:0] COUNT_MAX = '1;
+
+    logic [3:0]             state_next;
+    logic [COUNT_WIDTH-1:0] count, count_next;
+    logic [COUNT_WIDTH-1:0] prbs_cycles;
+    logic [1:0]             settle;
+    logic                   stalled, stalled_next;
+    logic                   timeout_event, stale_event;
+    logic                   both_valid;
+
+    function automatic logic [COUNT_WIDTH-1:0] last(input int cycles);
+        return COUNT_WIDTH'(cycles - 1);
+    endfunction
+
+    assign both_valid   = valid_pu && valid_pd;
+    assign prbs_cycles  = COUNT_WIDTH'(prbs_len) * COUNT_WIDTH'(PRBS_UNIT);
+    assign decide       = state == CAL && frame_last && both_valid;
+    assign search_clear = state == BIAS;
+    assign load_codes   = state == FFE_LOAD;
+    assign cal_run_next = state_next == CAL;
+    assign prbs_load    = state_next == PRBS && state != PRBS;
+    assign prbs_run     = state == PRBS;
+
+    // next state
+    always_comb begin
+        state_next    = state;
+        start_taken   = 1'b0;
+        timeout_event = 1'b0;
+        stale_event   = 1'b0;
+        stalled_next  = 1'b0;
+
+        case (state)
+            RESET:
+                if (count == last(RESET_COUNT)) state_next = BIAS;
+
+            BIAS:
+                if (count == last(BIAS_COUNT)) state_next = CAL;
+
+            CAL:
+                if (frame_last) begin
+                    if (!both_valid) begin
+                        timeout_event = 1'b1;
+                        state_next    = HALT;
+                    end else if (verifying) begin
+                        state_next = FFE_LOAD;
+                    end
+                end
+
+            FFE_LOAD:
+                if (count == last(FFE_LOAD_COUNT)) begin
+                    // An idle asked for during calibration goes straight on, so park never drops.
+                    if (idle) state_next = IDLE_ENTRY;
+                    else if (prbs) state_next = PRBS;
+                    else state_next = MISSION;
+                end
+
+            // The count runs from the last wclk_ret edge, and park holds only while it is stopped.
+            MISSION:
+                if (start) begin
+                    start_taken = 1'b1;
+                    state_next  = BIAS;
+                end else if (idle) begin
+                    state_next = IDLE_ENTRY;
+                end else if (!wclk_edge && count >= last(MISSION_TIMEOUT)) begin
+                    timeout_event = !stalled;
+                    stalled_next  = 1'b1;
+                end
+
+            PRBS:
+                if (prbs_len == 8'd0 || count == prbs_cycles - 1'b1) state_next = MISSION;
+
+            IDLE_ENTRY:
+                if (!ckmon_running) begin
+                    state_next = IDLE;
+                end else if (count == last(IDLE_ENTRY_TIMEOUT)) begin
+                    timeout_event = 1'b1;
+                    state_next    = IDLE;
+                end
+
+            IDLE:
+                if (!idle) state_next = WAKE;
+                else if (count == last(IDLE_COUNT)) stale_event = 1'b1;
+
+            WAKE:
+                if (ckmon_running && settle == 2'(WAKE_SETTLE - 1)) state_next = MISSION;
+                else if (count == last(WAKE_TIMEOUT)) timeout_event = 1'b1;
+
+            HALT:
+                if (start) begin
+                    start_taken = 1'b1;
+                    state_next  = BIAS;
+                end
+
+            default:
+                state_next = HALT;
+        endcase
+
+        if (state_next != state || (state == MISSION && wclk_edge)) count_next = '0;
+        else if (count != COUNT_MAX) count_next = count + 1'b1;
+        else count_next = count;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= RESET;
+            count       <= '0;
+            settle      <= '0;
+            stalled     <= 1'b0;
+            timeout     <= 1'b0;
+            codes_stale <= 1'b0;
+            park        <= 1'b1;
+            ck_en       <= 1'b1;
+            cal_en      <= 1'b0;
+        end else begin
+            state   <= state_next;
+            count   <= count_next;
+            stalled <= stalled_next;
+
+            // wake settling
+            if (state == WAKE && ckmon_running) settle <= settle + 2'd1;
+            else settle <= '0;
+
+            // sticky flags
+            if (start_taken) begin
+                timeout     <= 1'b0;
+                codes_stale <= 1'b0;
+            end else begin
+                if (timeout_event) timeout <= 1'b1;
+                if (stale_event) codes_stale <= 1'b1;
+            end
+
+            // lane controls
+            park   <= !(state_next == PRBS || (state_next == MISSION && !stalled_next));
+            ck_en  <= !(state_next == IDLE_ENTRY || state_next == IDLE);
+            cal_en <= state_next == BIAS || state_next == CAL;
+        end
+    end
+
+endmodule

@@ -5,34 +5,36 @@ inseries is one transmit lane of a package-level chiplet link in IHP SG13G2 1.2 
 source-series-terminated (SST) driver with a two-tap FFE (main and post cursor). The driver's
 50 Ω is trimmed on chip by an integrating calibration against a 0.6 V and a 100 µA reference, so
 no external resistor is needed. The circuits are hand-written SPICE for ngspice, the logic is
-SystemVerilog, and the benches and measurements are Python.
+SystemVerilog, the real-number model is SystemVerilog with real values, and the benches and
+measurements are Python.
 
 ## Block diagram
 
 ```
  word[15:0] 156.25 MHz          ck0 ck90 ck180 ck270 (625 MHz)
       |                               |
- +----v------------+  ck312   +-------+  +--------------+
- | ser16to8 (RTL,  |<---------| ckdiv |<-| ckbuf x4 + 1 |  4 gated, 1 always-on
- | kit std cells)  |          +-------+  +------+-------+
- +----+------------+                            | ckq[3:0]
-      | d8[7:0]      +--------+                 |
-      +------------->| retime |<----------------+
-                     +--+--+--+                 |
-                 dm[3:0]  dp[3:0]               |
-                   +------+  +------+           |
-                   | mux4 |  | mux4 |<----------+
-                   | main |  | post |
-                   +--+---+  +---+--+
-                      y yb       y yb
-                 +----v--v-------v--v---------+
-                 | predrv + slice, 25 a side  |  main or post by h
-                 +------+--------------+------+
-                      pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
- +-----------------------------------------------------+
- | tx_cal: replicas, op-amps, mirrors, cap_cmim,       |<-- vref 0.6 V, iref 100 µA
- | StrongARM (codes pub[4:0], pd[4:0] to the slices)   |
- +-----------------------------------------------------+
+ +----v-------------+  ck312  +-------+  +--------------+
+ | tx_digital (RTL) |<--------| ckdiv |<-| ckbuf x4 + 1 |  4 gated, 1 always-on
+ | 16:8, sequencer, |         +-------+  +------+-------+
+ | PRBS, registers, |<-- mon -- ckmon <---------+ ckq[3:0]
+ | cal search       |                           |
+ +----+--------+----+   d8[7:0] +--------+      |
+      |        +--------------->| retime |<-----+
+      | codes, h, park, ck_en   +--+--+--+      |
+      |                    dm[3:0]  dp[3:0]     |
+      |                      +------+  +------+ |
+      |                      | mux4 |  | mux4 |<+
+      |                      | main |  | post |
+      |                      +--+---+  +---+--+
+      |                         y yb       y yb
+      |                    +----v--v-------v--v---------+
+      +------------------->| predrv + slice, 25 a side  |  main or post by h
+      |                    +------+--------------+------+
+      |                         pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
+      |   +-----------------------------------------------------+
+      +-->| tx_cal: replicas, op-amps, mirrors, cap_cmim,       |<-- vref 0.6 V, iref 100 µA
+          | StrongARM with decision-valid (q, valid to the logic)|
+          +-----------------------------------------------------+
 ```
 
 ## Results

@@ -20,6 +20,14 @@ vref / (5 iref), which is 1200 Ω at the nominal references, and C and T cancel.
 reads the sign in the low phase, and q high means the replica conducts more than the target
 ("above"). The search keeps a bit while q is low.
 
+Each comparator also raises valid once its two StrongARM outputs differ, that is once it has
+decided. valid holds through the low phase and clears at the next rising edge of clk, so the
+logic reads q and valid together and knows that q is a new decision. A comparator that does not
+decide leaves valid low and the logic's frame times out. Each of two NANDs takes one output
+directly and the other through an inverter whose threshold (0.52 V at tt) lies below the NAND's
+(0.59 V), so two equal outputs never count as a decision, whatever their level, and both
+outputs carry the same load.
+
 The replicas are integrated in the second window, not the first, because the logic changes the
 trial code right after the compare. That leaves the replica loops more than 100 ns to settle
 before their current counts. A pull-up or pull-down step of eight codes settles within about
@@ -32,7 +40,7 @@ divider) needs no tight settling.
 
 ## Ports
 
-tx_cal: `vref iref en win1 win2 rst clk pub_0 .. pub_4 pd_0 .. pd_4 halfb half qpu qpd vdd vss`
+tx_cal: `vref iref en win1 win2 rst clk pub_0 .. pub_4 pd_0 .. pd_4 halfb half qpu qpd valid_pu valid_pd vdd vss`
 
 | Port | Function |
 |---|---|
@@ -44,12 +52,14 @@ tx_cal: `vref iref en win1 win2 rst clk pub_0 .. pub_4 pd_0 .. pd_4 halfb half q
 | pub_k, pd_k | replica codes, as in the slice (pub active low) |
 | halfb, half | replica half legs, on while halfb is low and half is high |
 | qpu, qpd | decisions, high when the replica conducts more than the target, held until the next compare |
+| valid_pu, valid_pd | high from the comparator's decision until the next rising edge of clk, low with no decision |
 
 cal_integ: `iref en win1 win2 rst gpd gpu gvs xpd xpu xvs vpuref ibpd ibpu ibvs vpd hpd vpu hpu vdd vss`.
 gpd, gpu and gvs take the op-amp outputs, xpd, xpu and xvs are the held nodes, vpuref is the
 level shift's output node, ibpd, ibpu and ibvs source 10 µA into the op-amps' ibias pins, and
-vpd, hpd, vpu and hpu are the integrating and hold caps. cal_cmp: `inp inn clk q vdd vss`, q
-high when inp is above inn at the rising edge of clk. cal_vshift: `sense out vdd vss`.
+vpd, hpd, vpu and hpu are the integrating and hold caps. cal_cmp: `inp inn clk q valid vdd vss`,
+q high when inp is above inn at the rising edge of clk, valid as above. cal_vshift:
+`sense out vdd vss`.
 
 A disabled cal_opamp holds its output at vss, which would turn the PMOS pass devices fully on.
 cal_integ therefore cuts the pull-down and level-shift gates off through transmission gates and
@@ -66,7 +76,8 @@ All phases are on the ck312 grid (3.2 ns). A frame is 64 counts, two calclk peri
 | clk | 57 and 58 | 182.4 to 188.8 |
 | rst | 59 to 63 | 188.8 to 204.8 |
 
-rst falls at the edge where win1 of the next frame rises. q can be sampled from count 60 on.
+rst falls at the edge where win1 of the next frame rises. q and valid can be read from count
+60 on and hold until clk rises again.
 
 ## Sizing
 
@@ -95,25 +106,35 @@ The reset figure is the difference between the integrating and the hold cap afte
 the full swing. It scales with what the previous decision left, so a decision one code from the
 target leaves well under 0.1 mV.
 
-cal_cmp at 0.263 vdd common mode, 13 pF and 100 Ω on each input: offset 2.8 mV sigma over ten
-mismatch samples at tt (8.5 mV at 3 sigma), hysteresis under 0.5 mV, decision 1 mV past the
-offset in 1.9 ns at tt, 2.8 ns at ss and 1.4 ns at ff.
+cal_cmp at 0.263 vdd common mode, 13 pF and 100 Ω on each input: offset 2.9 mV sigma over ten
+mismatch samples at tt (7.9 mV at 3 sigma), hysteresis under 0.5 mV. 1 mV past the offset it
+decides in 1.98 ns at tt, 2.87 ns at ss and 1.39 ns at ff, and valid follows about 0.1 ns after
+q (2.08, 3.01 and 1.47 ns after clk). valid held through every low phase and cleared at the
+next rising edge of clk, and with both inputs at vdd, where the input pair is cut off, it stayed
+below 10 mV over two clocks.
 
-imped bench without mismatch (trim on the transistor loop, then the driver at h = 8 with the pad
-at 0.6 V):
+The imped bench runs the trim as one transient, from the release of rstb to the end of the
+verify frame, with tx_digital on Icarus (d_cosim) driving tx_cal through dac_bridges and 100 Ω
+and reading q and valid through adc_bridges. It then measures the driver's p side at h = 8 with
+the pad at 0.6 V, at the logic's codes and at code 16. Without mismatch:
 
 | Corner | zpu (Ω) | zpd (Ω) | zpu, code 16 (Ω) | zpd, code 16 (Ω) | Codes pu, pd | Residual pu, pd (LSB) |
 |---|---|---|---|---|---|---|
 | tt | 49.97 | 49.98 | 49.97 | 49.98 | 16, 16 | -0.05, -0.03 |
 | ss | 50.95 | 50.96 | 57.09 | 57.17 | 25, 25 | 1.75, 1.64 |
-| ff | 48.84 | 48.79 | 43.79 | 44.53 | 9, 10 | -1.41, -1.50 |
+| ff | 48.84 | 48.79 | 43.79 | 44.52 | 9, 10 | -1.41, -1.50 |
+
+These match the earlier bench, which set each trial code from the simulator and started every
+decision from an operating point, to 0.01 Ω and 0.02 LSB. No run raised cal_fail or timed out.
+cal_time_us, from the rise of cal_en to the end of the verify frame, is 2.230 µs at every corner
+(313 bias cycles and six frames of 64).
 
 The residual is the replica's distance from 1200 Ω with its half leg on, in steps of its bank,
 positive when its resistance is above 1200 Ω. At ss and ff most of it is the corner's references,
 which put the target at 1224 Ω and 1176 Ω.
 
-Ten mismatch samples at each corner (seeds 1 to 10), same bench, lowest to highest and the
-sigma:
+Ten mismatch samples at each corner (seeds 1 to 10) on the earlier bench, lowest to highest and
+the sigma:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -132,15 +153,23 @@ references.
 
 No sample raised cal_fail. The spread after trim is the loop's own (mirrors, op-amp and
 comparator offsets) plus the replica's mismatch against the driver, which the search cannot see.
-One imped run takes about 3 to 4 minutes of one core.
+
+The continuous bench has been run with three samples at tt (seeds 1 to 3): zpu 49.30 to 50.87 Ω,
+zpd 49.30 to 50.73 Ω, codes 15 to 17 on both sides, residuals −0.88 to 0.88 LSB (pull-up) and
+−0.88 to 1.36 LSB (pull-down), no cal_fail and no time-out. One run takes about 21,400 time
+points and 240 to 290 CPU seconds on a shared machine (see `imped-step.md`).
 
 With en high the calibration draws 3.6 mA at tt. With en low it draws 0.4 µA besides the
 100 µA that the iref pin sinks.
 
 ## Not covered
 
-The bench sets each trial code with the simulator between decisions, so each decision starts from
-a settled operating point, and the code-step settling above comes from a separate transient. The
-reset is exercised in the cal_integ bench only. The bench runs both searches at once, and the
-logic may run them one after the other with the same frames. The comparator's offset was sampled
-at tt only.
+The trim now runs in one transient with the logic closing the loop, so the op-amp settling after
+each code change, the reset and what each decision leaves to the next are in it. The driver and
+the replica conductances after the trim come from transient segments in which the bench offsets
+cal_en and the replica lines with series sources, because an operating point after the
+co-simulation loses the logic (see `imped-cosim-op.md`). Only the p side of the driver is in the
+deck, since only pad_p is measured. The ten-sample spread above was not rerun with the
+continuous bench, which has three samples at tt so far. The comparator's offset was sampled at tt
+only. An imped run takes about 250 CPU seconds, above the 150 s aimed at for CI, and the ck312
+edges, not the time step, set that cost.

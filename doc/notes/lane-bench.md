@@ -22,8 +22,12 @@ buffers and the near-end pads. The bench sources and the far-end pad supply are 
 the energy figure holds the lane alone. Every bench input goes through 100 Ω with 50 ps edges.
 ck_en, park and the ten code bits are static sources behind 100 Ω as well.
 
-The codes come from `benches/calibrate.py` (`trim`) on the same header and cells. `--codes PU
-PD` sets them instead. The bench prints code_pu, code_pd and h with its figures.
+The codes are the ones that tx_digital finds on the real-number model at the same corner. The
+bench first runs the model bench (`run` of `benches/model.py`) in the subfolder `model/` of its
+run folder, on the same header and cells, and then runs the transistor deck with the codes that
+the logic's search ended at. `--codes PU PD` sets them instead and skips the model. The bench
+prints code_pu, code_pd and h with its figures. A model bench that fails fails the lane bench,
+since there are no codes without it.
 
 ## Timing
 
@@ -47,8 +51,33 @@ The run is long enough for the latency (up to 12 ns from the capture of bit 0 to
 The transient's largest step is 20 ps. A whole transistor lane at tt (215 bits simulated) took
 481 s of CPU with it, 665 s with 10 ps and 1007 s with 5 ps, and the three gave the same
 figures within 0.3 mV, 0.001 UI and 0.011 pJ/bit. A run with any stand-in is held to 5 ps,
-because the XSPICE bridges add up to a time step of jitter. The replica trim before the lane
-takes under a minute.
+because the XSPICE bridges add up to a time step of jitter. The model bench before the lane,
+which replaced the replica trim, took 60 to 99 s of CPU a corner when run on its own (block
+decks, the link extraction and the Icarus run).
+
+## Model comparison
+
+The model bench also runs PRBS7 at h = 8 (FFE's reset value) through the link model and
+measures its far-end eye with the same `compare_bits` over 10 000 bits or more
+(`model-link.md`). The lane bench prints the model's eye height and its error against the
+lane's own at h = 8:
+
+  model_eye_error_pct = 100 · |model eye height − lane eye height| / lane eye height
+
+| Figure | Meaning |
+|---|---|
+| model_eye_height_mv | the model's PRBS7 eye height, mVppd |
+| model_eye_error_pct | the error above, %; the specification's model_eye row holds it to 20 at tt, and model_eye_corners prints it at every corner |
+
+With `--codes` or at an h other than 8 neither is printed, and with a closed lane eye the error
+is not, so the rows then fail as not measured.
+
+`signoff sim signoff/inseries.toml lane --corner tt` took its codes (16 and 16) from the model
+and gave 0 errors in 144 bits, 385.1 mVppd, 0.879 UI, 7.41 pJ/bit, model_eye_height_mv = 393.8
+and model_eye_error_pct = 2.26. It took 732 s of CPU, 65 s of it in the model bench and 663 s
+in the lane's transient. Against the last lane figures at ss and ff the model is 6.2 % and
+1.0 % high (372.3 and 415.7 mVppd against 350.6 and 411.6), at the same codes as the replica
+trim gave. Those two corners were not run through the lane bench.
 
 ## Measurement
 
