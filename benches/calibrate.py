@@ -29,7 +29,8 @@ def driven(name, node, value):
     return [f"v{name} {name}_source 0 {value}", f"r{name} {name}_source {node} {SOURCE_OHMS}"]
 
 
-FAILURES = ("error", "failed", "aborted", "timestep too small", "iteration limit", "no convergence")
+FAILURES = ("error", "failed", "aborted", "timestep too small", "iteration limit", "no convergence",
+            "mismatched xspice/co-simulator")
 # intermediate steps of a convergence aid that go on to succeed
 PASSING = ("stepping failed",)
 

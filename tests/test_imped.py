@@ -116,6 +116,8 @@ def test_frame_report_lines():
     ("imped_value compares 6\n", "Error: no such vector t_compare\nimped_value compares 6\n"),
     ("imped_value compares 6\n", " meas tran t_done when v(cal_done_logic)=0.6 rise=1 failed!\nimped_value compares 6\n"),
     ("imped_value compares 6\n", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-06\nimped_value compares 6\n"),
+    ("imped_value compares 6\n", "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator "
+     "input counts: 8/0.\nimped_value compares 6\n"),
 ])
 def test_garbled_run_fails(old, new):
     with pytest.raises(Error):
@@ -131,10 +133,10 @@ def test_empty_run_fails():
 
 def test_deck_runs_the_logic_on_icarus():
     deck = imped.build_deck("header.spice", "cells.spice", {"vdd": 1.2, "vref": 0.6, "iref": 1e-4},
-                            Path("/run/tx_digital_cosim.vvp"), step=0.5e-9)
+                            Path("tx_digital_cosim.vvp"), step=0.5e-9)
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert f".include {imped.TX_CAL}" in deck
-    assert 'd_cosim simulation="ivlng" sim_args=["/run/tx_digital_cosim.vvp"]' in deck
+    assert 'd_cosim simulation="ivlng" sim_args=["tx_digital_cosim.vvp"]' in deck
     assert "t_rise=50p t_fall=50p" in deck
     assert "set num_threads=1" in deck
     end = imped.TRIM_STOP + 420e-9 + 3 * imped.MAX_CHUNKS * imped.CHUNK

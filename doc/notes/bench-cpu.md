@@ -20,6 +20,9 @@ each of its corners.
 | mux4 | 128 bits of PRBS7, 1 ps, first cell | 294 | 397 | 269 | ngspice on the signoff deck (ss: signoff sim) |
 | mux4 | 68 bits, 5 ps, mended cell | 46 | 44 | 55 | signoff sim, `--samples 0` |
 
+| ckmon | 40 ns, 10 ps | 180 | 171 | 165 | signoff sim |
+| cal_cmp | offset search, decision and valid checks | 180 | 134 | 135 | signoff sim; cmp_offset adds 10 samples at tt |
+
 Blank cells were not run. The cuts change no figure beyond what the table below shows:
 
 | Bench | Cut | Effect on the figures |
@@ -36,6 +39,18 @@ tt) moved its edge by 0.17 ps, so 2 ps was kept.
 The mux4 rows have five mismatch samples at each corner, which adds about 15 runs of 45 to
 55 s. The ss run with ten samples (`--samples 10`) took 504 s of CPU for its 11 runs.
 
+## Calibration, model and logic
+
+| Bench | Runs in CI | tt | ss | ff | How the run was made |
+|---|---|---|---|---|---|
+| imped, continuous trim at a 1 ns step | 31 (10 samples and the nominal run at each corner) | 262 | 248 | 277 | signoff sim; mismatch samples at tt took 240 to 255 |
+| model (block decks 20 to 29, link extraction 16 to 26, Icarus 31 to 46, both eyes) | 3, and 3 more for the fault replica_copy_1to4 | 60 to 99 | 70 to 105 | 70 to 105 | signoff sim |
+| logic (block decks 47, 30 cases 79) | 1, and 1 more for the fault search_wrong_sense | 129 | | | signoff sim, no_corners |
+
+imped costs most of CI. Most of its time points come from the 50 ps edges of ck312, about 29
+a cycle whatever the largest step (`imped-step.md`), over the 721 cycles from reset to the
+loaded codes.
+
 ## Lane
 
 | Run | tt | How the run was made |
@@ -43,5 +58,6 @@ The mux4 rows have five mismatch samples at each corner, which adds about 15 run
 | replica trim and lane, Sparse | 873 (lane alone) | signoff sim, as lane.py reported it |
 | lane deck rerun, Sparse | 603 | ngspice on the signoff deck |
 | lane deck rerun, KLU | 435 | ngspice on the signoff deck |
+| model bench and lane, KLU | 732 (65 model, 663 lane) | signoff sim, under load |
 
 The lane's profile and the solver options tried are in `lane-cpu.md`.

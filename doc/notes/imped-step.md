@@ -39,6 +39,13 @@ the driver, so a run takes about 200 to 260 CPU seconds, above the 150 s aimed a
 imped runs of CI. A clock made inside the digital domain would remove these breakpoints, but the
 bench feeds ck312 like every other input, from a source through 100 Ω into an adc_bridge.
 
+## Solver
+
+With `option klu` the nominal tt run took 21,399 time points against 21,407 with the default
+solver, and 294 against 336 CPU seconds, both runs side by side on a loaded machine. Codes,
+decisions and impedances were the same, and no compare moved by more than 3 µV, so the bench
+uses KLU.
+
 ## What failed on the way
 
 The first study fed ck312 from a PULSE source. With the co-simulation in the deck, ngspice lost
