@@ -27,10 +27,12 @@ rclk clk_source clk 100
 
 .control
 set num_threads=1
-tran 50p 4u
+tran 50p 4u 0 200p
 
 * trip points from the ramp, offset positive when inp must sit above inn
-meas tran t_up when v(q)={vdd/2} rise=1
+* The latch settles from its operating point before the first clock, sometimes high, so the
+* upward trip is taken after the first compare.
+meas tran t_up when v(q)={vdd/2} rise=1 from=10n
 meas tran t_down when v(q)={vdd/2} fall=1 from=2u
 let slope = 2 * 30m / 2u
 let trip_up = -30m + slope * t_up

@@ -30,9 +30,13 @@ def driven(name, node, value):
 
 
 FAILURES = ("error", "failed", "aborted", "timestep too small", "iteration limit", "no convergence",
-            "mismatched xspice/co-simulator")
-# intermediate steps of a convergence aid that go on to succeed
-PASSING = ("stepping failed",)
+            "mismatched xspice/co-simulator", "simulated event is in the past",
+            "impossible delay", "requested output in the past")
+# Intermediate steps of a convergence aid that go on to succeed. The Icarus shim reports a
+# time reversal when ngspice rejects a time point after the logic has run up to it. The shim
+# then waits for ngspice, and d_cosim keeps the logic's outputs at their own times; an input
+# lost in such a step is reported as a simulated event in the past, which fails.
+PASSING = ("stepping failed", "in icarus shim vpi")
 
 
 def check_log(text):

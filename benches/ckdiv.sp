@@ -36,7 +36,8 @@ cw_ck312 ck312 0 30f
 
 .control
 set num_threads=1
-tran 5p 126n
+* A 20 ps largest step moves the delay by 0.13 ps from 5 ps, in a third of the time.
+tran 5p 126n 0 20p
 
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]

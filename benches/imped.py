@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Continuous replica trim with tx_digital co-simulated, then the driver at its codes and at 16."""
+"""Continuous replica trim with tx_digital co-simulated, then the driver at its codes and at 16.
+
+The driver is measured at DC in a deck of its own that includes the run's header, so it sees the
+same corner, temperature and mismatch seed as the trim. Left in the trim's transient, it cost
+about a third of every time point.
+"""
 
 import argparse
 import re
@@ -29,7 +34,7 @@ MID_CODE = 16
 TOP_CODE = 31
 SIDES = ("pu", "pd")
 
-# ck312 from the bench, and the logic's schedule (doc/tx_digital.md): two cycles before rstb
+# ck312, and the logic's schedule (doc/tx_digital.md): two cycles before rstb
 # rises, the reset synchroniser, reset, bias, six frames and the code load
 PERIOD = 3.2e-9
 EDGE = 50e-12
@@ -55,14 +60,12 @@ HELD_BEFORE = 1e-9
 DEFAULT_STEP = 1e-9
 
 # After the trim the clock stops and the bench takes over the replica lines and cal_en. Each
-# segment holds one replica setting and one driver setting for at least its time, and a replica
-# segment goes on in chunks until both conductances have settled.
-SEGMENTS = (
-    ("half", 200e-9, "trimmed", "pu"),
-    ("low", 100e-9, "trimmed", "pd"),
-    ("high", 100e-9, "untrimmed", "pu"),
-    ("last", 20e-9, "untrimmed", "pd"),
-)
+# segment holds one replica setting for at least its time, then goes on in chunks until both
+# conductances have settled.
+SEGMENTS = (("half", 200e-9), ("low", 100e-9), ("high", 100e-9))
+
+# driver settings of the DC deck: codes and the side that conducts
+DRIVER_SETTINGS = (("trimmed", "pu"), ("trimmed", "pd"), ("untrimmed", "pu"), ("untrimmed", "pd"))
 SETTLE_WINDOW = 40e-9
 SETTLE_LIMIT = 5e-5
 CHUNK = 50e-9
@@ -136,27 +139,30 @@ def driver_lines(h):
     return lines
 
 
-def clock_source():
-    """ck312 as a PWL of CLOCK_CYCLES periods, then low.
+def clock_lines():
+    """ck312 made in the digital domain, gated off after CLOCK_CYCLES periods.
 
-    A PULSE source here lost the breakpoint at the end of some rising edges once the
-    co-simulation was in the deck, and the step then jumped the edge (doc/notes/imped-step.md).
+    Its edges are events, not analog breakpoints, so the transient no longer restarts its step
+    at every clock edge (doc/notes/imped-step.md). d_osc rises at (180 - phase) / 360 of a period,
+    and its first rise is placed where the old 50 ps source edge crossed vdd / 2.
     """
-    points = ["0 0"]
-    for cycle in range(CLOCK_CYCLES):
-        rise = FIRST_EDGE + cycle * PERIOD
-        fall = rise + PERIOD / 2
-        points += [f"{rise:.10g} 0", f"{rise + EDGE:.10g} {{vdd}}",
-                   f"{fall:.10g} {{vdd}}", f"{fall + EDGE:.10g} 0"]
-    lines = ["vck312 ck312_source 0 pwl("]
-    for start in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[start:start + 8]))
-    lines.append("+ )")
-    return lines
+    phase = 180 - 360 * (FIRST_EDGE + EDGE / 2) / PERIOD
+    stop = FIRST_EDGE + (CLOCK_CYCLES - 0.25) * PERIOD
+    frequency = f"{1 / PERIOD:.6g}"
+    return [
+        "vck_control ck_control 0 1",
+        f".model ck312_osc d_osc(cntl_array=[0 2] freq_array=[{frequency} {frequency}]"
+        f" duty_cycle=0.5 init_phase={phase:.6g} rise_delay=1e-12 fall_delay=1e-12)",
+        "ack312_free ck_control d_ck312_free ck312_osc",
+        f"vck_run ck_run 0 pwl(0 {{vdd}} {stop:.6g} {{vdd}} {stop + EDGE:.6g} 0)",
+        "ack_run [ck_run] [d_ck_run] logic_in",
+        ".model ck312_gate d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        "ack312 [d_ck312_free d_ck_run] d_in0 ck312_gate",
+    ]
 
 
 def netlist_text(vdd, image):
-    """Sources, bridges, the co-simulated logic, tx_cal and the driver's p side."""
+    """Sources, bridges, the co-simulated logic and tx_cal."""
     driven = calibrate.driven
     lines = [
         "* supplies and references",
@@ -166,8 +172,7 @@ def netlist_text(vdd, image):
         "iiref vdd iref {iref}",
         "",
         "* logic clock and reset",
-        *clock_source(),
-        "rck312 ck312_source ck312 100",
+        *clock_lines(),
         f"vrstb rstb_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {{vdd}})",
         "rrstb rstb_source rstb 100",
         "",
@@ -175,8 +180,8 @@ def netlist_text(vdd, image):
         ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
         ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
         f'.model tx_digital d_cosim simulation="ivlng" sim_args=["{image}"] delay=10p',
-        "alogic_in [" + " ".join(INPUTS) + "] [" + " ".join(f"d_in{k}" for k in range(len(INPUTS)))
-        + "] logic_in",
+        "alogic_in [" + " ".join(INPUTS[1:]) + "] ["
+        + " ".join(f"d_in{k}" for k in range(1, len(INPUTS))) + "] logic_in",
         "alogic [" + " ".join(f"d_in{k}" for k in range(len(INPUTS))) + "] ["
         + " ".join(f"d_{name}" for name in OUTPUTS) + "] tx_digital",
         "alogic_out [" + " ".join(f"d_{name}" for name in OUTPUTS) + "] ["
@@ -199,16 +204,21 @@ def netlist_text(vdd, image):
         "cw_qpd qpd vss 5f",
         "cw_valid_pu valid_pu vss 5f",
         "cw_valid_pd valid_pd vss 5f",
-        "",
-        f"* driver at h = {FFE_SETTING}, p side, its pad held at {PAD_VOLTS} V",
     ]
+    return "\n".join(lines)
+
+
+def driver_netlist_text():
+    """The driver's p side at h = 8 with its inputs from bench sources and its pad held."""
+    driven = calibrate.driven
+    lines = ["vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
     side = driver_netlist.SIDES["p"]
     for net in (side["main"], side["post"]):
         lines += driven(net, f"drv_{net}", 0)
     for k in range(BITS):
         lines += driven(f"dpub{k}", f"drv_pub_{k}", "{vdd}")
         lines += driven(f"dpd{k}", f"drv_pd_{k}", 0)
-    lines += [f"vpadp pad_p 0 {PAD_VOLTS}", *driver_lines(FFE_SETTING), ""]
+    lines += [f"vpadp pad_p 0 {PAD_VOLTS}", *driver_lines(FFE_SETTING)]
     return "\n".join(lines)
 
 
@@ -280,39 +290,25 @@ REPLICA_CODE = {
 }
 
 
-def segment_control(vdd, label, driver_code, driver_side):
-    """Control lines that set one post-trim segment: replica codes and the driver.
+def segment_control(vdd, label):
+    """Control lines that set one post-trim segment's replica codes.
 
     The half segment has both replicas at the logic's codes with their half legs on; low and
     high are one bank step apart with the half legs off, the step below the code at code 31.
     """
-    lines = ["", f"* segment {label}: driver {driver_code}, {driver_side}"]
-    if label in REPLICA_CODE:
-        on = label == "half"
-        for side, prefix in (("pu", "rep_pub"), ("pd", "rep_pd")):
-            lines.append(f"let replica = {REPLICA_CODE[label].format(side=side)}")
-            for k in range(BITS):
-                bit = bit_expression("replica", k)
-                target = f"{vdd} * (1 - {bit})" if side == "pu" else f"{vdd} * {bit}"
-                lines += [f"let level = {target} - base_{prefix}_{k}",
-                          f"alter vset_{prefix}_{k} dc = $&level"]
-        lines += [f"let level = {0 if on else vdd} - base_rep_halfb",
-                  "alter vset_rep_halfb dc = $&level",
-                  f"let level = {vdd if on else 0} - base_rep_half",
-                  "alter vset_rep_half dc = $&level"]
-
-    code = ({"pu": "code_pu", "pd": "code_pd"} if driver_code == "trimmed"
-            else {"pu": MID_CODE, "pd": MID_CODE})
-    for k in range(BITS):
-        lines += [f"let level = {vdd} * (1 - {bit_expression(code['pu'], k)})",
-                  f"alter vdpub{k} dc = $&level",
-                  f"let level = {vdd} * {bit_expression(code['pd'], k)}",
-                  f"alter vdpd{k} dc = $&level"]
-
-    # pull-up: main y high and post yb high, so every p-side slice input is low
-    side = driver_netlist.SIDES["p"]
-    level = vdd if driver_side == "pu" else 0
-    lines += [f"alter v{side['main']} dc = {level}", f"alter v{side['post']} dc = {level}"]
+    lines = ["", f"* segment {label}"]
+    on = label == "half"
+    for side, prefix in (("pu", "rep_pub"), ("pd", "rep_pd")):
+        lines.append(f"let replica = {REPLICA_CODE[label].format(side=side)}")
+        for k in range(BITS):
+            bit = bit_expression("replica", k)
+            target = f"{vdd} * (1 - {bit})" if side == "pu" else f"{vdd} * {bit}"
+            lines += [f"let level = {target} - base_{prefix}_{k}",
+                      f"alter vset_{prefix}_{k} dc = $&level"]
+    lines += [f"let level = {0 if on else vdd} - base_rep_halfb",
+              "alter vset_rep_halfb dc = $&level",
+              f"let level = {vdd if on else 0} - base_rep_half",
+              "alter vset_rep_half dc = $&level"]
     return lines
 
 
@@ -356,8 +352,7 @@ def settle_control(label, vdd):
 
 def control(vdd, step):
     """The whole .control block: the trim, then the post-trim segments."""
-    end = (TRIM_STOP + sum(duration for _, duration, _, _ in SEGMENTS)
-           + len(REPLICA_CODE) * MAX_CHUNKS * CHUNK)
+    end = TRIM_STOP + sum(duration for _, duration in SEGMENTS) + len(SEGMENTS) * MAX_CHUNKS * CHUNK
     lines = [
         ".control",
         "set num_threads=1",
@@ -379,23 +374,41 @@ def control(vdd, step):
         lines.append(f"let base_{name} = {last(f'v({name}_logic)')}")
     lines += [f"let level = {vdd} - base_cal_en", "alter vset_cal_en dc = $&level"]
 
-    for label, duration, driver_code, driver_side in SEGMENTS:
-        lines += segment_control(vdd, label, driver_code, driver_side)
+    for label, duration in SEGMENTS:
+        lines += segment_control(vdd, label)
         lines += run_for(duration)
         lines += ["", f"* end of segment {label}"]
-        if label in REPLICA_CODE:
-            lines += settle_control(label, vdd)
-        current = "i(vpadp)" if driver_side == "pu" else "-i(vpadp)"
-        lines += echo(f"i_{driver_side}_{driver_code}", last(current))
+        lines += settle_control(label, vdd)
     lines += ["rusage all", "echo imped_done", ".endc"]
     return lines
 
 
+def driver_control(vdd, codes):
+    """Operating points of the driver at the trimmed codes and at code 16, each side."""
+    side = driver_netlist.SIDES["p"]
+    lines = [".control", "set num_threads=1"]
+    for label, conducting in DRIVER_SETTINGS:
+        code = codes if label == "trimmed" else {"pu": MID_CODE, "pd": MID_CODE}
+        lines += ["", f"* {label} codes, {conducting} conducting"]
+        for k in range(BITS):
+            lines += [f"alter vdpub{k} dc = {vdd * (1 - (code['pu'] >> k & 1)):g}",
+                      f"alter vdpd{k} dc = {vdd * (code['pd'] >> k & 1):g}"]
+
+        # pull-up: main y high and post yb high, so every p-side slice input is low
+        level = vdd if conducting == "pu" else 0
+        lines += [f"alter v{side['main']} dc = {level:g}", f"alter v{side['post']} dc = {level:g}",
+                  "op"]
+        current = "i(vpadp)" if conducting == "pu" else "-i(vpadp)"
+        lines += echo(f"i_{conducting}_{label}", current)
+    lines += ["echo imped_driver_done", ".endc"]
+    return lines
+
+
 def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP):
-    """Deck text: header, cells, tx_cal, the logic, the driver's p side and the control block."""
+    """Trim deck: header, cells, tx_cal, the logic and the control block."""
     vdd = float(corner_params["vdd"])
     lines = [
-        "* imped: replica trim with tx_digital co-simulated, then the driver",
+        "* imped: replica trim with tx_digital co-simulated",
         f".include {header}",
         f".include {netlist}",
         f".include {TX_CAL}",
@@ -404,6 +417,23 @@ def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP):
     ]
     lines += control(vdd, step)
     lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def build_driver_deck(header, netlist, corner_params, codes):
+    """Driver deck: the same header and cells, the driver's p side and its operating points."""
+    vdd = float(corner_params["vdd"])
+    lines = [
+        f"* imped: driver at h = {FFE_SETTING}, p side, pad at {PAD_VOLTS} V",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        driver_netlist_text(),
+        "",
+        *driver_control(vdd, codes),
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -524,34 +554,58 @@ def figures(values, vdd):
     return result
 
 
-def parse_run(text, vdd):
-    """Figures and frames of a finished run; a failed or cut-short run raises."""
+def parse_trim(text, vdd):
+    """Values, frames and the logic's result of a finished trim; a failed or cut-short run raises."""
     calibrate.check_log(text)
     if "imped_done" not in text:
-        raise SimulationError("the deck did not run to its end")
+        raise SimulationError("the trim deck did not run to its end")
     values = parse_values(text)
     frames = parse_frames(text, vdd)
-    result = figures(values, vdd)
+    result = logic_result(values, vdd)
     if len(frames) != result["compares"]:
         raise SimulationError(f"{result['compares']} compares but {len(frames)} frame lines")
-    return result, frames
+    return values, frames, result
+
+
+def parse_driver(text):
+    """The driver deck's currents; a failed or cut-short run raises."""
+    calibrate.check_log(text)
+    if "imped_driver_done" not in text:
+        raise SimulationError("the driver deck did not run to its end")
+    return parse_values(text)
+
+
+def parse_run(text, driver_text, vdd):
+    """Figures and frames from the trim's and the driver's output."""
+    values, frames, _ = parse_trim(text, vdd)
+    driver = parse_driver(driver_text)
+    shared = sorted(set(values) & set(driver))
+    if shared:
+        raise SimulationError(f"both decks printed {', '.join(shared)}")
+    return figures({**values, **driver}, vdd), frames
 
 
 def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(corner_params["vdd"])
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     image = compile_logic(workdir)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
     # ngspice lowercases the model's sim_args, so the image is named relative to the run
     # folder, where ngspice runs, and never by a path that may hold capitals.
-    deck = build_deck(Path(header).resolve(), Path(netlist).resolve(), corner_params,
-                      Path(image.name), step)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    deck = build_deck(header, netlist, corner_params, Path(image.name), step)
     text = calibrate.run_deck(deck, workdir, name="imped")
+    _, frames, trim = parse_trim(text, vdd)
+    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+
+    codes = {"pu": trim["code_pu"], "pd": trim["code_pd"]}
+    driver_text = calibrate.run_deck(build_driver_deck(header, netlist, corner_params, codes),
+                                     workdir, name="imped_driver")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    result, frames = parse_run(text, vdd)
-    points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+    result, frames = parse_run(text, driver_text, vdd)
     return result, frames, cpu, int(points.group(1)) if points else None
 
 

@@ -180,15 +180,19 @@ xmrhu hpu rstd vzero vss sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd
 xmrpd vpd rstd vzero vss sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u
 xmrhd hpd rstd vzero vss sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u
 
-* reset level, 2/7 of vdd behind 300 ohm: 213 ohm units, 0.8 mA while enabled
-xmzs vtop enb vdd vdd sg13_lv_pmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd=40.58u
-xrz1 vtop vz5 vss rppd w=4u l=3u
-xrz2 vz5 vz4 vss rppd w=4u l=3u
-xrz3 vz4 vz3 vss rppd w=4u l=3u
-xrz4 vz3 vz2 vss rppd w=4u l=3u
-xrz5 vz2 vzero vss rppd w=4u l=3u
-xrz6 vzero vz1 vss rppd w=4u l=3u
-xrz7 vz1 vss vss rppd w=4u l=3u
+* reset level, 2/7 of vdd behind 35 ohm: 24 ohm units, 7 mA while enabled
+* Each reset dumps the four caps' charge here, and that charge follows the last decision.
+* Behind 300 ohm the level was still 13 mV off when the reset ended, so the same code read up
+* to 1.7 mV apart from frame to frame at ss. At 35 ohm the 16 ns reset is over seven time
+* constants long.
+xmzs vtop enb vdd vdd sg13_lv_pmos w=20u l=0.13u m=9 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+xrz1 vtop vz5 vss rppd w=4u l=3u m=9
+xrz2 vz5 vz4 vss rppd w=4u l=3u m=9
+xrz3 vz4 vz3 vss rppd w=4u l=3u m=9
+xrz4 vz3 vz2 vss rppd w=4u l=3u m=9
+xrz5 vz2 vzero vss rppd w=4u l=3u m=9
+xrz6 vzero vz1 vss rppd w=4u l=3u m=9
+xrz7 vz1 vss vss rppd w=4u l=3u m=9
 cw_vzero vzero vss 20f
 
 .ends cal_integ

@@ -140,7 +140,9 @@ The findings and what was done about each are below.
      - hides a failure of zpu, zpd
      - ``imped`` is one continuous transient per sample, from reset to both verified codes, with
        tx_digital co-simulated by d_cosim on Icarus setting the replica codes from the StrongARM
-       outputs. It prints cal_time_us.
+       outputs. It prints cal_time_us. Its first CI run raised two verify failures, which showed
+       that the integrator reset kept part of the last decision; the reset level now settles
+       within the reset (``doc/notes/cal-reset-memory.md``).
      - ``imped`` at tt, ss and ff, 10 samples each
      - yes
    * - L2
@@ -159,10 +161,11 @@ The findings and what was done about each are below.
      - The tt lane took 998 CPU s for 215 bits on a slow machine, and a continuous trim at a
        0.1 ns step would have added about 39 minutes to CI on 8 cores.
      - blocks the CI aim
-     - A step study set the trim's largest step (``doc/notes/imped-step.md``), both searches
-       share frames, the block benches were cut to what their figures need, and the lane's
-       solver time was studied (``doc/notes/lane-cpu.md``). ``doc/notes/bench-cpu.md`` keeps
-       the CPU seconds of each bench.
+     - ck312 of the trim is made in the digital domain and the driver is measured at DC, which
+       cut an imped run from about 250 to about 60 CPU s; step studies set the trim's largest
+       step (``doc/notes/imped-step.md``) and those of the clock and comparator benches; both
+       searches share frames, and the lane's solver time was studied (``doc/notes/lane-cpu.md``).
+       ``doc/notes/bench-cpu.md`` keeps the CPU seconds of each bench.
      - CI wall time printed by ``.ci/run``; the table in ``doc/notes/bench-cpu.md``
      - yes
    * - N1

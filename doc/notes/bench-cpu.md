@@ -23,6 +23,21 @@ each of its corners.
 | ckmon | 40 ns, 10 ps | 180 | 171 | 165 | signoff sim |
 | cal_cmp | offset search, decision and valid checks | 180 | 134 | 135 | signoff sim; cmp_offset adds 10 samples at tt |
 
+A step study at tt (signoff sim, the two versions side by side on a loaded machine) then set
+the largest step of the benches below:
+
+| Bench | Largest step before, after | CPU s before, after | Effect on the figures |
+|---|---|---|---|
+| ckbuf | 5 ps, 20 ps | 830, 298 | every figure the same to the printed digit |
+| ckdiv | 5 ps, 20 ps | 76, 28 | delay 148.81 to 148.68 ps |
+| ckmon | 10 ps, 40 ps | 173, 98 | period, edge counts the same, pin charge 5.945 to 5.938 fF |
+| cal_cmp | 50 ps (ramp), 200 ps | 167, 81 | offset 0.9 to 0.5 µV, decision and valid times the same |
+| retime | 5 ps, 10 ps | 537, 365 | kept at 5 ps: the nibble check reads ck312 at a window edge and counted 56 errors |
+| mux4 | 5 ps, 20 ps | 67, 33 | kept at 5 ps: skew 1.71 to 2.51 ps |
+
+cal_cmp at a 200 ps (or 1 ns) step let the latch settle high from its operating point before
+the first clock, so the bench now takes the upward trip after the first compare.
+
 Blank cells were not run. The cuts change no figure beyond what the table below shows:
 
 | Bench | Cut | Effect on the figures |
@@ -43,13 +58,14 @@ The mux4 rows have five mismatch samples at each corner, which adds about 15 run
 
 | Bench | Runs in CI | tt | ss | ff | How the run was made |
 |---|---|---|---|---|---|
-| imped, continuous trim at a 1 ns step | 31 (10 samples and the nominal run at each corner) | 262 | 248 | 277 | signoff sim; mismatch samples at tt took 240 to 255 |
+| imped, continuous trim at a 1 ns step, analog ck312, driver in the transient | 31 (10 samples and the nominal run at each corner) | 262 | 248 | 277 | signoff sim; mismatch samples at tt took 240 to 255 |
+| imped, digital ck312, driver at DC | 31 | 46 | 60 | 61 | signoff sim (tt), imped.py on the ss and ff sample decks |
 | model (block decks 20 to 29, link extraction 16 to 26, Icarus 31 to 46, both eyes) | 3, and 3 more for the fault replica_copy_1to4 | 60 to 99 | 70 to 105 | 70 to 105 | signoff sim |
 | logic (block decks 47, 30 cases 79) | 1, and 1 more for the fault search_wrong_sense | 129 | | | signoff sim, no_corners |
 
-imped costs most of CI. Most of its time points come from the 50 ps edges of ck312, about 29
-a cycle whatever the largest step (`imped-step.md`), over the 721 cycles from reset to the
-loaded codes.
+imped cost most of CI while its time points came from the 50 ps edges of an analog ck312, about
+29 a cycle whatever the largest step. With ck312 made in the digital domain and the driver
+measured at DC, a run takes about 5,200 points (`imped-step.md`).
 
 ## Lane
 

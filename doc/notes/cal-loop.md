@@ -35,8 +35,9 @@ before their current counts. A pull-up or pull-down step of eight codes settles 
 
 The comparators compare each integrating cap with a hold cap of about the same size, reset from
 the same node through an equal switch. The comparator's kickback and the reset's charge
-injection then land equally on both inputs, and the reset level (2/7 of vdd from a 300 Ω
-divider) needs no tight settling.
+injection then land equally on both inputs. The reset level (2/7 of vdd from a 35 Ω divider)
+must still settle within the reset, because it is where both ramps of the next frame start
+(`cal-reset-memory.md`).
 
 ## Ports
 

@@ -1,6 +1,6 @@
 # imped: time step of the continuous trim
 
-## Study
+## Study with an analog clock
 
 The imped bench runs the whole trim as one transient, from the release of rstb to the end of the
 verify frame and the code load (2.31 µs, 721 ck312 cycles), with tx_digital on Icarus closing the
@@ -29,15 +29,48 @@ comparator's offset sigma (2.9 mV), so the bench uses 1 ns. The CPU seconds were
 other simulations running on the machine and vary by about a quarter from run to run. The time
 points do not.
 
-## Why the step buys so little
+## Why the step bought so little
 
-Most time points come from ck312. Each 50 ps edge has a breakpoint at both ends, and after every
+Most time points came from ck312. Each 50 ps edge has a breakpoint at both ends, and after every
 breakpoint ngspice restarts the step at a tenth of the distance to the next one, then doubles it
-at most once a point. A clock cycle therefore takes about 29 points whatever the largest step,
-and 721 cycles take about 21,000. Each point costs about 10 to 12 ms for tx_cal and the p side of
-the driver, so a run takes about 200 to 260 CPU seconds, above the 150 s aimed at for the 31
-imped runs of CI. A clock made inside the digital domain would remove these breakpoints, but the
-bench feeds ck312 like every other input, from a source through 100 Ω into an adc_bridge.
+at most once a point. A clock cycle therefore took about 29 points whatever the largest step,
+and 721 cycles took about 21,000. Each point cost about 10 to 12 ms for tx_cal and the p side of
+the driver, so a run took about 200 to 260 CPU seconds.
+
+## Digital clock and the driver at DC
+
+ck312 is now made by a d_osc in the digital domain and gated off after the trim by a d_and. Its
+edges are events, not analog breakpoints, and its first rise is placed where the old source
+edge crossed vdd / 2. The driver left the transient for a DC deck of its own, with the same
+header and so the same corner and seed.
+
+We reran ss sample 1 (with the reset fix of `cal-reset-memory.md`) with the digital clock at
+three largest steps and compared it with the analog clock at 1 ns. Every run found the same
+decisions and codes (pull-up 24, pull-down 26). The table gives the pull-up compares in mV.
+
+| Compare | Trial pu | Analog clock, 1 ns | Digital, 0.2 ns | Digital, 0.5 ns | Digital, 1 ns |
+|---|---|---|---|---|---|
+| 1 | 16 | +49.983 | +49.979 | +49.849 | +49.912 |
+| 2 | 24 | +1.356 | +1.354 | +1.397 | +1.361 |
+| 3 | 28 | −21.086 | −21.095 | −21.204 | −21.213 |
+| 4 | 26 | −9.764 | −9.780 | −9.888 | −9.813 |
+| 5 | 25 | −4.146 | −4.165 | −4.276 | −4.245 |
+| 6, verify | 25 | −4.134 | −4.160 | −4.264 | −4.234 |
+| Time points | | 21,100 | 15,916 | 7,755 | 5,118 |
+| CPU seconds | | 202 to 215 | 132 | 56 | 60 |
+
+The digital clock at 0.2 ns agrees with the analog clock within 0.03 mV. At 0.5 and 1 ns the
+compares move by up to 0.13 mV, about a fiftieth of a code step (6 mV) and a twentieth of the
+comparator's offset sigma, with the same sign in every compare. The pull-down compares and
+ff sample 5 behave the same way (largest move 0.13 mV). The bench uses 1 ns, at about a quarter
+of the analog clock's time. The CPU seconds were taken with other simulations on the machine.
+
+The digital clock brings a message from the Icarus shim, "time reversal ... in Icarus Shim
+VPI", a few times a run. It comes when ngspice rejects a time point at a clock edge after the
+logic has already run up to it. The shim waits for ngspice to catch up, and d_cosim emits the
+outputs it got at their own times plus the model's delay, so the compares above land on the same
+edges. An input change inside such a step would be dropped with the warning "simulated event is
+in the past", which fails the run.
 
 ## Solver
 
