@@ -1,7 +1,7 @@
 * cal_cmp: input offset from slow ramps up and down, decision and valid times at 1 mV past it, and valid with no decision
 
 .param cm={0.263*vdd}
-.param span=30m
+.param span=15m
 
 xdut inp inn clk q valid vdd vss cal_cmp
 xload qb q vdd vss sg13g2_inv_1
@@ -13,8 +13,9 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * inputs through the source impedance, each on the integrating or hold cap it sees
-* The ramp moves 0.3 mV a clock, up then down.
-vinp inp_source 0 pwl(0 {cm-span} 2u {cm+span} 4u {cm-span})
+* The ramp moves 0.3 mV a clock, up then down, over 15 mV either side of inn, 4.5 sigma at
+* the 10 mV 3-sigma limit. A larger offset finds no trip and fails the run.
+vinp inp_source 0 pwl(0 {cm-span} 1u {cm+span} 2u {cm-span})
 rinp inp_source inp 100
 cinp inp vss 13p
 vinn inn_source 0 {cm}
@@ -27,16 +28,14 @@ rclk clk_source clk 100
 
 .control
 set num_threads=1
-tran 50p 4u 0 200p
+tran 50p 2u
 
 * trip points from the ramp, offset positive when inp must sit above inn
-* The latch settles from its operating point before the first clock, sometimes high, so the
-* upward trip is taken after the first compare.
-meas tran t_up when v(q)={vdd/2} rise=1 from=10n
-meas tran t_down when v(q)={vdd/2} fall=1 from=2u
-let slope = 2 * 30m / 2u
-let trip_up = -30m + slope * t_up
-let trip_down = 30m - slope * (t_down - 2u)
+meas tran t_up when v(q)={vdd/2} rise=1
+meas tran t_down when v(q)={vdd/2} fall=1 from=1u
+let slope = 2 * 15m / 1u
+let trip_up = -15m + slope * t_up
+let trip_down = 15m - slope * (t_down - 1u)
 let cmp_offset_mv = 1000 * (trip_up + trip_down) / 2
 let cmp_hysteresis_mv = 1000 * (trip_up - trip_down)
 print cmp_offset_mv cmp_hysteresis_mv

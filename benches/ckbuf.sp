@@ -88,7 +88,7 @@ cw_ck312 ck312 0 30f
 
 .control
 set num_threads=1
-* A 20 ps largest step gives the same figures as 5 ps, in a third of the time.
+* A 20 ps largest step moves the delay by 0.5 ps at ss from 5 ps, in a third of the time.
 tran 5p 226n 0 20p
 
 let vh = 0.5*v(vdd)[0]

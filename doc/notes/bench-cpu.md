@@ -28,15 +28,19 @@ the largest step of the benches below:
 
 | Bench | Largest step before, after | CPU s before, after | Effect on the figures |
 |---|---|---|---|
-| ckbuf | 5 ps, 20 ps | 830, 298 | every figure the same to the printed digit |
+| ckbuf | 5 ps, 20 ps | 830, 298 | at tt every figure the same to the printed digit; at ss the delay 134.37 to 133.85 ps and the phase error 1.31 to 1.23 ps (779 and 287 CPU s) |
 | ckdiv | 5 ps, 20 ps | 76, 28 | delay 148.81 to 148.68 ps |
 | ckmon | 10 ps, 40 ps | 173, 98 | period, edge counts the same, pin charge 5.945 to 5.938 fF |
-| cal_cmp | 50 ps (ramp), 200 ps | 167, 81 | offset 0.9 to 0.5 µV, decision and valid times the same |
+| cal_cmp | 50 ps (ramp), 200 ps | 167, 81 | kept at 50 ps: at tt the offset moved from 0.9 to 0.5 µV, but mismatch samples stopped with "timestep too small" at the clock inverter (3 of 10 at 200 ps, 1 of 10 at 100 ps) |
 | retime | 5 ps, 10 ps | 537, 365 | kept at 5 ps: the nibble check reads ck312 at a window edge and counted 56 errors |
 | mux4 | 5 ps, 20 ps | 67, 33 | kept at 5 ps: skew 1.71 to 2.51 ps |
 
-cal_cmp at a 200 ps (or 1 ns) step let the latch settle high from its operating point before
-the first clock, so the bench now takes the upward trip after the first compare.
+At 200 ps and 1 ns the comparator's latch also settled high from its operating point before the
+first clock, so the upward trip had to be taken after the first compare.
+
+The cal_cmp ramp was then halved in length at the same slope, to 15 mV either side of inn. The
+ten mismatch samples and the nominal run at tt took 900 CPU s against 1795 s, and every
+sample's offset and hysteresis came out the same to 0.1 µV (offsets −6.45 to +4.35 mV).
 
 Blank cells were not run. The cuts change no figure beyond what the table below shows:
 
