@@ -166,7 +166,8 @@ The findings and what was done about each are below.
        step (``doc/notes/imped-step.md``) and those of the clock and comparator benches; both
        searches share frames, and the lane's solver time was studied (``doc/notes/lane-cpu.md``).
        ``doc/notes/bench-cpu.md`` keeps the CPU seconds of each bench.
-     - CI wall time printed by ``.ci/run``; the table in ``doc/notes/bench-cpu.md``
+     - CI wall time printed by ``.ci/run`` (1418 s on 8 cores, 20 December 2026); the table in
+       ``doc/notes/bench-cpu.md``
      - yes
    * - N1
      - The no-flag cases of R5 lay outside the bank

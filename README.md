@@ -39,24 +39,30 @@ measurements are Python.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the CI run of
-`signoff run signoff/inseries.toml` (`build/signoff/inseries/spec/values.csv`). The datasheet
-`doc/datasheet.md` has the rest.
+The figures are from the schematic (no block is drawn yet) or from the real-number model, as
+the first column says, and come from the CI run of 20 December 2026, whose
+`signoff run signoff/inseries.toml` writes `build/signoff/inseries/spec/values.csv` and each
+bench's `command.log`. The datasheet `doc/datasheet.md` has the rest.
 
 | Figure | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared, whole transistor lane, 2.5 Gb/s, h = 8 | 0 / 144 | 0 / 144 | 0 / 144 | 0, at least 127 | met |
-| far-end eye height at 3.5 dB (mVppd) | 384.6 | 350.7 | 411.6 | at least 150 at ss | met on the schematic, mux not yet extracted |
-| far-end eye width at 3.5 dB (UI) | 0.877 | 0.837 | 0.883 | at least 0.55 at ss | met on the schematic, mux not yet extracted |
-| energy (pJ/bit), local clock buffers included | 7.32 | 6.45 | 8.41 | at most 10 at tt | met |
-| pull-up after trim, 10 mismatch samples (Ω) | 49.2 – 51.5 | 50.3 – 52.3 | 48.0 – 50.6 | 46 – 54 | met |
-| pull-down after trim, 10 mismatch samples (Ω) | 49.3 – 50.8 | 50.4 – 51.7 | 48.0 – 49.7 | 46 – 54 | met |
-| pull-up and pull-down at code 16, before trim, 10 samples (Ω) | 49.9 – 50.1 | 57.0 – 57.3 | 43.7 – 44.6 | printed | |
-| de-emphasis range and step, wake, reset to calibrated codes | | | | | not built yet |
-| model and IBIS-AMI eye agreement, logic bench, flow | | | | | not built yet |
+| PRBS7 bit errors / bits compared, whole transistor lane, 2.5 Gb/s, h = 8, codes from the logic on the model (schematic) | 0 / 144 | 0 / 144 | 0 / 144 | 0, at least 127 | met |
+| far-end eye height at 3.5 dB (mVppd, schematic) | 385.1 | 352.6 | 412.2 | at least 150 at ss | met on the schematic, mux not yet extracted |
+| far-end eye width at 3.5 dB (UI, schematic) | 0.879 | 0.841 | 0.884 | at least 0.55 at ss | met on the schematic, mux not yet extracted |
+| energy (pJ/bit), local clock buffers included (schematic) | 7.41 | 6.53 | 8.50 | at most 10 at tt | met |
+| pull-up after trim, 10 mismatch samples, continuous trim with the logic co-simulated (Ω, schematic) | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | 46 – 54 | met |
+| pull-down after trim, 10 mismatch samples (Ω, schematic) | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | 46 – 54 | met |
+| reset to calibrated codes (µs, model) | 2.288 | 2.288 | 2.288 | at most 10 | met |
+| model's eye height against the lane's (%, model and schematic) | 2.26 | 5.57 | 0.86 | at most 20 at tt | met on the schematic lane |
+| logic bench: failed checks / 45 % cases flagged / unknown outputs after reset (Icarus) | 0 / 4 / 0 | | | 0 / at least 2 / 0 | met |
+| mux4 skew and duty error under mismatch, worst of 5 samples (ps, schematic) | 6.7, 8.5 | 10.1, 13.1 | 7.2, 7.2 | at most 10 (own rows) | missed at ss, pending |
+| de-emphasis range and step, wake | | | | | not built yet |
+| IBIS-AMI eye agreement, flow | | | | | not built yet |
 
 The lane figures come from one run per corner of 215 simulated bits, of which 144 are compared.
-Such a run shows that the lane carries data; it proves no error rate.
+Such a run shows that the lane carries data; it proves no error rate. The model's eyes are taken
+over 10,240 bits of PRBS7 and of PRBS15 with no noise or jitter modelled, so they estimate the
+opening and give no error rate.
 
 ## Getting started
 
@@ -69,12 +75,13 @@ Two commands set up a fresh clone and run it:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the channel, the 16:8 netlist and the driver, trims the replicas and runs the whole transistor lane with PRBS7 at tt, then writes `doc/eye_tt.png` and `doc/channel_loss.png` |
+| `make lane` | builds the channel, the logic and the driver, runs the model bench for the codes and the whole transistor lane with PRBS7 at tt, then writes `doc/eye_tt.png` and `doc/channel_loss.png` |
 | `make test` | builds the same and runs the tests (`pytest tests`) |
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
-On 8 cores CI took 1406 s (23 minutes), most of it the three lane runs and the 31 impedance runs.
+The CI run of 20 December 2026 took 1418 s (24 minutes) from a clean clone on 8 cores.
+`doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
 
 ## Sign-off
 
@@ -89,12 +96,14 @@ reason. That list also holds every cell and fault not built yet.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parents `tx_lane` and `tx_cal`, and the driver netlister |
-| `benches/` | ngspice decks and the lane, impedance and calibration bench scripts with their measurements |
-| `rtl/` | the 16:8 serializer, its Yosys synthesis and SPICE converter |
+| `benches/` | ngspice decks and the lane, impedance, model and logic bench scripts with their measurements |
+| `rtl/` | tx_digital (16:8, sequencer, calibration search, PRBS, registers), its Yosys synthesis, the d_cosim wrapper, and the 16:8's SPICE converter |
+| `model/` | the real-number model around tx_digital and its parameter extraction |
 | `channel/` | channel writer, S-parameters and loss plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest, with `cases/` (own inputs) |
+| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
 | `doc/` | datasheet, design review, design notes and plots |
 
-The datasheet is `doc/datasheet.md`, the design review table `doc/design_review.rst`, and each
+The datasheet is `doc/datasheet.md`, the logic's ports, states and registers are in
+`doc/tx_digital.md`, the design review table is `doc/design_review.rst`, and each
 design failure met on the way has a short note in `doc/notes/`.

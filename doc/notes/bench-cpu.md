@@ -81,3 +81,34 @@ measured at DC, a run takes about 5,200 points (`imped-step.md`).
 | model bench and lane, KLU | 732 (65 model, 663 lane) | signoff sim, under load |
 
 The lane's profile and the solver options tried are in `lane-cpu.md`.
+
+## A whole CI run
+
+`.ci/run` on a clean clone with an empty HOME, 20 December 2026, on this 8-core machine with
+nothing else running: 1418 s in all, of which the build and `make test` took about 130 s, the
+spec check 1201 s and the two planted faults 82 s. The seconds below are each run's wall time
+inside the spec check (from its run folder's first file to its log), which is close to its CPU
+time because every run is one ngspice thread and about seven ran at a time.
+
+| Bench | Runs | Seconds, all runs | Longest run |
+|---|---|---|---|
+| lane | 3 | 2158 | 773 |
+| imped | 31 | 1479 | 56 |
+| retime | 3 | 1371 | 475 |
+| mux4 | 18 | 848 | 65 |
+| cal_cmp | 13 | 817 | 68 |
+| ckbuf | 3 | 718 | 248 |
+| predrv | 3 | 286 | 98 |
+| model | 3 | 209 | 76 |
+| ckmon | 3 | 195 | 71 |
+| cal_opamp_settle | 3 | 116 | 39 |
+| ckdiv | 3 | 64 | 22 |
+| logic | 1 | 53 | 53 |
+| cal_opamp_loop | 13 | 33 | 3 |
+| the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 |
+| all | 115 | 8394 | |
+
+Before these changes (analog ck312 in imped, the driver in its transient, 5 ps ckbuf and ckdiv,
+10 ps ckmon, the 4 µs cal_cmp ramp), `.ci/run` took 2822 s on an 8-core machine of this kind and
+3168 s in the project's recorded CI. The lane runs are now the longest path: the ss lane (773 s) starts with the
+model bench, and the spec check cannot end before it.
