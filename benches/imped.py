@@ -63,13 +63,13 @@ DEFAULT_STEP = 1e-9
 # segment holds one replica setting for at least its time, then goes on in chunks until both
 # conductances have settled.
 SEGMENTS = (("half", 200e-9), ("low", 100e-9), ("high", 100e-9))
-
-# driver settings of the DC deck: codes and the side that conducts
-DRIVER_SETTINGS = (("trimmed", "pu"), ("trimmed", "pd"), ("untrimmed", "pu"), ("untrimmed", "pd"))
 SETTLE_WINDOW = 40e-9
 SETTLE_LIMIT = 5e-5
 CHUNK = 50e-9
 MAX_CHUNKS = 40
+
+# driver settings of the DC deck: codes and the side that conducts
+DRIVER_SETTINGS = (("trimmed", "pu"), ("trimmed", "pd"), ("untrimmed", "pu"), ("untrimmed", "pd"))
 
 # logic outputs in the wrapper's order; the first seventeen drive tx_cal
 OUTPUTS = (["cal_en", "cal_win1", "cal_win2", "cal_clk", "cal_rst"]

@@ -183,8 +183,8 @@ xmrhd hpd rstd vzero vss sg13_lv_nmos w=20u l=0.13u as=5.8p ad=5.8p ps=40.58u pd
 * reset level, 2/7 of vdd behind 35 ohm: 24 ohm units, 7 mA while enabled
 * Each reset dumps the four caps' charge here, and that charge follows the last decision.
 * Behind 300 ohm the level was still 13 mV off when the reset ended, so the same code read up
-* to 1.7 mV apart from frame to frame at ss. At 35 ohm the 16 ns reset is over seven time
-* constants long.
+* to 1.7 mV apart from frame to frame at ss. At 35 ohm the 16 ns reset lasts about six time
+* constants of the caps.
 xmzs vtop enb vdd vdd sg13_lv_pmos w=20u l=0.13u m=9 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 xrz1 vtop vz5 vss rppd w=4u l=3u m=9
 xrz2 vz5 vz4 vss rppd w=4u l=3u m=9
