@@ -80,7 +80,8 @@ Two commands set up a fresh clone and run it:
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
-The CI run of 20 December 2026 took 1418 s (24 minutes) from a clean clone on 8 cores.
+The CI run of 20 December 2026 took 1418 s (24 minutes) from a clean clone on 8 cores, and a
+rerun of the final commit the same day 1587 s with the same figures.
 `doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
 
 ## Sign-off

@@ -111,4 +111,5 @@ time because every run is one ngspice thread and about seven ran at a time.
 Before these changes (analog ck312 in imped, the driver in its transient, 5 ps ckbuf and ckdiv,
 10 ps ckmon, the 4 µs cal_cmp ramp), `.ci/run` took 2822 s on an 8-core machine of this kind and
 3168 s in the project's recorded CI. The lane runs are now the longest path: the ss lane (773 s) starts with the
-model bench, and the spec check cannot end before it.
+model bench, and the spec check cannot end before it. A rerun of the final commit, whose
+changes after this run were comments and documents, took 1587 s and printed the same values.
