@@ -17,8 +17,9 @@ build/venv/.done:
 -include circuits/circuits.mk
 -include benches/benches.mk
 -include model/model.mk
+-include layout/layout.mk
 
-build: venv channel rtl driver
+build: venv channel rtl driver layout
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -12,3 +12,20 @@ lane-standin: venv
 
 lane-eye: venv
 	$(PYTHON) benches/plot_eye.py $(EYE_DATA) $(EYE_PNG)
+
+# block benches at the crossed corners, nominal, outside CI (doc/notes/crossed-corners.md)
+CROSSED_CONFIG = benches/crossed/crossed.toml
+CROSSED_DIR ?= build/crossed
+CROSSED_CORNERS ?= ss_cold,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs
+CROSSED_BENCHES ?= ckbuf ckdiv ckmon retime mux4 predrv replica_sweep slice_rv pad_cap driver_cap \
+	cal_opamp_loop cal_opamp_settle cal_integ cal_cmp imped model
+CROSSED_LANE_CORNERS ?= ss_cold,ff_hot_low
+
+.PHONY: crossed crossed-lane
+
+crossed: build
+	signoff sim $(CROSSED_CONFIG) $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--samples 0 -j 3 --out $(CROSSED_DIR)
+
+crossed-lane: build
+	signoff sim $(CROSSED_CONFIG) lane --corner $(CROSSED_LANE_CORNERS) -j 2 --out $(CROSSED_DIR)-lane

@@ -35,6 +35,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
+LANE = ROOT / "circuits" / "tx_lane.sp"
+
 LEAVES = ["ckbuf", "ckdiv", "ckmon", "ser16to8", "retime", "mux4", "predrv", "slice",
           "slice_half", "pad"]
 
@@ -126,7 +128,7 @@ def cell_includes(cells, standins, workdir):
         missing = [leaf for leaf in missing if leaf not in used]
     if missing:
         raise BenchError(f"no subcircuit for {', '.join(missing)}")
-    stdcells = stdcell_include(texts, workdir)
+    stdcells = stdcell_include(texts + [LANE.read_text()], workdir)
     if stdcells:
         files.insert(1, stdcells)
     return files, used
@@ -312,7 +314,7 @@ def run(args):
     if standin_cells:
         print(f"note: behavioural stand-ins for {', '.join(standin_cells)}")
     includes = [header] + cell_files
-    includes += [ROOT / "circuits" / "tx_lane.sp", driver, channel]
+    includes += [LANE, driver, channel]
 
     # XSPICE bridges add up to a time step of jitter, so stand-ins get a finer step.
     if any("adc_bridge" in Path(path).read_text() for path in cell_files):

@@ -8,6 +8,7 @@ module logic_tb;
     localparam real CK312_NS       = 3.2;
     localparam real WCLK_RETURN_NS = 1.0;
     localparam real CKMON_HALF_NS  = 6.4;
+    localparam real CKMON_FIRST_NS = 2.0;
 
     // counts of the tx_digital contract, in ck312 cycles
     localparam int RESET_COUNT        = 16;
@@ -131,15 +132,22 @@ module logic_tb;
     assign wclk_ret = wclk_stopped ? wclk_stop_level : wclk_late;
     assign lb8 = lb8_link ^ lb8_flip;
 
-    // gated-clock monitor: a divided gated phase while ck_en is high
+    // gated-clock monitor: a divided gated phase while ck_en is high, held low in reset while
+    // ck_en is low, so its first edge comes on the first gated rise after a restart
     function automatic bit ckmon_runs();
         return ckmon_kept_running || (ck_en === 1'b1 && !ckmon_kept_stopped);
     endfunction
 
+    always @(ck_en) if (ck_en !== 1'b1 && !ckmon_kept_running) ckmon = 1'b0;
+
     always begin
         if (ckmon_runs()) begin
-            #(CKMON_HALF_NS);
+            #(CKMON_FIRST_NS);
             if (ckmon_runs()) ckmon = ~ckmon;
+            while (ckmon_runs()) begin
+                #(CKMON_HALF_NS);
+                if (ckmon_runs()) ckmon = ~ckmon;
+            end
         end else begin
             @(ck_en or ckmon_kept_running or ckmon_kept_stopped);
         end

@@ -50,6 +50,10 @@ rpark park_src park 100
 xdut d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd_mux 0 mux4
 
 * 25 pre-drivers and their slices on each output, as on one side of the driver
+* The loads come in as schematics, so the mux's own configuration, whose one cell is the
+* drawn mux, simulates them too. Where they are cells, signoff supplies them instead.
+.include $ROOT/circuits/predrv.sp
+.include $ROOT/circuits/slice.sp
 cw_y y 0 50f
 cw_yb yb 0 50f
 xload_y y 0 0 gate_y vdd_load 0 predrv m=25

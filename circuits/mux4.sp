@@ -25,7 +25,6 @@ xmwy0d win_y_0 ckq_0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=
 xmwy0e0 win_y_0 ckq_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy0e1 win_y_0 ckq_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy0f win_y_0 d_0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_y_0 win_y_0 vss 1f
 
 xmwy1a win_y_1 ckq_1 win_y_1_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwy1b win_y_1_s1 ckq_0 win_y_1_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -34,7 +33,6 @@ xmwy1d win_y_1 ckq_1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=
 xmwy1e0 win_y_1 ckq_0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy1e1 win_y_1 ckq_0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy1f win_y_1 d_1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_y_1 win_y_1 vss 1f
 
 xmwy2a win_y_2 ckq_2 win_y_2_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwy2b win_y_2_s1 ckq_1 win_y_2_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -43,7 +41,6 @@ xmwy2d win_y_2 ckq_2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=
 xmwy2e0 win_y_2 ckq_1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy2e1 win_y_2 ckq_1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy2f win_y_2 d_2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_y_2 win_y_2 vss 1f
 
 xmwy3a win_y_3 ckq_3 win_y_3_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwy3b win_y_3_s1 ckq_2 win_y_3_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -52,7 +49,6 @@ xmwy3d win_y_3 ckq_3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=
 xmwy3e0 win_y_3 ckq_2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy3e1 win_y_3 ckq_2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwy3f win_y_3 d_3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_y_3 win_y_3 vss 1f
 
 * pair merge with park, y side
 * Each nand stack is built twice with the inputs swapped, so every window sees the same
@@ -68,7 +64,6 @@ xmay0f2 pair_y_0 win_y_0 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29
 xmay0g0 pair_y_0 win_y_1 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmay0g1 pair_y_0 win_y_1 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmay0g2 pair_y_0 win_y_1 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
-cw_pair_y_0 pair_y_0 vss 1.5f
 xmay1a pair_y_1 win_y_2 pair_y_1_s1 vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
 xmay1b pair_y_1_s1 win_y_3 vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
 xmay1c pair_y_1 win_y_3 pair_y_1_s2 vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
@@ -80,7 +75,6 @@ xmay1f2 pair_y_1 win_y_2 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29
 xmay1g0 pair_y_1 win_y_3 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmay1g1 pair_y_1 win_y_3 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmay1g2 pair_y_1 win_y_3 supply_y vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
-cw_pair_y_1 pair_y_1 vss 1.5f
 xmapy supply_y park vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.2u  $ wide, so park costs the opening edge little
 
 * pair nor and output inverter, y side
@@ -94,7 +88,6 @@ xmoye0 nor_y pair_y_1 nor_y_s2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.43
 xmoye1 nor_y pair_y_1 nor_y_s2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
 xmoyf0 nor_y_s2 pair_y_0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
 xmoyf1 nor_y_s2 pair_y_0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
-cw_nor_y nor_y vss 1f
 xmfya y nor_y vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.03p ad=1.01p ps=15.6u pd=7.81u  $ 25 pre-driver inputs and 50 fF of wire
 xmfyb0 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u  $ sets the opening path against the closing one for skew and duty
 xmfyb1 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
@@ -104,7 +97,6 @@ xmfyb4 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u 
 xmfyb5 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
 xmfyb6 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
 xmfyb7 y nor_y vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
-cw_y y vss 2f
 
 * window gates, yb side
 xmwyb0a win_yb_0 ckq_0 win_yb_0_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ three in series, four gates on each ckq pin
@@ -114,7 +106,6 @@ xmwyb0d win_yb_0 ckq_0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p p
 xmwyb0e0 win_yb_0 ckq_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb0e1 win_yb_0 ckq_3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb0f win_yb_0 db_0 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_yb_0 win_yb_0 vss 1f
 
 xmwyb1a win_yb_1 ckq_1 win_yb_1_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwyb1b win_yb_1_s1 ckq_0 win_yb_1_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -123,7 +114,6 @@ xmwyb1d win_yb_1 ckq_1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p p
 xmwyb1e0 win_yb_1 ckq_0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb1e1 win_yb_1 ckq_0 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb1f win_yb_1 db_1 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_yb_1 win_yb_1 vss 1f
 
 xmwyb2a win_yb_2 ckq_2 win_yb_2_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwyb2b win_yb_2_s1 ckq_1 win_yb_2_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -132,7 +122,6 @@ xmwyb2d win_yb_2 ckq_2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p p
 xmwyb2e0 win_yb_2 ckq_1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb2e1 win_yb_2 ckq_1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb2f win_yb_2 db_2 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_yb_2 win_yb_2 vss 1f
 
 xmwyb3a win_yb_3 ckq_3 win_yb_3_s1 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmwyb3b win_yb_3_s1 ckq_2 win_yb_3_s2 vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -141,7 +130,6 @@ xmwyb3d win_yb_3 ckq_3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p p
 xmwyb3e0 win_yb_3 ckq_2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb3e1 win_yb_3 ckq_2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.232p ps=1.93u pd=1.93u
 xmwyb3f win_yb_3 db_3 vdd vdd sg13_lv_pmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u
-cw_win_yb_3 win_yb_3 vss 1f
 
 * pair merge with park, yb side
 xmayb0a pair_yb_0 win_yb_0 pair_yb_0_s1 vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u  $ two stacks of two, each window in both places
@@ -155,7 +143,6 @@ xmayb0f2 pair_yb_0 win_yb_0 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=
 xmayb0g0 pair_yb_0 win_yb_1 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmayb0g1 pair_yb_0 win_yb_1 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmayb0g2 pair_yb_0 win_yb_1 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
-cw_pair_yb_0 pair_yb_0 vss 1.5f
 xmayb1a pair_yb_1 win_yb_2 pair_yb_1_s1 vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
 xmayb1b pair_yb_1_s1 win_yb_3 vss vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
 xmayb1c pair_yb_1 win_yb_3 pair_yb_1_s2 vss sg13_lv_nmos w=1.6u l=0.13u as=0.464p ad=0.464p ps=3.97u pd=3.97u
@@ -167,7 +154,6 @@ xmayb1f2 pair_yb_1 win_yb_2 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=
 xmayb1g0 pair_yb_1 win_yb_3 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmayb1g1 pair_yb_1 win_yb_3 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
 xmayb1g2 pair_yb_1 win_yb_3 supply_yb vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.32u pd=2.32u
-cw_pair_yb_1 pair_yb_1 vss 1.5f
 xmapyb supply_yb park vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.2u  $ wide, so park costs the opening edge little
 
 * pair nor and output inverter, yb side
@@ -181,7 +167,6 @@ xmoybe0 nor_yb pair_yb_1 nor_yb_s2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=
 xmoybe1 nor_yb pair_yb_1 nor_yb_s2 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
 xmoybf0 nor_yb_s2 pair_yb_0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
 xmoybf1 nor_yb_s2 pair_yb_0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.435p ad=0.435p ps=3.32u pd=3.32u
-cw_nor_yb nor_yb vss 1f
 xmfyba yb nor_yb vss vss sg13_lv_nmos w=7u l=0.13u ng=2 as=2.03p ad=1.01p ps=15.6u pd=7.81u  $ 25 pre-driver inputs and 50 fF of wire
 xmfybb0 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
 xmfybb1 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
@@ -191,12 +176,5 @@ xmfybb4 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.
 xmfybb5 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
 xmfybb6 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
 xmfybb7 yb nor_yb vdd vdd sg13_lv_pmos w=1.16u l=0.13u as=0.253p ad=0.169p ps=1.9u pd=1.27u
-cw_yb yb vss 2f
-
-* clock wiring
-cw_ckq_0 ckq_0 vss 3f
-cw_ckq_1 ckq_1 vss 3f
-cw_ckq_2 ckq_2 vss 3f
-cw_ckq_3 ckq_3 vss 3f
 
 .ends mux4

@@ -13,8 +13,11 @@ xckbuf_2 ck180 ck_en ckq_2 ckqb_2 vdd vss ckbuf
 xckbuf_3 ck270 ck_en ckq_3 ckqb_3 vdd vss ckbuf
 
 * gated-clock monitor on ckq_0
-* Each other phase carries a ckmon held in reset, so the four buffers see the same pin.
-xckmon ckq_0 rstb mon vdd vss ckmon
+* ckmon is held in reset while ck_en is low, so at wake mon toggles on the first ckq rise
+* instead of waiting up to four for its divider. Each other phase carries a ckmon held in
+* reset, so the four buffers see the same pin.
+xmon_reset mon_rstb rstb ck_en vdd vss sg13g2_and2_1
+xckmon ckq_0 mon_rstb mon vdd vss ckmon
 xckmon_dummy_1 ckq_1 vss mon_dummy_1 vdd vss ckmon
 xckmon_dummy_2 ckq_2 vss mon_dummy_2 vdd vss ckmon
 xckmon_dummy_3 ckq_3 vss mon_dummy_3 vdd vss ckmon

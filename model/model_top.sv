@@ -1,12 +1,13 @@
 // Lane model: tx_digital as written, with the calibration, driver and channel models and the
 // two signals that come back from outside the logic. wclk_ret is wclk through the core's launch
 // flop, and ckmon is the gated-clock monitor, a divided 625 MHz phase that toggles every 6.4 ns
-// while ck_en is high.
+// while ck_en is high and is held low while it is low.
 `timescale 1ns / 1ps
 
 module model_top #(
     parameter real WCLK_RETURN_NS = 1.0,
-    parameter real CKMON_HALF_NS  = 6.4
+    parameter real CKMON_HALF_NS  = 6.4,
+    parameter real CKMON_FIRST_NS = 2.0
 ) (
     input  logic        ck312,
     input  logic        rstb,
@@ -63,10 +64,16 @@ module model_top #(
     assign #(WCLK_RETURN_NS) wclk_ret = wclk;
 
     // gated-clock monitor
+    always @(ck_en) if (ck_en !== 1'b1) ckmon = 1'b0;
+
     always begin
         if (ck_en === 1'b1) begin
-            #(CKMON_HALF_NS);
+            #(CKMON_FIRST_NS);
             if (ck_en === 1'b1) ckmon = ~ckmon;
+            while (ck_en === 1'b1) begin
+                #(CKMON_HALF_NS);
+                if (ck_en === 1'b1) ckmon = ~ckmon;
+            end
         end else begin
             @(ck_en);
         end

@@ -1,6 +1,8 @@
-// Edge detector and activity flag for a synchronised toggling signal. The flag is running while
-// an edge came within the last WINDOW clock cycles, so a divided clock that toggles every few
-// cycles, with edges moved by a cycle through the synchroniser, reads as steadily running.
+// Edge detector and activity flag for a synchronised toggling signal. The flag is running from
+// the cycle in which an edge is seen until WINDOW clock cycles pass without one, so a divided
+// clock that toggles every few cycles, with edges moved by a cycle through the synchroniser, reads
+// as steadily running. The flag takes the edge itself, so a restarted clock is reported in the
+// same cycle as its first synchronised edge.
 `timescale 1ns / 1ps
 
 module toggle_monitor #(
@@ -19,7 +21,7 @@ module toggle_monitor #(
     logic [WIDTH-1:0] quiet;
 
     assign edge_seen = in ^ last;
-    assign running   = quiet < WIDTH'(WINDOW);
+    assign running   = edge_seen || quiet < WIDTH'(WINDOW);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

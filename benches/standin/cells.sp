@@ -54,6 +54,16 @@ aout [q3] [cmon] standin_dac
 xmon cmon mon vdd vss standin_drive gon=20m
 .ends ckmon
 
+* the kit's and2 that holds ckmon in reset while ck_en is low
+.subckt sg13g2_and2_1 x a b vdd vss
+cin_a a vss 2f
+cin_b b vss 2f
+ain [a b] [ad bd] standin_adc
+aand [ad bd] xd standin_and
+aout [xd] [cx] standin_dac
+xout cx x vdd vss standin_drive gon=5m
+.ends sg13g2_and2_1
+
 * ser16to8: wclk toggles on clk, the word is taken on the edge where wclk falls,
 * and the held high byte follows on the next edge
 .subckt ser16to8 clk rstb word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7

@@ -66,6 +66,8 @@ The mux4 rows have five mismatch samples at each corner, which adds about 15 run
 | imped, digital ck312, driver at DC | 31 | 46 | 60 | 61 | signoff sim (tt), imped.py on the ss and ff sample decks |
 | model (block decks 20 to 29, link extraction 16 to 26, Icarus 31 to 46, both eyes) | 3, and 3 more for the fault replica_copy_1to4 | 60 to 99 | 70 to 105 | 70 to 105 | signoff sim |
 | logic (block decks 47, 30 cases 79) | 1, and 1 more for the fault search_wrong_sense | 129 | | | signoff sim, no_corners |
+| deemph (model bench 80 to 90, then 16 decks of four operating points 82 to 87) | 3 | 167 | 172 | 183 | signoff sim |
+| wake (model bench 70 to 90, then the lane less its 16:8 with tx_digital co-simulated, 55.4 ns at a 40 ps step, 474 to 762) | 3 | 726 | 568 | 837 | signoff sim |
 
 imped cost most of CI while its time points came from the 50 ps edges of an analog ck312, about
 29 a cycle whatever the largest step. With ck312 made in the digital domain and the driver

@@ -35,7 +35,9 @@ need only reach the window gates before their window opens.
 | vdd, vss | supply | |
 
 Each ckq pin drives four window gates (14.0 µm of gate, about 23 fF) plus 3 fF of wire. Each
-d_k pin drives one window gate input and one data inverter, about 8 fF.
+d_k pin drives one window gate input and one data inverter, about 8 fF. These wire loads were
+the schematic's estimates. The drawn cell carries 13.5 to 17.9 fF of wiring on each ckq pin
+(`mux4-layout.md`).
 
 ## Results
 
