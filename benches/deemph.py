@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """De-emphasis bench: pre-drivers and slices of both sides at every FFE setting, 100 ohm load."""
 
-import argparse
 import math
-import os
 import re
 import resource
 import sys
@@ -138,25 +136,10 @@ def figures(table):
 
 
 def parse_args(argv):
-    environ = os.environ
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", default=environ.get("SIGNOFF_NETLIST"),
-                        help="leaf cells (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=environ.get("SIGNOFF_HEADER"),
-                        help="models, temperature and parameters (default $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=environ.get("SIGNOFF_DIR"),
-                        help="work folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environ.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--vref", type=float, default=float(environ.get("SIGNOFF_VREF", 0.6)))
-    parser.add_argument("--iref", type=float, default=float(environ.get("SIGNOFF_IREF", 100e-6)))
+    parser = lane.bench_parser(__doc__)
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
                         help="use these codes instead of the model's")
-    args = parser.parse_args(argv)
-    for name in ("cells", "header", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
-    return args
+    return lane.bench_args(parser, argv)
 
 
 def child_cpu():

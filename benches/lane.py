@@ -250,22 +250,37 @@ def word_margin(data, timing, vdd):
     return float(distance), float(ck312[0])
 
 
-def parse_args(argv):
+def bench_parser(description):
+    """A parser with the options that a command bench takes from signoff's environment."""
     environ = os.environ
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--cells", default=environ.get("SIGNOFF_NETLIST"),
                         help="leaf cells (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--standins",
-                        help="behavioural cells for the leaves that --cells does not define")
     parser.add_argument("--header", default=environ.get("SIGNOFF_HEADER"),
                         help="models, temperature and parameters (default $SIGNOFF_HEADER)")
     parser.add_argument("--dir", default=environ.get("SIGNOFF_DIR"),
                         help="work folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit")
     parser.add_argument("--corner", default=environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--vdd", type=float, default=float(environ.get("SIGNOFF_VDD", 1.2)))
     parser.add_argument("--vref", type=float, default=float(environ.get("SIGNOFF_VREF", 0.6)))
     parser.add_argument("--iref", type=float, default=float(environ.get("SIGNOFF_IREF", 100e-6)))
+    return parser
+
+
+def bench_args(parser, argv):
+    """Parsed arguments, with the cells, header and work folder given one way or the other."""
+    args = parser.parse_args(argv)
+    for name in ("cells", "header", "dir"):
+        if not getattr(args, name):
+            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    return args
+
+
+def parse_args(argv):
+    parser = bench_parser(__doc__)
+    parser.add_argument("--standins",
+                        help="behavioural cells for the leaves that --cells does not define")
+    parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit")
     parser.add_argument("--h", type=int, default=MISSION_SETTING, help="FFE setting")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
                         help="use these codes instead of the replica trim")
@@ -274,10 +289,7 @@ def parse_args(argv):
     parser.add_argument("--latency-max", type=float, default=12e-9,
                         help="longest time from bit 0's capture edge to the far end, seconds")
     parser.add_argument("--tmax", type=float, default=20e-12, help="largest time step, seconds")
-    args = parser.parse_args(argv)
-    for name in ("cells", "header", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    args = bench_args(parser, argv)
     if args.bits < stimulus.PRBS7_PERIOD:
         parser.error(f"at least {stimulus.PRBS7_PERIOD} bits must be compared")
     return args

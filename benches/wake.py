@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Wake bench: the transistor lane from idle to data at the pads, tx_digital co-simulated."""
 
-import argparse
 import os
-import re
 import subprocess
 import sys
 import time
@@ -352,25 +350,11 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
 
 
 def parse_args(argv):
-    environ = os.environ
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", default=environ.get("SIGNOFF_NETLIST"),
-                        help="leaf cells (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=environ.get("SIGNOFF_HEADER"),
-                        help="models, temperature and parameters (default $SIGNOFF_HEADER)")
-    parser.add_argument("--dir", default=environ.get("SIGNOFF_DIR"),
-                        help="work folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--corner", default=environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--vdd", type=float, default=float(environ.get("SIGNOFF_VDD", 1.2)))
-    parser.add_argument("--vref", type=float, default=float(environ.get("SIGNOFF_VREF", 0.6)))
-    parser.add_argument("--iref", type=float, default=float(environ.get("SIGNOFF_IREF", 100e-6)))
+    parser = lane.bench_parser(__doc__)
     parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
                         help="use these codes instead of the model's")
     parser.add_argument("--tmax", type=float, default=STEP, help="largest time step, seconds")
-    args = parser.parse_args(argv)
-    for name in ("cells", "header", "dir"):
-        if not getattr(args, name):
-            parser.error(f"--{name} or its SIGNOFF_ variable is needed")
+    args = lane.bench_args(parser, argv)
     if args.corner not in LOGIC_DELAY:
         parser.error(f"corner {args.corner} has no logic delay; {', '.join(LOGIC_DELAY)} have")
     if not 0 < args.tmax < min(LOGIC_DELAY.values()):

@@ -28,7 +28,7 @@ in this repository yet.
        counts half-slices (0 to 15, 0 to 8.52 dB, steps under 0.92 dB), so 6 dB is met at h = 13.
      - ``deemph`` bench at tt, ss and ff printing every setting; ``slice_rv`` sweep of one slice
        from 0.3 to 0.9 V, printed at the three corners
-     - ``slice_rv`` yes; ``deemph`` not yet (pending)
+     - yes; ``deemph`` gives 8.49 dB at h = 15 and steps up to 0.91 dB at ss
    * - R2
      - Time-outs in open-ended states park a working lane
      - A 16-bit time-out in mission or PRBS parks both pads after 210 us, and every later bit is
@@ -152,8 +152,9 @@ The findings and what was done about each are below.
      - loses eye width
      - The mux4 skew and duty rows run five mismatch samples at every corner. Larger merge and
        output stages with one-finger PMOS instances cut the spread of edge offsets from 3.75 to
-       2.2 ps, but one ss sample still gives 10.1 ps of skew and three give up to 13.1 ps of
-       duty error, so both rows stand in ``signoff/pending`` (``doc/notes/mux4-mismatch.md``).
+       2.2 ps. On the drawn and extracted cell the skew holds in every sample (8.2 ps at ss at
+       worst), and three ss samples give up to 13.6 ps of duty error, so that row stands in
+       ``signoff/pending`` (``doc/notes/mux4-mismatch.md``, ``doc/notes/mux4-layout.md``).
      - ``mux4`` with samples
      - yes, unmet
    * - L3
@@ -166,8 +167,9 @@ The findings and what was done about each are below.
        step (``doc/notes/imped-step.md``) and those of the clock and comparator benches; both
        searches share frames, and the lane's solver time was studied (``doc/notes/lane-cpu.md``).
        ``doc/notes/bench-cpu.md`` keeps the CPU seconds of each bench.
-     - CI wall time printed by ``.ci/run`` (1418 s on 8 cores, 20 December 2026); the table in
-       ``doc/notes/bench-cpu.md``
+     - CI wall time printed by ``.ci/run`` (1418 s on 8 cores, 20 December 2026, before the
+       wake and de-emphasis benches; 3051 s with them, on a slower run of the machine); the table
+       in ``doc/notes/bench-cpu.md``
      - yes
    * - N1
      - The no-flag cases of R5 lay outside the bank

@@ -84,34 +84,43 @@ measured at DC, a run takes about 5,200 points (`imped-step.md`).
 
 The lane's profile and the solver options tried are in `lane-cpu.md`.
 
-## A whole CI run
+## Whole CI runs
 
-`.ci/run` on a clean clone with an empty HOME, 20 December 2026, on this 8-core machine with
-nothing else running: 1418 s in all, of which the build and `make test` took about 130 s, the
-spec check 1201 s and the two planted faults 82 s. The seconds below are each run's wall time
-inside the spec check (from its run folder's first file to its log), which is close to its CPU
-time because every run is one ngspice thread and about seven ran at a time.
+`.ci/run` on a clean clone with an empty HOME, on this 8-core machine with nothing else running.
+The seconds below are each run's wall time inside the spec check (from its run folder's first
+file to its log), which is close to its CPU time because every run is one ngspice thread.
 
-| Bench | Runs | Seconds, all runs | Longest run |
-|---|---|---|---|
-| lane | 3 | 2158 | 773 |
-| imped | 31 | 1479 | 56 |
-| retime | 3 | 1371 | 475 |
-| mux4 | 18 | 848 | 65 |
-| cal_cmp | 13 | 817 | 68 |
-| ckbuf | 3 | 718 | 248 |
-| predrv | 3 | 286 | 98 |
-| model | 3 | 209 | 76 |
-| ckmon | 3 | 195 | 71 |
-| cal_opamp_settle | 3 | 116 | 39 |
-| ckdiv | 3 | 64 | 22 |
-| logic | 1 | 53 | 53 |
-| cal_opamp_loop | 13 | 33 | 3 |
-| the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 |
-| all | 115 | 8394 | |
+The first run (1418 s in all) was made on 20 December 2026 before the de-emphasis and wake
+benches and the drawn mux4: the build and `make test` took about 130 s, the spec check 1201 s and
+the two planted faults 82 s. A rerun of that commit took 1587 s and printed the same values.
 
-Before these changes (analog ck312 in imped, the driver in its transient, 5 ps ckbuf and ckdiv,
-10 ps ckmon, the 4 µs cal_cmp ramp), `.ci/run` took 2822 s on an 8-core machine of this kind and
-3168 s in the project's recorded CI. The lane runs are now the longest path: the ss lane (773 s) starts with the
-model bench, and the spec check cannot end before it. A rerun of the final commit, whose
-changes after this run were comments and documents, took 1587 s and printed the same values.
+The second run, of commit 5c53b53 later the same day, took 3051 s: about 270 s for the build
+and `make test`, 2583 s for the spec check of `signoff/inseries.toml`, 192 s for its three
+faults, and about 100 s for `signoff/mux4.toml` (DRC, LVS, PEX, the row at three corners and
+the layout fault). Its runs took 1.4 to 1.9 times as long as the same runs of the first, on
+benches that did not change (cal_cmp 817 against 1517 s, ckdiv 64 against 119 s), so the machine
+ran this one at a lower speed. signoff starts the runs in the order of the rows, so the two
+printed wake runs at tt and ff, then the last own rows, started 1704 s into the spec check and
+set its end. The own rows now begin with the wake, retime and ckbuf rows.
+
+| Bench | Runs | First run: seconds, all runs | Longest | Second run: seconds, all runs | Longest |
+|---|---|---|---|---|---|
+| lane | 3 | 2158 | 773 | 3187 | 1166 |
+| wake | 3 | | | 2393 | 850 |
+| imped | 31 | 1479 | 56 | 2053 | 84 |
+| retime | 3 | 1371 | 475 | 1956 | 666 |
+| cal_cmp | 13 | 817 | 68 | 1517 | 130 |
+| ckbuf | 3 | 718 | 248 | 1409 | 494 |
+| mux4 | 18 | 848 | 65 | 1284 | 90 |
+| deemph | 3 | | | 583 | 200 |
+| ckmon | 3 | 195 | 71 | 387 | 136 |
+| predrv | 3 | 286 | 98 | 373 | 128 |
+| model | 3 | 209 | 76 | 342 | 124 |
+| cal_opamp_settle | 3 | 116 | 39 | 226 | 79 |
+| ckdiv | 3 | 64 | 22 | 119 | 41 |
+| logic | 1 | 53 | 53 | 95 | 95 |
+| cal_opamp_loop | 13 | 33 | 3 | 60 | 6 |
+| the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 | 86 | 25 |
+| all | 115, 121 | 8394 | | 16070 | |
+
+The lane and wake runs are the longest paths, and each starts with the model bench.
