@@ -84,8 +84,10 @@ Two commands set up a fresh clone and run it:
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
 The CI run of 20 December 2026 on commit 5c53b53 took 3051 s (51 minutes) from a clean clone
-on 8 cores, with each bench run 1.4 to 1.9 times as long as in the run before it on the same
-machine.
+on 8 cores, and a rerun of commit 911e7a5, with the longest benches started first, took 2427 s
+(40 minutes) and printed the same values. Both ran at a lower machine speed than the run before
+them, whose unchanged benches took 1.4 to 1.9 times less time, so CI is over its 30 minute aim
+on this machine for now.
 `doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
 
 ## Sign-off

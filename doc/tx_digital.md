@@ -111,10 +111,12 @@ park is high in every state except MISSION and PRBS, and in MISSION it is high o
 watchdog has expired. An edge of wclk_ret releases it on the next cycle. cal_en is high in BIAS
 and CAL. ck_en is low in IDLE_ENTRY and IDLE only.
 
-The monitor counts as running while an edge of the synchronised ckmon came within the last 8
-ck312 cycles. The ckmon cell divides one quarter-rate phase by 8, so it toggles every 6.4 ns,
-about every second ck312 cycle, and a running monitor never drops out through the synchroniser.
-It reads stopped about 10 cycles after its last edge.
+The monitor counts as running from the cycle in which it sees an edge of the synchronised ckmon
+until 8 ck312 cycles pass without one. The ckmon cell divides one quarter-rate phase by 8, so it
+toggles every 6.4 ns, about every second ck312 cycle, and a running monitor never drops out
+through the synchroniser. In the lane the cell is held in reset while ck_en is low, so after a
+restart it toggles on the first gated edge. The monitor reads stopped about 10 cycles after its
+last edge.
 
 Idle is requested by setting CTRL.idle, and the sequencer takes the request in MISSION and at
 the end of FFE_LOAD. A request set during calibration therefore goes from FFE_LOAD straight to

@@ -103,6 +103,13 @@ ran this one at a lower speed. signoff starts the runs in the order of the rows,
 printed wake runs at tt and ff, then the last own rows, started 1704 s into the spec check and
 set its end. The own rows now begin with the wake, retime and ckbuf rows.
 
+A rerun with that order (commit 911e7a5, whose other changes were a shared argument parser for
+the command benches and documents) took 2427 s: 1892 s for the spec check, 221 s for the three
+faults, and the same values. Its lane runs took 2926 s, wake 2283 s, imped 1937 s, retime
+1841 s, mux4 1334 s, cal_cmp 1229 s, ckbuf 1154 s and deemph 501 s, so the machine was still
+slower than in the first run. CI stays over its 30 minute aim here. The wake runs at tt and ff,
+which only print, and the lane's model step are the largest items left to cut.
+
 | Bench | Runs | First run: seconds, all runs | Longest | Second run: seconds, all runs | Longest |
 |---|---|---|---|---|---|
 | lane | 3 | 2158 | 773 | 3187 | 1166 |

@@ -25,7 +25,9 @@ holds each slave high, so mon is low in either clock phase. A clock-high keeper 
 low meanwhile, so a release in the high phase moves nothing. After the release the first rising
 edge of ck takes mon high, and mon then toggles on the 5th, 9th and every fourth edge after.
 
-In tx_lane, ckmon sits on ckq_0 and its mon is a port of the lane. Each of ckq_1 to ckq_3 carries
+In tx_lane, ckmon sits on ckq_0 and its mon is a port of the lane. Its rstb is the kit's and2 of
+rstb and ck_en, so the cell is held in reset while the gated clock is off and toggles on the
+first edge after a restart (`wake-latency.md`). Each of ckq_1 to ckq_3 carries
 a second ckmon with rstb tied low. Its pin and its first-stage clock inverters switch exactly as
 in the one on ckq_0, so the four gated buffers stay equally loaded. The three held copies cost
 about 240 devices in the lane deck.

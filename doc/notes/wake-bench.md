@@ -93,7 +93,7 @@ tested in `tests/test_wake.py` with synthetic waveforms of known answer.
 
 ## Results
 
-From `signoff sim signoff/inseries.toml wake --corner C -j 1 --out build/lead/wake_C` on
+From `signoff sim signoff/inseries.toml wake --corner C -j 1 --out build/wake/C` on
 20 December 2026: the schematic lane with the extracted mux4, ckmon held in reset while ck_en
 is low, the monitor running in the cycle of its synchronised edge (`wake-latency.md`), largest
 step 40 ps.
