@@ -68,9 +68,9 @@ OBSERVED = ["state_3", "state_2", "state_1", "state_0", "running", "timeout", "h
 LOGIC_OUTPUTS = TO_LANE + OBSERVED
 
 VECTORS = (["v(pad_p)", "v(pad_n)", "v(ck312)", "v(xlane.ckq_0)", "v(mon)", "v(ck_en)",
-            "v(park)", "v(rstb)"]
+            "v(park)"]
            + [f"v({name}_logic)" for name in OBSERVED])
-NAMES = ["pad_p", "pad_n", "ck312", "ckq_0", "mon", "ck_en", "park", "rstb"] + OBSERVED
+NAMES = ["pad_p", "pad_n", "ck312", "ckq_0", "mon", "ck_en", "park"] + OBSERVED
 
 FIGURES = ("wake_ns", "wake_clock_ns", "wake_monitor_ns", "wake_park_ns")
 
