@@ -45,8 +45,9 @@ the six calibration frames (the comparators read valid in every frame) and FFE l
 mission, in about 3 ns of simulated time. The lane's clocks start at 0.8 ns and ckdiv and ckmon
 leave reset at 5.2 ns. At 5.9 ns, inside the high phase of the first ck0 rise after ckmon's
 reset, the wrapper writes CTRL.idle. The sequencer drops ck_en, so the gated phases stop after
-that one rise, and ckmon goes back into reset as ck_en falls. The sequencer reaches idle at once, with ck_en low and park
-high, because its monitor has not yet seen that edge. The fast clock runs on, so the monitor
+that one rise, which toggles mon, and ckmon goes back into reset as ck_en falls. The sequencer
+reaches idle at once, with ck_en low and park high, because its monitor has not yet seen that
+edge. The fast clock runs on, so the monitor
 takes the edge and is quiet again well before the first fall of ck312 after idle (7.4 to 7.5 ns),
 where the logic switches to ck312 for good. The bench checks that the logic took every ck312
 rise after the switch, that it shows idle, a quiet monitor and no time-out just before the
