@@ -1,6 +1,6 @@
 # inseries build and test entry points
 PYTHON ?= build/venv/bin/python
-VENV_PACKAGES = numpy scikit-rf matplotlib pytest
+VENV_PACKAGES = numpy scikit-rf matplotlib pytest pyibis-ami
 export TMPDIR ?= /tmp
 
 .PHONY: all venv build test lane signoff clean
@@ -18,8 +18,11 @@ build/venv/.done:
 -include benches/benches.mk
 -include model/model.mk
 -include layout/layout.mk
+-include ibis/ibis.mk
+-include flow/flow.mk
+-include ibis/ami.mk
 
-build: venv channel rtl driver layout
+build: venv channel rtl driver layout ibis ami
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -31,7 +34,8 @@ LANE_TT = build/signoff/inseries.sim.lane/spec/lane/tt
 lane: build
 	-signoff sim signoff/inseries.toml lane --corner tt
 	grep -q "^bit_errors = 0$$" $(LANE_TT)/command.log
-	$(PYTHON) benches/plot_eye.py $(LANE_TT)/far_end.npz doc/eye_tt.png
+	$(PYTHON) benches/plot_eye.py $(LANE_TT)/far_end.npz doc/eye_tt.png \
+		--title "far-end eye at tt, schematic lane, extracted mux4, make lane"
 	$(PYTHON) -m channel.plot build/channel/channel.s4p doc/channel_loss.png
 
 signoff: build

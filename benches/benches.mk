@@ -29,3 +29,23 @@ crossed: build
 
 crossed-lane: build
 	signoff sim $(CROSSED_CONFIG) lane --corner $(CROSSED_LANE_CORNERS) -j 2 --out $(CROSSED_DIR)-lane
+
+# wake bench at tt and ff, printed figures outside CI (doc/notes/wake-bench.md)
+WAKE_CORNERS_DIR ?= build/wake-corners
+
+.PHONY: wake-corners
+
+wake-corners: build
+	signoff sim signoff/inseries.toml wake --corner tt,ff -j 2 --out $(WAKE_CORNERS_DIR)
+
+# replica codes against time from the transistor trim at tt, plotted (doc/calibration_trace.png)
+CAL_TRACE_DIR ?= build/caltrace
+CAL_TRACE_PNG ?= doc/calibration_trace.png
+CAL_TRACE_RUN = signoff sim signoff/inseries.toml imped --corner tt --samples 0
+
+.PHONY: cal-trace
+
+cal-trace: venv rtl layout
+	$(CAL_TRACE_RUN) --out $(CAL_TRACE_DIR)
+	$(PYTHON) benches/plot_cal_trace.py $(CAL_TRACE_DIR)/spec/imped/tt/cal_trace.txt \
+		$(CAL_TRACE_PNG) --run "$(CAL_TRACE_RUN), commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"

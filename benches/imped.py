@@ -7,6 +7,7 @@ about a third of every time point.
 """
 
 import argparse
+import os
 import re
 import resource
 import subprocess
@@ -16,8 +17,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "circuits"))
 
+import numpy as np  # noqa: E402
+
 import calibrate  # noqa: E402
 import driver_netlist  # noqa: E402
+import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -101,6 +105,20 @@ FRAME_FIELDS = (["index", "time", "volts_pu", "volts_pd", "q_pu", "q_pd", "valid
 
 # a logic level is within this fraction of vdd from its rail
 LEVEL_MARGIN = 0.2
+
+# trim trace: the logic's replica and driver lines and flags against time, written by ngspice,
+# and the codes at each change, which the bench keeps in the run folder
+TRACE_DATA = "cal_trace.data"
+TRACE_FILE = "cal_trace.txt"
+TRACE_LINES = (REPLICA_LINES + [f"pub_{k}" for k in range(BITS)] + [f"pd_{k}" for k in range(BITS)]
+               + ["cal_en", "cal_done", "cal_fail_pu", "cal_fail_pd", "timeout"])
+TRACE_FIELDS = ["code_pu", "half_pu", "code_pd", "half_pd", "driver_pu", "driver_pd",
+                "cal_en", "cal_done", "cal_fail_pu", "cal_fail_pd", "timeout"]
+TRACE_CODES = ["code_pu", "code_pd", "driver_pu", "driver_pd"]
+
+# A value held for less than this is a bus still switching: the lines' 50 ps edges cross
+# vdd / 2 at slightly different time points.
+TRACE_HOLD = 0.5e-9
 
 
 def compile_logic(workdir):
@@ -363,6 +381,9 @@ def control(vdd, step):
         f"tran 0.1n {end:.6g} 0 {step:.6g}",
     ]
     lines += trim_control(vdd)
+    lines += ["", "* the logic's codes and flags against time", "set wr_singlescale",
+              "set wr_vecnames",
+              f"wrdata {TRACE_DATA} " + " ".join(f"v({name}_logic)" for name in TRACE_LINES)]
 
     # codes in use, pub active low
     lines += ["", "* the logic's codes, and the levels it leaves on the lines the bench takes over",
@@ -598,6 +619,7 @@ def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
     deck = build_deck(header, netlist, corner_params, Path(image.name), step)
     text = calibrate.run_deck(deck, workdir, name="imped")
     _, frames, trim = parse_trim(text, vdd)
+    keep_trace(workdir, vdd)
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", text, re.MULTILINE)
 
     codes = {"pu": trim["code_pu"], "pd": trim["code_pd"]}
@@ -607,6 +629,100 @@ def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     result, frames = parse_run(text, driver_text, vdd)
     return result, frames, cpu, int(points.group(1)) if points else None
+
+
+def decode_trace(data, vdd):
+    """Replica and driver codes, half legs and flags at each change of the logic's lines and
+    at the last time point, as (time, values) pairs.
+
+    data holds the time and each of TRACE_LINES in volts. Each line is read against vdd / 2.
+    A value held for less than TRACE_HOLD is left out, except the last.
+    """
+    time = data.get("time")
+    if time is None:
+        raise SimulationError("trace: no time")
+    bits = {}
+    for name in TRACE_LINES:
+        try:
+            _, volts = measure.check_waveform(time, data.get(name), f"trace line {name}")
+        except measure.MeasureError as error:
+            raise SimulationError(str(error)) from error
+        bits[name] = (volts > vdd / 2).astype(int)
+    columns = {
+        "code_pu": sum((1 - bits[f"rep_pub_{k}"]) << k for k in range(BITS)),
+        "half_pu": 1 - bits["rep_halfb"],
+        "code_pd": sum(bits[f"rep_pd_{k}"] << k for k in range(BITS)),
+        "half_pd": bits["rep_half"],
+        "driver_pu": sum((1 - bits[f"pub_{k}"]) << k for k in range(BITS)),
+        "driver_pd": sum(bits[f"pd_{k}"] << k for k in range(BITS)),
+    }
+    columns.update({name: bits[name] for name in TRACE_FIELDS[6:]})
+    rows = np.stack([columns[name] for name in TRACE_FIELDS], axis=1)
+    time = np.asarray(time, dtype=float)
+
+    starts = np.concatenate(([0], np.nonzero(np.any(rows[1:] != rows[:-1], axis=1))[0] + 1))
+    ends = np.append(time[starts[1:]], time[-1])
+    kept = [k for k, start in enumerate(starts)
+            if k == len(starts) - 1 or ends[k] - time[start] >= TRACE_HOLD]
+    changes = []
+    for k in kept:
+        values = tuple(int(value) for value in rows[starts[k]])
+        if not changes or changes[-1][1] != values:
+            changes.append((float(time[starts[k]]), values))
+    if changes[-1][0] < time[-1]:
+        changes.append((float(time[-1]), changes[-1][1]))
+    return changes
+
+
+def write_trace(path, changes, title):
+    """The trace as text: a title line, the field names, then one line a change."""
+    lines = [f"# {title}", "time_us " + " ".join(TRACE_FIELDS)]
+    lines += [f"{time * 1e6:.6f} " + " ".join(str(value) for value in values)
+              for time, values in changes]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_trace(path):
+    """Title, times in seconds and a column of values for each field of a written trace."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from error
+    if len(lines) < 3 or not lines[0].startswith("# ") \
+            or lines[1].split() != ["time_us"] + TRACE_FIELDS:
+        raise SimulationError(f"{path}: no title, field names and changes")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[2:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable change ({error})") from error
+    if table.ndim != 2 or table.shape[1] != len(TRACE_FIELDS) + 1:
+        raise SimulationError(f"{path}: changes of unequal length")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise SimulationError(f"{path}: times that are not finite and increasing")
+    codes = [TRACE_FIELDS.index(name) + 1 for name in TRACE_CODES]
+    flags = [k + 1 for k, name in enumerate(TRACE_FIELDS) if name not in TRACE_CODES]
+    if np.any(table[:, 1:] != np.round(table[:, 1:])) or np.any(table[:, 1:] < 0) \
+            or np.any(table[:, codes] > TOP_CODE) or np.any(table[:, flags] > 1):
+        raise SimulationError(f"{path}: a code outside 0..{TOP_CODE} or a flag other than 0 or 1")
+    columns = {name: table[:, k + 1].astype(int) for k, name in enumerate(TRACE_FIELDS)}
+    return lines[0][2:], table[:, 0] * 1e-6, columns
+
+
+def keep_trace(workdir, vdd):
+    """Reads ngspice's trace of the trim and writes its changes into the run folder."""
+    try:
+        data = measure.read_wrdata(Path(workdir) / TRACE_DATA, TRACE_LINES)
+    except measure.MeasureError as error:
+        raise SimulationError(f"trace: {error}") from error
+    changes = decode_trace(data, vdd)
+    corner = os.environ.get("SIGNOFF_CORNER") or "unknown corner"
+    seed = os.environ.get("SIGNOFF_SEED")
+    title = (f"imped trim, {corner}, vdd {vdd:g} V, temperature "
+             f"{os.environ.get('SIGNOFF_TEMP') or 'unknown'} C, "
+             + (f"mismatch seed {seed}" if seed else "no mismatch"))
+    write_trace(Path(workdir) / TRACE_FILE, changes, title)
+    (Path(workdir) / TRACE_DATA).unlink()
+    return changes
 
 
 def frame_report(frames):

@@ -21,7 +21,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "circuits"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import budget  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 from driver_netlist import write_driver  # noqa: E402
@@ -31,6 +33,7 @@ MISSION_SETTING = 8
 SER16TO8 = ROOT / "build" / "rtl" / "ser16to8.sp"
 CHANNEL = ROOT / "build" / "channel" / "channel.sp"
 MODEL_BENCH = ROOT / "benches" / "model.py"
+AMI_EYE = ROOT / "ibis" / "ami_eye.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
@@ -40,9 +43,14 @@ LANE = ROOT / "circuits" / "tx_lane.sp"
 LEAVES = ["ckbuf", "ckdiv", "ckmon", "ser16to8", "retime", "mux4", "predrv", "slice",
           "slice_half", "pad"]
 
+# tx_lane's supply ports, vdd_<group>, each fed through its own sense source
+SUPPLY_GROUPS = ["ckbuf", "ckdiv", "ckmon", "ser16to8", "retime", "mux4", "driver"]
+
 # far-end vectors written by ngspice, in this order
-VECTORS = ["v(far_p)", "v(far_n)", "i(vlane)", "v(xlane.ck312)", "v(wclk)"]
-NAMES = ["far_p", "far_n", "supply_current", "ck312", "wclk"]
+VECTORS = (["v(far_p)", "v(far_n)", "i(vlane)", "v(xlane.ck312)", "v(wclk)"]
+           + [f"i(vsense_{group})" for group in SUPPLY_GROUPS])
+NAMES = (["far_p", "far_n", "supply_current", "ck312", "wclk"]
+         + [f"supply_{group}" for group in SUPPLY_GROUPS])
 
 STANDIN_TMAX = 5e-12
 
@@ -177,12 +185,20 @@ def lane_deck(args, timing, words, includes, code_pu, code_pd, stop, datafile):
     ports = ([f"word_{k}" for k in range(stimulus.WORD_BITS)] + list(stimulus.PHASES)
              + ["rstb", "ck_en", "park"]
              + [f"pub_{k}" for k in range(CODE_BITS)] + [f"pd_{k}" for k in range(CODE_BITS)]
-             + ["pad_p", "pad_n", "wclk", "mon", "vdd", "0"])
+             + ["pad_p", "pad_n", "wclk", "mon"]
+             + [f"vdd_{group}" for group in SUPPLY_GROUPS] + ["0"])
     lines = ["* inseries lane, PRBS7 through pads and channel", ""]
     lines += [f".include {path}" for path in includes]
 
     lines += ["", "* supplies: the lane's own, and the far-end pads'",
-              "vlane vdd 0 {vdd}", "vfar vdd_far 0 {vdd}", ""]
+              "vlane vdd_source 0 {vdd}", "vfar vdd_far 0 {vdd}"]
+    # The node between vlane and the sense sources joins only voltage sources, and at ff the
+    # transient then crawled at 0.1 ps steps. 1 mohm in series gives the node a conductance and
+    # drops 15 uV at the lane's mean current.
+    lines += ["rlane vdd_source vdd 1m", ""]
+    lines += ["* the lane's supply groups, each through its own sense source"]
+    lines += [f"vsense_{group} vdd vdd_{group} 0" for group in SUPPLY_GROUPS]
+    lines += [""]
     lines += stimulus.bench_sources(timing, words, stop)
 
     lines += ["", "* mission: clocks on, driver out of park, trimmed codes"]
@@ -354,8 +370,10 @@ def run(args):
 
     window_start = result.sample_time + (args.warmup - 0.5) * stimulus.UI
     window_stop = window_start + args.bits * stimulus.UI
-    per_bit = measure.energy_per_bit(data["time"], -data["supply_current"], args.vdd,
-                                     window_start, window_stop, args.bits)
+    per_bit, group_per_bit = measure.energy_split(
+        data["time"], -data["supply_current"],
+        {group: data[f"supply_{group}"] for group in SUPPLY_GROUPS},
+        args.vdd, window_start, window_stop, args.bits)
 
     np.savez_compressed(workdir / "far_end.npz", time=data["time"], differential=differential,
                         sample_time=result.sample_time, ui=stimulus.UI, first_bit=args.warmup,
@@ -371,11 +389,49 @@ def run(args):
     print(f"bits_compared = {result.bits_compared}")
     print(f"eye_height_mv = {result.eye_height * 1e3:.1f}")
     print(f"eye_width_ui = {result.eye_width_ui:.3f}")
+    print("note: energy from the lane's supply over the compared bits, split by tx_lane's "
+          "supply ports. tx_cal is not in tx_lane and is powered down in mission, so the "
+          "calibration is in none of these figures")
     print(f"energy_pj_bit = {per_bit * 1e12:.3f}")
+    for group in SUPPLY_GROUPS:
+        print(f"energy_{group}_pj_bit = {group_per_bit[group] * 1e12:.3f}")
     print(f"code_pu = {code_pu}")
     print(f"code_pd = {code_pd}")
     print(f"h = {args.h}")
     model_comparison(model_figures, result.eye_height, args.h)
+    ami_comparison(args.corner, bits, args.warmup, args.bits, result.eye_height, args.h)
+    budget_comparison(model_figures, workdir / "model", code_pu, code_pd, args.h)
+
+
+def budget_comparison(model_figures, model_dir, code_pu, code_pd, h):
+    """Prints the link budget's eye from the model's driver tables, at the lane's codes and h."""
+    if model_figures is None:
+        print("note: no model run, so no budget_eye_mv")
+        return
+    try:
+        tables = budget.load_tables(model_dir / "link" / "link_tables.json")
+        eye = budget.far_end_eye(tables, code_pu, code_pd, h)
+    except budget.BudgetError as error:
+        raise BenchError(f"link budget: {error}") from error
+    print(f"budget_eye_mv = {eye * 1e3:.1f}")
+
+
+def ami_comparison(corner, bits, first, count, eye_height, h):
+    """Prints the IBIS-AMI eye height of the bits sent and its error against the lane's."""
+    spec = importlib.util.spec_from_file_location("ami_eye", AMI_EYE)
+    ami_eye = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ami_eye)
+    try:
+        column = ami_eye.corner_column(corner)
+        ami_result, _ = ami_eye.eye(ami_eye.IBIS, column, bits, first, count, h)
+    except (ami_eye.AmiEyeError, ami_eye.link.LinkError) as error:
+        raise BenchError(f"IBIS-AMI eye: {error}") from error
+    print(f"note: IBIS-AMI eye from {ami_eye.IBIS.name} ({column}) and the AMI FFE at h = {h}")
+    print(f"ami_eye_height_mv = {ami_result.eye_height * 1e3:.1f}")
+    if eye_height <= 0:
+        print("note: the lane's eye is closed, so no ami_eye_error_pct")
+        return
+    print(f"ami_eye_error_pct = {100 * abs(ami_result.eye_height - eye_height) / eye_height:.2f}")
 
 
 def model_comparison(model_figures, eye_height, h):

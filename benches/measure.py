@@ -16,6 +16,9 @@ class AlignmentError(MeasureError):
 # correlation of the received samples with the sent bits, over the sum of their magnitudes
 ALIGN_MIN = 0.5
 
+# share of the supply's energy by which its groups may miss it, the printed figure's rounding
+SPLIT_TOLERANCE = 1e-4
+
 
 @dataclass
 class LinkResult:
@@ -186,6 +189,26 @@ def energy_per_bit(time, current, voltage, start, stop, bits):
     time, current = check_waveform(time, current, "supply current")
     voltage = np.broadcast_to(np.asarray(voltage, dtype=float), current.shape)
     return energy(time, current * voltage, start, stop) / bits
+
+
+def energy_split(time, total, groups, voltage, start, stop, bits, tolerance=SPLIT_TOLERANCE):
+    """Energy per bit of a supply and of each group it feeds, in joules.
+
+    total and each group's current are in amperes out of the supply. The groups must add up to
+    the supply within tolerance of its energy, or a load sits outside the sense sources.
+    """
+    if not groups:
+        raise MeasureError("energy split needs at least one group")
+    whole = energy_per_bit(time, total, voltage, start, stop, bits)
+    if not whole > 0:
+        raise MeasureError(f"supply energy {whole:.4g} J per bit is not positive")
+    parts = {name: energy_per_bit(time, current, voltage, start, stop, bits)
+             for name, current in groups.items()}
+    mismatch = sum(parts.values()) - whole
+    if abs(mismatch) > tolerance * whole:
+        raise MeasureError(f"the groups add up to {sum(parts.values()):.6g} J per bit, the supply "
+                           f"gave {whole:.6g} J per bit ({100 * mismatch / whole:+.3f} %)")
+    return whole, parts
 
 
 def read_wrdata(path, names):

@@ -2,6 +2,7 @@
 """Far-end eye of a saved lane waveform, as a PNG."""
 
 import argparse
+import io
 import sys
 
 import matplotlib
@@ -9,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 
 def load(path):
@@ -42,8 +44,13 @@ def plot(data, output, title):
     axes.set_title(title or f"far-end eye, {count} bits")
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(output)
+
+    # A palette of 128 colours keeps the many faint traces under 100 kB.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    image = Image.open(buffer).convert("RGB")
+    image.quantize(colors=128, method=Image.Quantize.FASTOCTREE).save(output, optimize=True)
 
 
 def main(argv=None):

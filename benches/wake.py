@@ -219,7 +219,8 @@ def logic_state(data, at, vdd):
 
 
 def wake_lane(text):
-    """tx_lane without its 16:8, and its ports: the words go, and ck312 and d8 come out.
+    """tx_lane without its 16:8, and its ports: the words and the 16:8's supply go, and ck312
+    and d8 come out.
 
     The lane's text is reused as it stands, less the ser16to8 instance, whose logic runs in the
     co-simulated tx_digital. ngspice joins no outer line to a node inside a subcircuit, so the
@@ -250,10 +251,12 @@ def wake_lane(text):
     if missing:
         raise BenchError(f"the 16:8 in tx_lane does not reach {', '.join(missing)}")
 
-    ports = [port for port in statements[heads[0]][1].split()[2:] if not port.startswith("word_")]
-    ports += outputs
     body = [line for k, (group, _) in enumerate(statements)
             if heads[0] < k < ends[0] and k != serializers[0] for line in group]
+    named = {token for line in body for token in line.lstrip("+").split()}
+    ports = [port for port in statements[heads[0]][1].split()[2:]
+             if not port.startswith("word_") and (port in named or not port.startswith("vdd"))]
+    ports += outputs
     header = [".subckt tx_lane_wake " + " ".join(ports[:12])]
     header += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)]
     text = "\n".join(header + body + [".ends tx_lane_wake"]) + "\n"
@@ -327,7 +330,12 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
               + " ".join(f"{name}_logic" for name in LOGIC_OUTPUTS) + "] logic_out"]
     lines += [f"r{name} {name}_logic {name} {stimulus.SOURCE_OHMS}" for name in TO_LANE]
 
-    nodes = ["0" if port == "vss" else port for port in ports]
+    # every supply group of the lane from the one supply
+    rails = {"vss": "0", **{f"vdd_{group}": "vdd" for group in lane.SUPPLY_GROUPS}}
+    unfed = [port for port in ports if port.startswith("vdd") and port not in rails]
+    if unfed:
+        raise BenchError(f"no supply for the lane's {', '.join(unfed)}")
+    nodes = [rails.get(port, port) for port in ports]
     lines += ["", "* lane, its 16:8 in the logic", "xlane " + " ".join(nodes[:12])]
     lines += ["+ " + " ".join(nodes[start:start + 12]) for start in range(12, len(nodes), 12)]
     lines[-1] += " tx_lane_wake"

@@ -213,3 +213,59 @@ The findings and what was done about each are below.
        bench at every corner, as the own row start_mission.
      - ``model`` at tt, ss and ff
      - yes
+
+Third round
+-----------
+
+Once the flow, the IBIS-AMI model and the link budget were built, one reviewer with no part in
+them read the specification, the plan, ``flow/``, ``ibis/``, ``model/budget.py`` and
+``model/bathtub.py`` with their notes. The routed design's timing was rerun from its database
+in separate OpenROAD sessions (the same slacks to the printed digit), the AMI library was
+driven through ctypes, and the budget's eye was recomputed by hand. No circuit was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 10 22 16 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - F1
+     - A derate on library cells would override the bench's 5 % unseen
+     - With ``set_timing_derate -late -cell_delay 1.0 [get_lib_cells */*]`` and its early twin
+       added to a copy of the SDC, setup at the slow library moved from −0.635 to −0.482 ns,
+       while ``write_sdc`` kept only the global lines and ``derate_pct`` still read 5.
+     - hides a failure
+     - The flow bench refuses an SDC that sets a derate, and the reader fails on any derate
+       line that it can't parse.
+     - ``tests/test_flow.py``: derate on cells, SDC with its own derate
+     - yes
+   * - F2
+     - An unconstrained port drops out of the slack unseen
+     - With ``lb8[*]`` taken out of the input delays, hold at the slow library moved from 0.178 to
+       0.264 ns with no error. ``check_setup`` listed the eight inputs.
+     - hides a failure
+     - The timing session runs ``check_setup -verbose``, and the bench fails on any finding
+       apart from the forwarded clocks wclk and cal_clk.
+     - ``flow`` bench; ``tests/test_flow.py`` constraint checks
+     - yes
+   * - F3
+     - The .ami's AMI_Version did not match the .ibs
+     - AMI_Version "7.0" beside ``[IBIS Ver] 5.0``. AMI_Version is required from IBIS 5.1 on and
+       must not appear in a 5.0 file, so a strict channel tool may refuse the model.
+     - interoperability
+     - The writer now writes ``[IBIS Ver] 7.0``.
+     - ``tests/test_ibis.py``: the two versions compared
+     - yes
+   * - F4
+     - AMI_Init refuses a bit time that is not a whole number of sample intervals
+     - 400 ps with a 3 ps sample interval returns an error. IBIS-AMI does not require it.
+     - interoperability
+     - The restriction is stated in the .ami's description and in the datasheet. A fractional
+       post-tap delay was not built.
+     - ``tests/test_ami.py``: the refusal
+     - yes

@@ -154,7 +154,12 @@ module tx_digital #(
         .byte_in(lb8_held), .locked(prbs_locked), .errors(prbs_errors)
     );
 
-    assign d8 = prbs_run ? prbs_byte : ser_d8;
+    // The retimer takes d8 on the fall of ck312 from its own clock pin, so d8 leaves from flops
+    // with the select in front of them, a ck312 cycle after the serializer and the generator.
+    always_ff @(posedge ck312 or negedge rst_n) begin
+        if (!rst_n) d8 <= '0;
+        else        d8 <= prbs_run ? prbs_byte : ser_d8;
+    end
 
     tx_registers registers (
         .clk(ck312), .rst_n(rst_n),

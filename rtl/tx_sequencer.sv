@@ -65,7 +65,8 @@ module tx_sequencer #(
 
     logic [3:0]             state_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
-    logic [COUNT_WIDTH-1:0] prbs_cycles;
+    logic [COUNT_WIDTH-1:0] prbs_cycles, prbs_last;
+    logic                   count_reload, count_last, count_expired;
     logic [1:0]             settle;
     logic                   stalled, stalled_next;
     logic                   timeout_event, stale_event;
@@ -75,8 +76,25 @@ module tx_sequencer #(
         return COUNT_WIDTH'(cycles - 1);
     endfunction
 
+    // last count of each state
+    function automatic logic [COUNT_WIDTH-1:0] final_count(input logic [3:0] of_state,
+                                                           input logic [COUNT_WIDTH-1:0] prbs);
+        case (of_state)
+            RESET:      return last(RESET_COUNT);
+            BIAS:       return last(BIAS_COUNT);
+            FFE_LOAD:   return last(FFE_LOAD_COUNT);
+            MISSION:    return last(MISSION_TIMEOUT);
+            PRBS:       return prbs;
+            IDLE_ENTRY: return last(IDLE_ENTRY_TIMEOUT);
+            IDLE:       return last(IDLE_COUNT);
+            WAKE:       return last(WAKE_TIMEOUT);
+            default:    return COUNT_MAX;
+        endcase
+    endfunction
+
     assign both_valid   = valid_pu && valid_pd;
     assign prbs_cycles  = COUNT_WIDTH'(prbs_len) * COUNT_WIDTH'(PRBS_UNIT);
+    assign prbs_last    = prbs_cycles - 1'b1;
     assign decide       = state == CAL && frame_last && both_valid;
     assign search_clear = state == BIAS;
     assign load_codes   = state == FFE_LOAD;
@@ -94,10 +112,10 @@ module tx_sequencer #(
 
         case (state)
             RESET:
-                if (count == last(RESET_COUNT)) state_next = BIAS;
+                if (count_last) state_next = BIAS;
 
             BIAS:
-                if (count == last(BIAS_COUNT)) state_next = CAL;
+                if (count_last) state_next = CAL;
 
             CAL:
                 if (frame_last) begin
@@ -110,7 +128,7 @@ module tx_sequencer #(
                 end
 
             FFE_LOAD:
-                if (count == last(FFE_LOAD_COUNT)) begin
+                if (count_last) begin
                     // An idle asked for during calibration goes straight on, so park never drops.
                     if (idle) state_next = IDLE_ENTRY;
                     else if (prbs) state_next = PRBS;
@@ -124,29 +142,29 @@ module tx_sequencer #(
                     state_next  = BIAS;
                 end else if (idle) begin
                     state_next = IDLE_ENTRY;
-                end else if (!wclk_edge && count >= last(MISSION_TIMEOUT)) begin
+                end else if (!wclk_edge && count_expired) begin
                     timeout_event = !stalled;
                     stalled_next  = 1'b1;
                 end
 
             PRBS:
-                if (prbs_len == 8'd0 || count == prbs_cycles - 1'b1) state_next = MISSION;
+                if (prbs_len == 8'd0 || count_last) state_next = MISSION;
 
             IDLE_ENTRY:
                 if (!ckmon_running) begin
                     state_next = IDLE;
-                end else if (count == last(IDLE_ENTRY_TIMEOUT)) begin
+                end else if (count_last) begin
                     timeout_event = 1'b1;
                     state_next    = IDLE;
                 end
 
             IDLE:
                 if (!idle) state_next = WAKE;
-                else if (count == last(IDLE_COUNT)) stale_event = 1'b1;
+                else if (count_last) stale_event = 1'b1;
 
             WAKE:
                 if (ckmon_running && settle == 2'(WAKE_SETTLE - 1)) state_next = MISSION;
-                else if (count == last(WAKE_TIMEOUT)) timeout_event = 1'b1;
+                else if (count_last) timeout_event = 1'b1;
 
             HALT:
                 if (start) begin
@@ -158,26 +176,40 @@ module tx_sequencer #(
                 state_next = HALT;
         endcase
 
-        if (state_next != state || (state == MISSION && wclk_edge)) count_next = '0;
+        count_reload = state_next != state || (state == MISSION && wclk_edge);
+        if (count_reload) count_next = '0;
         else if (count != COUNT_MAX) count_next = count + 1'b1;
         else count_next = count;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= RESET;
-            count       <= '0;
-            settle      <= '0;
-            stalled     <= 1'b0;
-            timeout     <= 1'b0;
-            codes_stale <= 1'b0;
-            park        <= 1'b1;
-            ck_en       <= 1'b1;
-            cal_en      <= 1'b0;
+            state         <= RESET;
+            count         <= '0;
+            count_last    <= last(RESET_COUNT) == '0;
+            count_expired <= last(MISSION_TIMEOUT) == '0;
+            settle        <= '0;
+            stalled       <= 1'b0;
+            timeout       <= 1'b0;
+            codes_stale   <= 1'b0;
+            park          <= 1'b1;
+            ck_en         <= 1'b1;
+            cal_en        <= 1'b0;
         end else begin
             state   <= state_next;
             count   <= count_next;
             stalled <= stalled_next;
+
+            // The time-outs are compared a cycle ahead, so the state decode does not wait on the
+            // 21-bit compare. count_last holds count == the state's final count, and
+            // count_expired count >= the mission time-out's.
+            if (count_reload) begin
+                count_last    <= final_count(state_next, prbs_last) == '0;
+                count_expired <= last(MISSION_TIMEOUT) == '0;
+            end else begin
+                count_last    <= count == final_count(state, prbs_last) - 1'b1;
+                count_expired <= count >= last(MISSION_TIMEOUT) - 1'b1;
+            end
 
             // wake settling
             if (state == WAKE && ckmon_running) settle <= settle + 2'd1;

@@ -165,6 +165,74 @@ def test_energy_outside_the_waveform_fails(window, bits):
         measure.energy_per_bit(time, np.ones(101), 1.2, window[0], window[1], bits)
 
 
+def split_currents():
+    """A supply feeding a 1 mA clock group, a 10 uA monitor and a driver from 9 to 29 mA."""
+    time = np.linspace(0, 100e-9, 1001)
+    clock = np.full(len(time), 1e-3)
+    monitor = np.full(len(time), 10e-6)
+    driver = np.where(time > 50e-9, 29e-3, 9e-3) - monitor
+    return time, clock + driver + monitor, {"clock": clock, "monitor": monitor, "driver": driver}
+
+
+def test_energy_split_of_known_currents():
+    time, total, groups = split_currents()
+    # 20 ns at 10 mA, then 20 ns at 30 mA, from 1.2 V, over 100 bits
+    whole, parts = measure.energy_split(time, total, groups, 1.2, 30e-9, 70e-9, 100)
+    assert whole == pytest.approx(1.2 * (10e-3 + 30e-3) * 20e-9 / 100, rel=1e-3)
+    assert parts["clock"] == pytest.approx(1.2 * 1e-3 * 40e-9 / 100, rel=1e-3)
+    assert parts["monitor"] == pytest.approx(1.2 * 10e-6 * 40e-9 / 100, rel=1e-3)
+    assert parts["driver"] == pytest.approx(1.2 * (9e-3 + 29e-3 - 2 * 10e-6) * 20e-9 / 100,
+                                            rel=1e-3)
+    assert list(parts) == ["clock", "monitor", "driver"]
+
+
+@pytest.mark.parametrize("change", ["missing group", "small group missing", "group twice",
+                                    "sense reversed", "total halved"])
+def test_energy_split_that_does_not_add_up_fails(change):
+    time, total, groups = split_currents()
+    if change == "missing group":
+        del groups["clock"]
+    elif change == "small group missing":
+        # 0.05 % of the supply
+        del groups["monitor"]
+    elif change == "group twice":
+        groups["clock again"] = groups["clock"]
+    elif change == "sense reversed":
+        groups["clock"] = -groups["clock"]
+    else:
+        total = total / 2
+    with pytest.raises(measure.MeasureError):
+        measure.energy_split(time, total, groups, 1.2, 30e-9, 70e-9, 100)
+
+
+def test_energy_split_within_its_tolerance_passes():
+    time, total, groups = split_currents()
+    groups["driver"] = groups["driver"] * (1 + 0.5 * measure.SPLIT_TOLERANCE)
+    whole, parts = measure.energy_split(time, total, groups, 1.2, 30e-9, 70e-9, 100)
+    assert sum(parts.values()) > whole
+
+
+@pytest.mark.parametrize("change", ["no groups", "not finite", "short group", "absent group",
+                                    "supply sign", "no supply"])
+def test_garbled_energy_split_fails(change):
+    time, total, groups = split_currents()
+    if change == "no groups":
+        groups = {}
+    elif change == "not finite":
+        groups["driver"] = groups["driver"].copy()
+        groups["driver"][500] = np.nan
+    elif change == "short group":
+        groups["driver"] = groups["driver"][:-1]
+    elif change == "absent group":
+        groups["driver"] = None
+    elif change == "supply sign":
+        total, groups = -total, {name: -current for name, current in groups.items()}
+    else:
+        total = None
+    with pytest.raises(measure.MeasureError):
+        measure.energy_split(time, total, groups, 1.2, 30e-9, 70e-9, 100)
+
+
 def test_edges_of_a_known_sine():
     time = np.linspace(0, 10e-9, 10001)
     value = np.sin(2 * np.pi * 1e9 * time)

@@ -74,20 +74,74 @@ def testbench_log(tmp_path_factory):
     return simulate(CASES / "tx_digital_tb.sv", "tx_digital_tb", tmp_path_factory.mktemp("tb"))
 
 
-def test_synthesis_passes_check(tmp_path):
+def port_drivers(netlist, net):
+    """Cell type and pin of every instance pin on a net, and whether an assign names it."""
+    cells = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\((.*?)\);", netlist, re.MULTILINE | re.DOTALL)
+    if not cells:
+        pytest.fail("no kit cells in the netlist")
+    pins = []
+    for cell, connections in cells:
+        for pin, connected in re.findall(r"\.(\w+)\(([^()]*)\)", connections):
+            if connected.strip() == net:
+                pins.append((cell, pin))
+    assigned = re.search(rf"^\s*assign\s+{re.escape(net)}\s*=", netlist, re.MULTILINE)
+    return pins, assigned is not None
+
+
+def check_flop_output(netlist, net, clock):
+    """A port that leaves straight from a flop on clock: its net is that Q and nothing else."""
+    pins, assigned = port_drivers(netlist, net)
+    outputs = [(cell, pin) for cell, pin in pins if pin in ("Q", "Q_N", "X", "Y")]
+    if assigned or len(outputs) != 1 or not outputs[0][0].startswith("sg13g2_dfrbp") \
+            or outputs[0][1] != "Q":
+        pytest.fail(f"{net} is not the Q of one flop: {pins}, assigned {assigned}")
+    flop = re.search(rf"(sg13g2_dfrbp\w*)\s+\S+\s*\(([^;]*?\.Q\({re.escape(net)}\)[^;]*?)\);",
+                     netlist, re.DOTALL)
+    if not flop or not re.search(rf"\.CLK\({clock}\)", flop.group(2)):
+        pytest.fail(f"the flop of {net} is not clocked by {clock}")
+
+
+@pytest.fixture(scope="module")
+def synthesis(tmp_path_factory):
     tool("yosys")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
+    out = tmp_path_factory.mktemp("synthesis")
     env = dict(os.environ, TMPDIR="/tmp")
-    run(["sh", str(RTL / "tx_digital_synth.sh"), str(tmp_path)], ROOT, env=env, timeout=300)
-    log = (tmp_path / "tx_digital_synth.log").read_text()
+    run(["sh", str(RTL / "tx_digital_synth.sh"), str(out)], ROOT, env=env, timeout=300)
+    return out
+
+
+def test_synthesis_passes_check(synthesis):
+    log = (synthesis / "tx_digital_synth.log").read_text()
     assert "Found and reported 0 problems." in log
-    netlist = (tmp_path / "tx_digital.v").read_text()
+    netlist = (synthesis / "tx_digital.v").read_text()
     assert "module tx_digital(" in netlist
     assert "\\$_" not in netlist
     flops = re.search(r"^\s+(\d+)\s+\S+\s+sg13g2_dfrbpq_1$",
-                      (tmp_path / "tx_digital.stat").read_text(), re.MULTILINE)
+                      (synthesis / "tx_digital.stat").read_text(), re.MULTILINE)
     assert flops and 150 < int(flops.group(1)) < 400
+
+
+def test_d8_leaves_from_flops(synthesis):
+    # The retimer takes d8 on the fall of ck312 outside the block's tree, so no gate may follow
+    # the flops.
+    netlist = (synthesis / "tx_digital.v").read_text()
+    for bit in range(8):
+        check_flop_output(netlist, f"d8[{bit}]", "ck312")
+
+
+def test_flop_output_check_rejects_gates_and_garbage():
+    netlist = (CASES / "tx_digital_d8_mux.v").read_text()
+    check_flop_output(netlist, "d8[0]", "ck312")
+    with pytest.raises(pytest.fail.Exception, match="not the Q of one flop"):
+        check_flop_output(netlist, "d8[1]", "ck312")
+    with pytest.raises(pytest.fail.Exception, match="not the Q of one flop"):
+        check_flop_output(netlist, "d8[2]", "ck312")
+    with pytest.raises(pytest.fail.Exception, match="not clocked by ck312"):
+        check_flop_output(netlist, "d8[3]", "ck312")
+    with pytest.raises(pytest.fail.Exception, match="no kit cells"):
+        check_flop_output("module tx_digital(d8);\nendmodule\n", "d8[0]", "ck312")
 
 
 def test_icarus_compiles_top_and_cosim_wrapper(tmp_path):
@@ -111,6 +165,10 @@ def test_search_codes_and_verify(testbench_log):
         assert cases[name] == {"pu": pu, "pd": pd, "fail_pu": fail_pu, "fail_pd": fail_pd,
                                "done": 1}, name
     assert "bias cycles 313" in testbench_log
+
+
+def test_data_bytes_one_cycle_behind_the_serializer(testbench_log):
+    assert parse_cases(testbench_log)["data"] == {"bytes": 40, "bad": 0}
 
 
 def test_time_outs(testbench_log):

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
 import wake  # noqa: E402
@@ -267,6 +268,7 @@ def test_lane_loses_its_serializer_and_brings_out_the_logic_nets():
     assert not any(port.startswith("word_") for port in ports)
     assert ports[-9:] == ["ck312"] + [f"d8_{k}" for k in range(8)]
     assert {"ck_en", "park", "mon", "wclk", "pad_p", "pad_n"} <= set(ports)
+    assert "vdd_ser16to8" not in ports and "vdd_retime" in ports and "vdd_driver" in ports
     assert len(ports) == len(set(ports))
     kept = [line for line in LANE.splitlines() if line.startswith(("x", "c")) and "xser" not in line]
     assert all(line in text for line in kept)
@@ -290,11 +292,30 @@ def test_deck_connects_the_logic_and_holds_the_codes():
         assert f"r{name} {name}_logic {name} 100" in text
     assert "alogic_in [ck312 mon]" in text
     assert "tx_lane_wake" in text and "vword" not in text
+    # every supply port of the lane on the one supply
+    instance = re.search(r"^xlane .*?tx_lane_wake$", text, re.MULTILINE | re.DOTALL).group(0)
+    nets = instance.replace("\n+", " ").split()[1:-1]
+    assert len(nets) == len(ports)
+    assert "vdd_" not in instance
+    for group in lane.SUPPLY_GROUPS:
+        if group != "ser16to8":
+            assert nets[ports.index(f"vdd_{group}")] == "vdd"
+    assert nets[ports.index("vss")] == "0"
     # pub is active low: code 22 = 10110 leaves pub_0 and pub_3 high
     assert "vpub_0 pub_0_src 0 {vdd}" in text
     assert "vpub_1 pub_1_src 0 0" in text
     assert "vpd_0 pd_0_src 0 {vdd}" in text
     assert "vpd_1 pd_1_src 0 0" in text
+
+
+def test_deck_with_an_unknown_supply_port_fails():
+    args = Namespace(corner="ss", tmax=20e-12)
+    spare = LANE.replace(" vdd_driver vss\n", " vdd_driver vdd_spare vss\n", 1)
+    _, ports = wake.wake_lane(spare.replace("xpad_p pad_p vdd_driver", "xpad_p pad_p vdd_spare"))
+    assert "vdd_spare" in ports
+    with pytest.raises(wake.BenchError):
+        wake.wake_deck(args, stimulus.LaneTiming(), ports, ["header.sp"], (22, 9),
+                       "wake_cosim.vvp", "wake.data")
 
 
 def test_schedule_puts_the_request_inside_the_first_ckmon_high_phase():

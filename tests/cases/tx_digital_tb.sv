@@ -181,6 +181,27 @@ module tx_digital_tb;
         expect_equal({name, " park in mission"}, park, 0);
     endtask
 
+    // Data path: a word is taken on the ck312 edge where wclk falls. Its low byte is on d8 after
+    // the next edge and its high byte after the one that takes the next word.
+    logic [15:0] taken = '0, taken_before = '0;
+    bit          watch_data = 1'b0;
+    int          data_bytes = 0, data_bad = 0;
+
+    always @(posedge ck312) begin
+        if (wclk) begin
+            taken_before = taken;
+            taken        = word;
+        end
+    end
+
+    always @(negedge ck312) begin
+        if (watch_data) begin
+            if (d8 !== (wclk ? taken[7:0] : taken_before[15:8])) data_bad++;
+            data_bytes++;
+            if (!wclk) word = {word[14:0], word[15] ^ word[13] ^ word[12] ^ word[10]};
+        end
+    end
+
     // PRBS reference: every bit against the recurrence of the earlier ones
     bit [14:0] sent_history;
     int        sent_bits = 0;
@@ -267,6 +288,16 @@ module tx_digital_tb;
         expect_equal("reset pull-up code", regs[3], 16);
         expect_equal("reset pull-down code", regs[4], 9);
         expect_equal("reset flags", status >> 4 & 15, 1);
+
+        // mission data, two words in before the bytes are compared
+        word = 16'hACE1;
+        repeat (4) @(negedge ck312);
+        watch_data = 1'b1;
+        repeat (40) @(negedge ck312);
+        watch_data = 1'b0;
+        word       = 16'h0000;
+        $display("CASE data bytes %0d bad %0d", data_bytes, data_bad);
+        expect_equal("data bytes on d8", data_bad, 0);
 
         // search results and both ends of the bank
         calibrate("middle", 5.3, 24.8, 5, 24, 0, 0);

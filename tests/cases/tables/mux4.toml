@@ -1,0 +1,1 @@
+include = "tests/cases/tables/mux4_limits.toml"

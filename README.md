@@ -2,11 +2,12 @@
 
 inseries is one transmit lane of a package-level chiplet link in IHP SG13G2 1.2 V CMOS. It takes
 16-bit words at 156.25 MHz and sends them as 2.5 Gb/s NRZ from a differential
-source-series-terminated (SST) driver with a two-tap FFE (main and post cursor). The driver's
-50 Ω is trimmed on chip by an integrating calibration against a 0.6 V and a 100 µA reference, so
-no external resistor is needed. The circuits are hand-written SPICE for ngspice, the logic is
-SystemVerilog, the real-number model is SystemVerilog with real values, and the benches and
-measurements are Python.
+source-series-terminated (SST) driver with a two-tap FFE (main and post cursor, 0 to 8.5 dB).
+The driver's 50 Ω is trimmed on chip by an integrating calibration against a 0.6 V and a 100 µA
+reference, so no external resistor is needed. Idle gates the data-path clocks and parks the
+driver with every code kept, so wake needs no new calibration. The circuits are hand-written
+SPICE for ngspice, the logic is SystemVerilog, the real-number model is SystemVerilog with real
+values, the IBIS-AMI FFE is C++, and the benches and measurements are Python.
 
 ## Block diagram
 
@@ -33,52 +34,79 @@ measurements are Python.
       |                         pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
       |   +-----------------------------------------------------+
       +-->| tx_cal: replicas, op-amps, mirrors, cap_cmim,       |<-- vref 0.6 V, iref 100 µA
-          | StrongARM with decision-valid (q, valid to the logic)|
+          | StrongARM with decision-valid (q, valid to logic)   |
           +-----------------------------------------------------+
 ```
 
 ## Results
 
-The figures are from the schematic, with both mux4 extracted from the drawn cell wherever a bench
-holds them, or from the real-number model, as the first column says, and come from the CI run of
-20 December 2026 (commit 5c53b53), whose
-`signoff run signoff/inseries.toml` writes `build/signoff/inseries/spec/values.csv` and each
-bench's `command.log`. The datasheet `doc/datasheet.md` has the rest.
+The sign-off rows of the specification, from the last CI run. Only SIGNOFF PASS is signed off,
+and every row that the run did not meet stands in `signoff/pending` with its reason.
+`doc/tables.py` writes this table and the datasheet's from a run's output folders, and
+`doc/datasheet.md` has the own block rows, each bench's figures at every corner, the ports,
+registers and modes. In the From column,
+"schematic lane, extracted mux4" means that both mux4 in the lane are the netlist extracted from
+the drawn cell and every other leaf is its schematic with estimated wire loads.
 
-| Figure | tt | ss | ff | Limit | Status |
-|---|---|---|---|---|---|
-| PRBS7 bit errors / bits compared, whole transistor lane, 2.5 Gb/s, h = 8, codes from the logic on the model (schematic lane, extracted mux4) | 0 / 144 | 0 / 144 | 0 / 144 | 0, at least 127 | met |
-| far-end eye height at 3.5 dB (mVppd, schematic lane, extracted mux4) | 384.1 | 349.4 | 411.3 | at least 150 at ss | met |
-| far-end eye width at 3.5 dB (UI, schematic lane, extracted mux4) | 0.877 | 0.833 | 0.881 | at least 0.55 at ss | met |
-| energy (pJ/bit), local clock buffers included (schematic lane, extracted mux4) | 7.46 | 6.58 | 8.56 | at most 10 at tt | met |
-| pull-up after trim, 10 mismatch samples, continuous trim with the logic co-simulated (Ω, schematic) | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | 46 – 54 | met |
-| pull-down after trim, 10 mismatch samples (Ω, schematic) | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | 46 – 54 | met |
-| reset to calibrated codes (µs, model) | 2.288 | 2.288 | 2.288 | at most 10 | met |
-| model's eye height against the lane's (%, model against the schematic lane with the extracted mux4) | 2.50 | 6.54 | 1.07 | at most 20 at tt | met |
-| logic bench: failed checks / 45 % cases flagged / unknown outputs after reset (Icarus) | 0 / 4 / 0 | | | 0 / at least 2 / 0 | met |
-| de-emphasis at h = 15 / largest step / at h = 0 (dB, schematic) | 8.51 / 0.91 / 0.00 | 8.49 / 0.91 / 0.00 | 8.51 / 0.91 / 0.00 | at least 6 / at most 1.5 / at most 0.25 | met |
-| wake from idle to within 5 % of the final level (ns, schematic, extracted mux4) | 17.45 | 17.62 | 16.93 | at most 20 at ss | met |
-| mux4 y/yb skew, drawn cell alone (ps, extracted) | 5.66 | 6.47 | 4.30 | at most 10 | met, DRC and LVS clean |
-| mux4 skew and duty error under mismatch, worst of 5 samples (ps, extracted) | 7.1, 8.2 | 8.2, 13.6 | 5.7, 6.6 | at most 10 (own rows) | duty missed at ss, pending |
-| IBIS-AMI eye agreement, flow | | | | | not built yet |
+<!-- table spec -->
+From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
-The lane figures come from one run per corner of 215 simulated bits, of which 144 are compared.
-Such a run shows that the lane carries data; it proves no error rate. The model's eyes are taken
-over 10,240 bits of PRBS7 and of PRBS15 with no noise or jitter modelled, so they estimate the
-opening and give no error rate.
+| Row | Figure | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|---|
+| `prbs_errors_tt` | PRBS7 bit errors at the far-end pad, typical corner | at most 0 | 0 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 144 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
+| `prbs_bits` | bits compared | at least 127 | 144 | 144 | 144 | schematic lane, extracted mux4 | met |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met (stretch) |
+| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
+| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
+| `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
+| `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
+| `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
+| `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 |  |  |  | IBIS-AMI against the lane | not run, pending |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.54 | 1.07 | model against the lane | met (stretch) |
+| `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
+| `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
+| `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `route_drc` | detailed-route DRC violations | at most 0 |  |  |  | routed logic | not run, pending |
+| `route_antenna` | antenna violations | at most 0 |  |  |  | routed logic | not run, pending |
+| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 |  |  |  | routed logic | not run, pending |
+| `flow_derate` | derate in the slack figures (%) | at least 5 |  |  |  | routed logic | not run, pending |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
+<!-- end table -->
+
+The lane figures come from one run a corner of 215 simulated bits, of which 144 are compared.
+Such a run shows that the lane carries data, and it proves no error rate. The model's eyes are
+taken over 10,240 bits of PRBS7 and of PRBS15 with no noise or jitter modelled, so they estimate
+the opening and give no error rate.
 
 ## Getting started
 
 The project needs these tools on the PATH: `signoff` (the sign-off command, see below), ngspice
-45, Yosys with its built-in read_slang, Icarus Verilog, Magic, netgen, KLayout, Python 3.11 with
-venv, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Python packages (numpy, scikit-rf, matplotlib, pytest) are
-installed into `build/venv` by the Makefile.
+45, Yosys with its built-in read_slang, Icarus Verilog, Magic, netgen, KLayout, g++ (the AMI
+library), Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The flow
+bench also needs the kit's stock OpenROAD flow under `$FLOW_HOME`. Python packages (numpy,
+scikit-rf, matplotlib, pytest, pyibis-ami) are installed into `build/venv` by the Makefile.
 
 Two commands set up a fresh clone and run it:
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the channel, the logic, the driver and the mux4 layout, runs the model bench for the codes and the whole transistor lane with PRBS7 at tt, then writes `doc/eye_tt.png` and `doc/channel_loss.png` |
+| `make lane` | builds the channel, the logic, the driver, the mux4 layout and the IBIS-AMI model (the IBIS bench at tt, ss and ff, and the AMI library), runs the model bench for the codes and the whole transistor lane with PRBS7 at tt, then writes `doc/eye_tt.png` and `doc/channel_loss.png` |
 | `make test` | builds the same and runs the tests (`pytest tests`) |
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
@@ -87,7 +115,8 @@ The CI run of 20 December 2026 on commit 5c53b53 took 3051 s (51 minutes) from a
 on 8 cores, and a rerun of commit 911e7a5, with the longest benches started first, took 2427 s
 (40 minutes) and printed the same values. Both ran at a lower machine speed than the run before
 them, whose unchanged benches took 1.4 to 1.9 times less time, so CI is over its 30 minute aim
-on this machine for now.
+on this machine for now. In the CI run of commit ec460e8, which made the table above, the spec
+check of `signoff/inseries.toml` took 2057 s and its three faults 215 s.
 `doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
 
 ## Sign-off
@@ -106,12 +135,14 @@ reason. That list also holds every cell and fault not built yet.
 | `circuits/` | one leaf subcircuit a file, the parents `tx_lane` and `tx_cal`, and the driver netlister |
 | `benches/` | ngspice decks and the lane, impedance, de-emphasis, wake, model and logic bench scripts with their measurements, and the crossed corners (`make crossed`, outside CI) |
 | `rtl/` | tx_digital (16:8, sequencer, calibration search, PRBS, registers), its Yosys synthesis, the d_cosim wrapper, and the 16:8's SPICE converter |
-| `model/` | the real-number model around tx_digital and its parameter extraction |
+| `model/` | the real-number model around tx_digital, its parameter extraction, the link budget and the margin scan |
 | `channel/` | channel writer, S-parameters and loss plot |
+| `ibis/` | the IBIS bench and writer, and the AMI FFE in C++ with its parameter file and Python loader |
 | `layout/` | the mux4 drawing script for Magic and its picture |
+| `flow/` | the OpenROAD flow configuration for tx_digital and its one script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted bugs) |
-| `doc/` | datasheet, design review, design notes and plots |
+| `doc/` | datasheet and its table writer, design review, design notes and plots |
 
 The datasheet is `doc/datasheet.md`, the logic's ports, states and registers are in
 `doc/tx_digital.md`, the design review table is `doc/design_review.rst`, and each

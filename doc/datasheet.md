@@ -1,278 +1,577 @@
 # inseries datasheet
 
-inseries is a 2.5 Gb/s source-series-terminated NRZ transmit lane in IHP SG13G2 1.2 V CMOS. A
-16:8 stage in standard cells, a static-flop 8:4 retimer and two quarter-rate 4:1 muxes feed 25
-pre-drivers and SST slices a side. Each slice's pull-up and pull-down carry 5-bit rppd trim
-banks, which an on-chip calibration sets by integration against a 0.6 V and a 100 µA reference.
-A two-tap FFE puts h half-slices of the 48 on the inverted previous bit. The logic, tx_digital,
-runs the calibration search, the sequencer, a PRBS7/15 generator and checker and the register
-block on ck312, and a real-number model of the lane around that logic gives the transistor lane
-its codes.
+inseries is one transmit lane of a package-level chiplet link in IHP SG13G2 1.2 V CMOS. It takes
+16-bit words at 156.25 MHz and sends them as 2.5 Gb/s NRZ from a differential
+source-series-terminated (SST) driver into a 100 Ω channel on the package substrate. A 16:8
+stage in standard cells, a static-flop 8:4 retimer and two quarter-rate 4:1 muxes feed 25
+pre-drivers and SST slices a side (23 whole slices and two half-slices). Each slice's pull-up and
+pull-down carry 5-bit rppd trim banks, which an on-chip calibration sets by integration against
+a 0.6 V and a 100 µA reference, so no external resistor is needed. A two-tap FFE puts h of the
+48 half-slices on the inverted previous bit, from 0 to 8.5 dB of de-emphasis. The logic,
+tx_digital, runs the calibration search, the sequencer, a PRBS7/15 generator and checker and
+the register block on ck312. The lane ships with a real-number model and an IBIS-AMI model.
 
-Every figure below is from the schematic, with both mux4 extracted from the drawn cell wherever
-a bench holds them, and from the CI run of 20 December 2026 (`signoff run signoff/inseries.toml` in `.ci/run`), whose table is `build/signoff/inseries/spec/values.csv`,
-unless the row names another run. Corners: tt (1.2 V, 25 °C), ss (1.14 V, 125 °C, res and cap
-wcs) and ff (1.26 V, −40 °C, res and cap bcs). The references move by 1 % at ss and ff in the
-direction that pushes the trimmed impedance away from 50 Ω.
+Corners are tt (1.2 V, 25 °C), ss (1.14 V, 125 °C, resistors and capacitors wcs) and ff (1.26 V,
+−40 °C, bcs). At ss and ff the references move by 1 % in the direction that pushes the trimmed
+impedance away from 50 Ω. Every figure names the run that made it and says whether it comes
+from the model, the schematic or an extracted layout. The 4:1 mux is the one drawn block, and
+every sign-off bench that holds it simulates its extracted netlist.
 
-## Interface
+## Block diagram
 
-| Port | Direction | Function |
-|---|---|---|
-| word[15:0] | in | data word at 156.25 MHz, bit 0 sent first |
-| wclk | out | word clock for the core (ck312 / 2); a word is taken on the ck312 edge where wclk falls |
-| wclk_ret | in | the word clock as it returns from the core's launch flops, watched in mission |
-| ck0, ck90, ck180, ck270 | in | 625 MHz quarter-rate clock phases |
-| rstb | in | reset, active low; calibration starts on its release |
-| reg_we, reg_addr[2:0], reg_wdata[15:0], reg_rdata[15:0] | in, out | register bus on ck312 |
-| lb8[7:0] | in | loopback byte for the PRBS checker |
-| pad_p, pad_n | out | differential output |
-| vref, iref | in | calibration references, 0.6 V and 100 µA (tx_cal) |
-| vdd, vss | supply | 1.2 V ±5 % |
+```
+ word[15:0] 156.25 MHz          ck0 ck90 ck180 ck270 (625 MHz)
+      |                               |
+ +----v-------------+  ck312  +-------+  +--------------+
+ | tx_digital (RTL) |<--------| ckdiv |<-| ckbuf x4 + 1 |  4 gated, 1 always-on
+ | 16:8, sequencer, |         +-------+  +------+-------+
+ | PRBS, registers, |<-- mon -- ckmon <---------+ ckq[3:0]
+ | cal search       |                           |
+ +----+--------+----+   d8[7:0] +--------+      |
+      |        +--------------->| retime |<-----+
+      | codes, h, park, ck_en   +--+--+--+      |
+      |                    dm[3:0]  dp[3:0]     |
+      |                      +------+  +------+ |
+      |                      | mux4 |  | mux4 |<+
+      |                      | main |  | post |
+      |                      +--+---+  +---+--+
+      |                         y yb       y yb
+      |                    +----v--v-------v--v---------+
+      +------------------->| predrv + slice, 25 a side  |  main or post by h
+      |                    +------+--------------+------+
+      |                         pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
+      |   +-----------------------------------------------------+
+      +-->| tx_cal: replicas, op-amps, mirrors, cap_cmim,       |<-- vref 0.6 V, iref 100 µA
+          | StrongARM with decision-valid (q, valid to logic)   |
+          +-----------------------------------------------------+
+```
 
-Inside the IP, tx_digital drives the lane's ck_en, park, codes and post-cursor selects, and
-reads the comparators' decision and valid outputs and the ckmon monitor. Its ports, states,
-time-outs and registers are tabled in `doc/tx_digital.md`. From reset the lane calibrates, loads
-the FFE setting (h = 8 from reset) while parked, and enters mission on its own.
+The IP has three parts. tx_lane is the transmit path in transistors, from the clock buffers to
+the pads. tx_cal holds the two calibration loops in transistors. tx_digital is the logic,
+synthesised onto the kit's standard cells. The logic's 16:8 is the part of tx_digital that lies
+on the data path, so the lane netlist carries it as its standard-cell netlist. In tx_digital a
+register after the 16:8 and the PRBS select holds d8, which the lane netlist leaves out.
 
-## Lane
+## Ports
 
-The lane bench (`benches/lane.py`) first runs the model bench's steps at the same corner, in its
-own folder: the block benches, then tx_digital on the model from reset to mission. It takes the
-codes that the logic found there and runs the whole transistor lane at h = 8 (3.5 dB) with PRBS7 words through the pads, the channel
-and a 100 Ω receiver with 200 fF pads. Its far end is sliced at 0 V and compared with the bits
-sent. 215 bits are simulated, the first 71 cover reset, latency and warm-up, and 144 are compared.
-A run this short shows that the lane carries data; it proves no error rate.
+### tx_lane
 
-| Figure | tt | ss | ff | Limit |
+tx_lane (`circuits/tx_lane.sp`) is the subcircuit that the lane and wake benches simulate. In
+it the FFE setting is fixed when the driver netlist is written (`circuits/driver_netlist.py`,
+h = 8 in the lane), and ck312 stays inside, between ckdiv, the 16:8 and the retimer. In the IP,
+ck312 also leaves ckdiv for tx_digital, and the eight post_sel outputs of tx_digital drive the
+select pins of the pre-drivers, which the netlist ties.
+
+| Port | Direction | Domain | Connects to | Function |
 |---|---|---|---|---|
-| bit errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 | 0 errors, at least 127 bits |
-| far-end eye height (mVppd), extracted mux4 | 384.1 | 349.4 | 411.3 | at least 150 at ss |
-| far-end eye width (UI), extracted mux4 | 0.877 | 0.833 | 0.881 | at least 0.55 at ss |
-| energy (pJ/bit) | 7.46 | 6.58 | 8.56 | at most 10 at tt |
-| codes PU / PD, found by the logic on the model | 16 / 16 | 25 / 25 | 9 / 10 | |
-| model's PRBS7 eye height (mVppd) and its error (%) | 393.8, 2.50 | 372.3, 6.54 | 415.7, 1.07 | at most 20 % at tt |
+| word[15:0] | in | wclk, taken on the ck312 edge where wclk falls | core | data word, bit 0 sent first |
+| wclk | out | 156.25 MHz, ck312 / 2 | core | word clock |
+| ck0, ck90, ck180, ck270 | in | 625 MHz | clock source | quarter-rate phases, one UI (400 ps) apart |
+| rstb | in | asynchronous, active low | core | resets ckdiv, the 16:8 and ckmon |
+| ck_en | in | ck312 | tx_digital | runs the four gated clock buffers |
+| park | in | ck312 | tx_digital | forces both mux4 outputs low, so every slice pulls down |
+| pub[4:0] | in | ck312 | tx_digital | driver pull-up code, active low |
+| pd[4:0] | in | ck312 | tx_digital | driver pull-down code |
+| pad_p, pad_n | out | 2.5 Gb/s NRZ | package channel | differential output, 50 Ω each side after trim |
+| mon | out | asynchronous | tx_digital ckmon | gated-clock monitor, toggles every 6.4 ns while the gated phases run |
+| vdd_ckbuf | supply | 1.2 V | | the four gated clock buffers and the always-on one |
+| vdd_ckdiv | supply | 1.2 V | | ckdiv |
+| vdd_ckmon | supply | 1.2 V | | ckmon, its reset gate and its three dummies |
+| vdd_ser16to8 | supply | 1.2 V | | the 16:8 standard cells |
+| vdd_retime | supply | 1.2 V | | retime |
+| vdd_mux4 | supply | 1.2 V | | both mux4 |
+| vdd_driver | supply | 1.2 V | | pre-drivers, slices and the pads' ESD diodes |
+| vss | supply | 0 V | | ground of every cell |
 
-The eye rows name an extracted mux. Both mux4 in the lane are the netlist extracted from the
-drawn cell (capacitance only), and every other leaf is its schematic with estimated wire loads.
-The energy is all the lane supply's energy over the compared bits, clock buffers, pre-drivers
-and the driver's DC current into the channel included. The eye of the tt run is in
-`doc/eye_tt.png`.
+Every supply is 1.2 V ±5 %. The driver has its own supply apart from the clocking, as an
+integrator would route it, and the split lets a bench sense each group's current.
 
-## Impedance after trim
+### tx_cal
+
+| Port | Direction | Domain | Connects to | Function |
+|---|---|---|---|---|
+| vref | in | analog | reference | 0.6 V ±1 % |
+| iref | in | analog | reference | 100 µA ±1 % |
+| en, win1, win2, rst, clk | in | ck312 | tx_digital cal_en, cal_win1, cal_win2, cal_rst, cal_clk | enable, integration windows, integrator reset, comparator clock |
+| pub[4:0], pd[4:0], halfb, half | in | ck312 | tx_digital rep_pub, rep_pd, rep_halfb, rep_half | replica codes and half legs |
+| qpu, qpd | out | low phase of cal_clk | tx_digital cmp_pu, cmp_pd | StrongARM decisions, high when the replica conducts more than the target |
+| valid_pu, valid_pd | out | low phase of cal_clk | tx_digital cmp_valid_pu, cmp_valid_pd | high once the two StrongARM outputs differ, until the next rising clock |
+| vdd, vss | supply | 1.2 V, 0 V | | |
+
+The op-amps, mirrors and comparators are powered down while en is low, which is every state but
+bias and calibration.
+
+### tx_digital
+
+Every output except reg_rdata comes straight from a flop. Asynchronous inputs pass two
+synchroniser flops before any logic reads them. `doc/tx_digital.md` describes the module
+further.
+
+| Port | Direction | Domain | Connects to | Function |
+|---|---|---|---|---|
+| ck312 | in | 312.5 MHz | tx_lane ckdiv | logic clock |
+| rstb | in | asynchronous assert, release two ck312 edges later | core | reset, active low |
+| word[15:0], wclk | in, out | wclk | core | the 16:8's word and word clock, as in tx_lane |
+| wclk_ret | in | asynchronous | core | the word clock back from the core's launch flops, watched in mission |
+| d8[7:0] | out | ck312 | tx_lane retime | byte to the retimer, bit 0 first, the PRBS generator in a PRBS run, one ck312 cycle behind the 16:8 |
+| lb8[7:0] | in | ck312 | loopback | byte for the PRBS checker |
+| reg_we, reg_addr[2:0], reg_wdata[15:0] | in | ck312 | core | register write, one cycle a write |
+| reg_rdata[15:0] | out | combinational from reg_addr | core | register read |
+| cal_en, cal_win1, cal_win2, cal_clk, cal_rst | out | ck312 | tx_cal | calibration enable and frame phases |
+| cmp_pu, cmp_pd, cmp_valid_pu, cmp_valid_pd | in | asynchronous | tx_cal | decisions and valid flags |
+| rep_pub[4:0], rep_pd[4:0], rep_halfb, rep_half | out | ck312 | tx_cal | replica codes and half legs |
+| pub[4:0], pd[4:0] | out | ck312 | tx_lane | driver codes |
+| post_sel[7:0] | out | ck312 | tx_lane pre-drivers | bits 0 to 6 put whole slices 0 to 6 on the post-cursor (h / 2 of them), bit 7 half-slice 0 (h odd) |
+| park, ck_en | out | ck312 | tx_lane | park and clock enable |
+| ckmon | in | asynchronous | tx_lane mon | gated-clock monitor |
+
+## Registers
+
+The register block is on ck312. A write with a bit set outside its register's fields is ignored,
+so 0x0010 written to FFE leaves h as it was. Writes to the read-only addresses are ignored too.
+
+| Address | Name | Fields | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 start, 1 idle, 2 prbs, 3 prbs15, 4 override, 15:8 prbs_len | 0x0000 | read/write | start clears when the sequencer takes it |
+| 1 | FFE | 3:0 h | 8 | read/write | de-emphasis setting, applied on the edge that takes the write |
+| 2 | STATUS | 3:0 state, 4 cal_done, 5 cal_fail_pu, 6 cal_fail_pd, 7 timeout, 8 codes_stale, 9 prbs_locked | 0x0000 | read only | bits 4 to 8 clear when a start is taken |
+| 3 | PU_CODE | 4:0 | 16 | read/write | pull-up code in use; a written code is used while CTRL.override is set |
+| 4 | PD_CODE | 4:0 | 16 | read/write | as PU_CODE, for the pull-down |
+| 5 | PRBS_ERR | 15:0 | 0 | read only | checker error count, saturating at 65535, cleared when a PRBS run starts |
+| 6, 7 | | | 0 | read only | read zero |
+
+## Modes
+
+From reset the lane runs bias and calibration, loads the codes and the FFE setting while parked,
+and enters mission on its own. Idle and wake alternate from mission, and a PRBS run is started
+with CTRL.prbs and CTRL.start together. Every state but HALT has a time-out counted in ck312
+cycles (3.2 ns), and no time-out parks a working lane.
+
+| Code | State | Waits for | Count (ck312) | Time | At its time-out |
+|---|---|---|---|---|---|
+| 0 | RESET | its count, synchronisers flushed | 16 | 51.2 ns | goes on to BIAS |
+| 1 | BIAS | its count, with cal_en high | 313 | 1.0 µs | goes on to CAL |
+| 2 | CAL | both valid flags at the end of each frame | 64 a frame, 6 frames | 204.8 ns a frame | STATUS.timeout, park, HALT |
+| 3 | FFE_LOAD | its count, parked, codes loaded | 8 | 25.6 ns | IDLE_ENTRY if CTRL.idle, PRBS if CTRL.prbs, else MISSION |
+| 4 | MISSION | an edge of wclk_ret | 64 since the last edge | 204.8 ns | STATUS.timeout, parked while wclk_ret is stopped |
+| 5 | PRBS | its run length | CTRL.prbs_len × 128 | 409.6 ns a unit | freezes the error count, back to MISSION |
+| 6 | IDLE_ENTRY | the monitor stopping after ck_en falls | 64 | 204.8 ns | STATUS.timeout, stays parked, IDLE |
+| 7 | IDLE | a long idle | 2^20 | 3.4 ms | STATUS.codes_stale, stays in IDLE with the codes kept |
+| 8 | WAKE | the monitor running after ck_en rises | 64 | 204.8 ns | STATUS.timeout, stays parked in WAKE |
+| 9 | HALT | CTRL.start or reset | | | |
+
+A calibration frame is 64 ck312 cycles, two periods of the 9.77 MHz calibration clock. The
+reference current charges the integrator in counts 0 to 23 and the replica current discharges
+it in counts 32 to 55. cal_clk is high in counts 57 and 58, and the logic reads both decisions
+at count 63. Five sign-only decisions and one verify frame set each replica's code, both
+replicas in the same frames. From the release of reset the logic reaches mission with
+calibrated codes in 723 ck312 cycles (2.31 µs). The model and the transistor trim give the
+calibration time in the results below.
+
+Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en and keeps every code and
+the FFE setting, so wake needs no new calibration. The logic and ck312 keep running, because
+only the four data-path buffers are gated. Wake raises ck_en, waits for the monitor, and releases
+park two ck312 cycles after the monitor reads running.
+
+## Results
+
+The tables below are written by `doc/tables.py` from the output folders of a sign-off run, so a
+new run replaces them with one command:
+
+```
+build/venv/bin/python doc/tables.py build/signoff/inseries --mux4 build/signoff/mux4 \
+    --name "CI run of commit <commit>" doc/datasheet.md README.md
+```
+
+It rewrites each block between `<!-- table NAME -->` and `<!-- end table -->` and leaves the text
+around it. The statuses are sign-off's own. Only SIGNOFF PASS is signed off, and a row that is
+not met stands in `signoff/pending` with its reason. In the From column, "schematic lane,
+extracted mux4" means that both mux4 in the lane are the netlist extracted from the drawn cell
+(capacitance only) and every other leaf is its schematic with estimated wire loads.
+
+### Specification rows
+
+<!-- table spec -->
+From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+
+| Row | Figure | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|---|
+| `prbs_errors_tt` | PRBS7 bit errors at the far-end pad, typical corner | at most 0 | 0 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 144 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
+| `prbs_bits` | bits compared | at least 127 | 144 | 144 | 144 | schematic lane, extracted mux4 | met |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met (stretch) |
+| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
+| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
+| `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
+| `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
+| `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
+| `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 |  |  |  | IBIS-AMI against the lane | not run, pending |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.54 | 1.07 | model against the lane | met (stretch) |
+| `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
+| `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
+| `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
+| `route_drc` | detailed-route DRC violations | at most 0 |  |  |  | routed logic | not run, pending |
+| `route_antenna` | antenna violations | at most 0 |  |  |  | routed logic | not run, pending |
+| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 |  |  |  | routed logic | not run, pending |
+| `flow_derate` | derate in the slack figures (%) | at least 5 |  |  |  | routed logic | not run, pending |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
+<!-- end table -->
+
+The lane rows come from one run a corner of 215 simulated bits, of which 144 are compared. Such
+a run shows that the lane carries data, and it proves no error rate. ngspice's devices are
+silent in a transient, so the eye holds no noise.
+
+### Own rows
+
+The project's own rows hold the blocks to their budgets and cover the design review's fixes.
+
+<!-- table own -->
+From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+
+| Row | Figure | Limit | tt | ss | ff | From | Status |
+|---|---|---|---|---|---|---|---|
+| `wake_clock` | wake command to the first gated ckq_0 rise | printed | 4.696 | 4.654 | 4.722 | schematic, extracted mux4 | printed |
+| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed | 4.904 | 4.947 | 4.879 | schematic, extracted mux4 | printed |
+| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed | 7.852 | 8.021 | 7.332 | schematic, extracted mux4 | printed |
+| `retime_setup` | worst retime output change before its mux window opens | at least 150 | 413.6 | 250.4 | 519.9 | schematic, extracted mux4 load | met |
+| `retime_hold` | worst retime output change after its mux window closes | at least 150 | 568.3 | 640.6 | 522.9 | schematic, extracted mux4 load | met |
+| `retime_bits` | retime outputs against the pattern sent, per mux window | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
+| `ckbuf_delay` | clock buffer delay | at most 150 | 104.9 | 143.4 | 80.15 | schematic, extracted mux4 load | met |
+| `ckbuf_phase` | phase error between the four gated buffers | at most 5 | 2.405 | 3.675 | 1.815 | schematic, extracted mux4 load | met |
+| `ckbuf_glitch` | runt pulses on ckq when en stops and restarts it | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
+| `cal_round_pu` | trimmed pull-up replica, half leg on, against 1200 ohm; the search truncates with the replica's half leg off | −0.5 to 0.5 | −0.0499 |  |  | schematic | met |
+| `cal_round_pd` | trimmed pull-down replica, half leg on, against 1200 ohm | −0.5 to 0.5 | −0.0332 |  |  | schematic | met |
+| `cal_pass_pu` | pull-up search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
+| `cal_pass_pd` | pull-down search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
+| `cal_timeout` | the logic saw both valid flags in every frame and ended the verify frame, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
+| `cal_time` | cal_en rise to the end of the verify frame, tx_digital co-simulated with the transistor loop | printed | 2.230 | 2.230 | 2.230 | schematic | printed |
+| `replica_reach_pu` | code where the pull-up replica crosses 1200 ohm, half leg off | 3 to 28 | 16.45 | 27.25 | 8.097 | schematic | met |
+| `replica_reach_pd` | code where the pull-down replica crosses 1200 ohm, half leg off | 3 to 28 | 16.47 | 27.14 | 9.002 | schematic | met |
+| `replica_step_pu` | largest pull-up bank step above code 0, of the conductance at its code | at most 2 | 1.902 | 1.819 | 1.980 | schematic | met |
+| `replica_step_pd` | largest pull-down bank step above code 0, of the conductance at its code | at most 2 | 1.932 | 1.861 | 1.958 | schematic | met |
+| `replica_step0_pu` | pull-up bank step at code 0, of the conductance there | at most 3 | 1.944 | 1.859 | 2.024 | schematic | met |
+| `replica_step0_pd` | pull-down bank step at code 0, of the conductance there | at most 3 | 1.976 | 1.903 | 2.002 | schematic | met |
+| `slice_pu_0v3` | slice pull-up at code 16 with the pad at 0.3 V | printed | 1203 | 1377 | 1053 | schematic | printed |
+| `slice_pu_0v9` | slice pull-up at code 16 with the pad at 0.9 V | printed | 1196 | 1365 | 1049 | schematic | printed |
+| `slice_pd_0v3` | slice pull-down at code 16 with the pad at 0.3 V | printed | 1197 | 1366 | 1067 | schematic | printed |
+| `slice_pd_0v9` | slice pull-down at code 16 with the pad at 0.9 V | printed | 1203 | 1381 | 1071 | schematic | printed |
+| `pad_cap` | pad metal and ESD diodes at 0.6 V | 180 to 220 | 199.8 | 202.7 | 197.1 | schematic | met |
+| `driver_cap` | driver capacitance on one pad at 1.25 GHz, 25 slices, pads left out | printed | 1567 | 1518 | 1627 | schematic | printed |
+| `integ_swing_ss` | integrator swing over one 76.8 ns window | at least 0.5 |  | 0.5239 |  | schematic | met |
+| `integ_swing_ff` | integrator swing over one 76.8 ns window | at most 0.62 |  |  | 0.5540 | schematic | met |
+| `cmp_offset` | StrongARM input offset, 3 sigma | at most 10 | −9.686 to 7.890 (mean ± 3σ) |  |  | schematic | met |
+| `cmp_decision` | StrongARM decision 1 mV past its offset | at most 5 | 1.976 | 2.875 | 1.388 | schematic | met |
+| `cmp_valid` | valid flag after the rising clock, 1 mV past the offset | at most 5 | 2.077 | 3.006 | 1.469 | schematic | met |
+| `cmp_valid_errors` | valid dropped before the next rising clock, not cleared by it, or raised with the input pair cut off | at most 0 | 0 | 0 | 0 | schematic | met |
+| `opamp_gain` | calibration op-amp open-loop DC gain | at least 60 | 64.30 | 61.37 | 66.27 | schematic | met |
+| `opamp_pm_pd` | phase margin in the pull-down replica loop | at least 60 | 72.57 | 77.64 | 60.49 | schematic | met |
+| `opamp_pm_pu` | phase margin in the pull-up replica loop | at least 60 | 79.45 | 82.77 | 67.18 | schematic | met |
+| `opamp_offset` | calibration op-amp input offset, 3 sigma | at most 3 | −1.834 to 1.571 (mean ± 3σ) |  |  | schematic | met |
+| `opamp_settle` | replica loop settles to 0.1 % after a 2 % code step | at most 10 | 9.771 | 17.31 | 6.581 | schematic | missed, pending |
+| `ckdiv_delay` | divider clock-to-out | at most 250 | 148.7 | 204.3 | 107.5 | schematic | met |
+| `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.8 | 12.8 | 12.8 | schematic | met |
+| `ckmon_edges` | monitor edges not four ckq rises after the one before, across two stops and restarts of the gated clock | at most 0 | 0 | 0 | 0 | schematic | met |
+| `ckmon_pin` | monitor clock-pin charge over vdd, within 20 % of a retime ckq pin (6 fF at tt) | 4.8 to 7.2 | 5.938 | 5.667 | 6.172 | schematic | met |
+| `mux4_skew` | y against yb | at most 10 | 3.307 – 7.12 | 6.48 – 8.19 | 2.47 – 5.74 | extracted | met |
+| `mux4_duty` | mux output duty error | at most 10 | 4.937 – 8.166 | 8.977 – 13.58 | 3.935 – 6.589 | extracted | missed, pending |
+| `mux4_bits` | mux output against the pattern sent, per window | at most 0 | 0 | 0 | 0 | extracted | met |
+| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.25 | 53.2 | 30.04 | schematic | met |
+| `zpu_model` | driver pull-up from the slice tables at the code the logic found on the model | 46 to 54 | 49.97 | 50.95 | 48.84 | model | met |
+| `zpd_model` | driver pull-down from the slice tables at the code the logic found on the model | 46 to 54 | 49.98 | 50.96 | 48.79 | model | met |
+| `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both verifies passed, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
+<!-- end table -->
+
+### Lane
+
+The lane bench (`benches/lane.py`) first runs the model bench at the same corner and takes the
+codes that the logic found there. It then runs the whole transistor lane at h = 8 (3.5 dB) with
+PRBS7 words through the pads, the channel and a 100 Ω receiver with 200 fF pads, slices the far
+end at 0 V and compares the bits with those sent. The first 71 of the 215 simulated bits cover
+reset, latency and warm-up. The energy is the lane supplies' energy over the compared bits.
+
+<!-- table lane -->
+From the CI run of commit ec460e8 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 |
+| far-end eye height (mVppd) | 384.1 | 349.4 | 411.3 |
+| far-end eye width (UI) | 0.877 | 0.833 | 0.881 |
+| energy, whole lane (pJ/bit) | 7.460 | 6.577 | 8.555 |
+| codes PU / PD, found by the logic on the model | 16 / 16 | 25 / 25 | 9 / 10 |
+| model eye height (mVppd) | 393.8 | 372.3 | 415.7 |
+| model eye height against the lane's (%) | 2.50 | 6.54 | 1.07 |
+| IBIS-AMI eye height (mVppd) | not printed | not printed | not printed |
+| IBIS-AMI eye height against the lane's (%) | not printed | not printed | not printed |
+| link budget eye height, from the model's tables (mVppd) | not printed | not printed | not printed |
+<!-- end table -->
+
+![far-end eye at tt](eye_tt.png)
+![far-end eye at ss](eye_ss.png)
+![far-end eye at ff](eye_ff.png)
+
+The eyes at ss and ff (`doc/eye_ss.png`, `doc/eye_ff.png`) are plotted by `benches/plot_eye.py`
+from the far-end waveforms of the CI run of commit ec460e8. The eye at tt (`doc/eye_tt.png`) is
+the plot that `make lane` writes from its own run of the schematic lane with the extracted mux4
+at tt.
+
+The link budget (`model/budget.py`) estimates the far-end eye from the model's driver tables,
+the channel's pulse response and the FFE, and the lane prints it beside the transistor eye. The
+model's margin scan at tt (`make bathtub`) is a bathtub of the estimated error rate against the
+sampling phase, with the noise and jitter that it assumes printed on the plot. It is from the
+model, and the plot names its run.
+
+![bathtub of the model at tt](bathtub_tt.png)
+
+### Energy per bit
+
+The plan budgeted 6.6 pJ/bit at tt and 3.5 dB against the specification's 10 pJ/bit:
+
+| Block, at 3.5 dB with PRBS | Plan (mW) | Plan (pJ/bit) |
+|---|---|---|
+| driver, DC and shoot-through | 9.3 | 3.7 |
+| pre-drivers and slice gates | 2.5 | 1.0 |
+| two mux4 | 1.3 | 0.5 |
+| retime and ckdiv | 1.3 | 0.5 |
+| clock buffers | 1.5 | 0.6 |
+| 16:8 standard cells | 0.8 | 0.3 |
+| lane | 16.7 | 6.6 |
+
+The lane bench senses each supply group of tx_lane through its own source and prints one figure
+for each group over the same compared bits as the total. The split below is from the schematic
+lane with the extracted mux4. The calibration op-amps, mirrors and comparators are powered down
+in mission, so they are in none of these figures.
+
+<!-- table energy -->
+From the CI run of commit ec460e8 (schematic lane, extracted mux4, pJ/bit).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lane, all groups | 7.460 | 6.577 | 8.555 |
+
+The run printed the total alone, so the split by block is pending.
+<!-- end table -->
+
+### Impedance after trim
 
 The `imped` bench runs the calibration as one transient from the release of rstb to the loaded
-codes. tx_digital is co-simulated in ngspice (d_cosim on Icarus) and sets the replica codes and
-half legs from the StrongARM outputs of the transistor loop (op-amps, level shift, mirrors,
-integrator and comparator), five sign-only decisions with the half leg off and a verify, both
-replicas in the same frames. The bench then measures the p side of the driver at h = 8 with the
-pad held at 0.6 V, at the codes found and at code 16, in a DC deck with the same corner and
-mismatch seed. Ten samples were run at each corner.
+codes, with tx_digital co-simulated in ngspice (d_cosim on Icarus). The logic sets the replica
+codes and half legs from the StrongARM outputs of the transistor loop (op-amps, level shift,
+mirrors, integrator and comparator). The bench then measures the p side of the driver at h = 8
+with the pad held at 0.6 V, at the codes found and at code 16, in a DC deck with the same corner
+and mismatch sample. Ten mismatch samples run at each corner. The rows zpu, zpd, their stretch
+and untrimmed forms, and the own rows cal_round, cal_pass, cal_timeout and cal_time above hold
+its figures.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| pull-up after trim, lowest to highest (Ω) | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | 46 – 54 |
-| pull-down after trim (Ω) | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | 46 – 54 |
-| pull-up at code 16 (Ω) | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | printed |
-| pull-down at code 16 (Ω) | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | printed |
-| calibration time, cal_en rise to the end of the verify frame (µs) | 2.230 | 2.230 | 2.230 | printed |
+A code step moves the slice's conductance by about 2 %, and the search truncates with the replica's
+half leg off while every slice keeps its own half leg on, so the trimmed slice lands within half
+a step of 1200 Ω. The codes against time of a transistor trim at tt (`make cal-trace`,
+schematic) are plotted below, and the plot names its run.
 
-The pull-up missed the 48 to 52 Ω stretch band in 2 of 30 samples (52.142 Ω at ss and 47.997 Ω at ff), and the pull-down met it in all 30. At tt without mismatch the trimmed replica lies −0.05 LSB (PU) and −0.03 LSB
-(PD) from 1200 Ω. No sample raised a calibration failure or a time-out.
+![calibration trace at tt](calibration_trace.png)
 
-## De-emphasis
+### De-emphasis
 
 The `deemph` bench builds the driver of both sides at every setting h from 0 to 15, drives its
 pre-drivers from static sources behind 100 Ω at the codes that the logic finds on the model, and
 takes the DC level pad_p − pad_n into the 100 Ω far-end load with both pads' ESD. The
-de-emphasis of a setting is 20·log10 of its transition swing (main and previous bit differ) over
-its steady swing (they agree).
+de-emphasis of a setting is 20·log10 of its transition swing over its steady swing. The ideal
+setting is 20·log10(24/(24 − h)), and the triode switches take a few hundredths of a dB off it.
+At ss, h = 12 gave 5.997 dB in the CI run of commit ec460e8, so the 6 dB row rests on h = 13 and
+above.
+
+<!-- table deemph -->
+From the CI run of commit ec460e8 (schematic).
 
 | h | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 | 4.07 | 4.67 | 5.32 | 6.01 | 6.77 | 7.59 | 8.51 |
 | ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 | 4.06 | 4.66 | 5.30 | 6.00 | 6.75 | 7.58 | 8.49 |
 | ff (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.03 | 2.50 | 2.99 | 3.52 | 4.08 | 4.68 | 5.32 | 6.02 | 6.77 | 7.60 | 8.51 |
+<!-- end table -->
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| largest setting, h = 15 (dB) | 8.51 | 8.49 | 8.51 | at least 6 |
-| largest step between neighbouring settings (dB) | 0.91 | 0.91 | 0.91 | at most 1.5 |
-| de-emphasis at h = 0 (dB) | 0.00 | 0.00 | 0.00 | at most 0.25 |
+### Wake
 
-At ss, h = 12 gives 5.997 dB, so the 6 dB row rests on h = 13 and above. The triode switches take
-at most 0.03 dB off the ideal 20·log10(24/(24 − h)). The transition swing is the same at every
-setting: 1.20 Vppd at tt, 1.13 at ss and 1.28 at ff. Each corner's 16 settings are tabled in
-`doc/notes/deemph-bench.md`.
+The `wake` bench starts from idle and runs the lane less its 16:8 (clock buffers, ckmon, ckdiv,
+retime, both extracted mux4, driver and pads into 100 Ω) with tx_digital co-simulated on the
+divider's ck312. It measures from the ck312 edge that takes the wake command to the centre of
+the first bit after which every bit at the pads lies within 5 % of its final level. The row is
+set at ss, and the runs at tt and ff only print their figures.
 
-## Idle and wake
-
-Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en and keeps every code and
-the FFE setting. The logic and ck312 keep running. The `wake` bench starts from that state and
-runs the lane less its 16:8 (clock buffers, ckmon, ckdiv, retime, both extracted mux4, driver
-and pads into 100 Ω) with tx_digital co-simulated on the divider's ck312. It measures from the
-ck312 edge that takes the wake command to the centre of the first bit after which every bit at
-the pads lies within 5 % of its final level.
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| wake to settled data (ns) | 17.45 | 17.62 | 16.93 | at most 20 at ss |
-| of which the clock restart, command to the first gated edge (ns) | 4.70 | 4.65 | 4.72 | |
-| of which the monitor, to the logic's monitor running (ns) | 4.90 | 4.95 | 4.88 | |
-| of which park, two settle cycles to settled data (ns) | 7.85 | 8.02 | 7.33 | |
-
-ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
-restart and the logic sees the clock within two ck312 cycles. Before that change the divider
-could wait four gated edges, and wake took 24.0 ns at ss (`doc/notes/wake-latency.md`).
-
-## Real-number model
-
-The model (`model/`) runs tx_digital as written, in Icarus, with models of the calibration loops,
-the retimer, muxes and driver, and the channel. Each parameter is measured by the model bench
-(`benches/model.py`) at the corner it runs at, from the same models and cells as the transistor
-benches: replica conductance against code, the integrator's swing and copy ratio, the
-comparator's offset and timing, the slice conductances, the driver's pad admittance and its
-launched edge. The far end is the launched levels through the channel's pulse response, with the
-driver's impedance at the codes found and the pads. `doc/notes/model.md` and
-`doc/notes/model-link.md` give the equations.
-
-| Figure (model) | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| reset released to both codes calibrated (µs) | 2.288 | 2.288 | 2.288 | at most 10 |
-| codes PU / PD found by the logic | 16 / 16 | 25 / 25 | 9 / 10 | |
-| driver pull-up / pull-down at those codes, from the slice tables (Ω) | 49.97 / 49.98 | 50.95 / 50.96 | 48.84 / 48.79 | 46 to 54 |
-| start-to-mission check failures | 0 | 0 | 0 | 0 |
-| far-end eye height, PRBS7 / PRBS15, h = 8 (mVppd) | 393.8 / 378.8 | 372.3 / 357.8 | 415.7 / 400.3 | |
-| model eye height against the transistor lane's (%) | 2.50 | 6.54 | 1.07 | at most 20 at tt |
-
-Each eye is taken over 10,240 bits of tx_digital's own PRBS7 or PRBS15 by the lane's measurement
-code, with no error counted. The model has no noise and no jitter, and no duty error of the mux,
-so a count of errors from it is an estimate of the eye's opening, never a bit error rate. Its eye
-width (0.89 UI) is wider than the transistor lane's for the same reason.
-
-## Logic
-
-tx_digital is synthesised by Yosys onto the kit's standard cells with `check -assert` (1137
-cells, 233 flops). The logic bench (`benches/logic.py`) runs 30 cases in Icarus with the loops
-closed around the model at tt: the search across one LSB, replicas inside and just outside the
-bank's reach and 45 % off nominal, every time-out with its event held back, mission, PRBS and
-idle held for twice the longest count, reset in every state, idle during calibration, wake,
-every FFE setting, the registers, and the PRBS checkers against injected errors. The cases are
-listed in `doc/notes/logic-bench.md`.
-
-| Figure (logic bench, tt) | Value | Limit |
-|---|---|---|
-| failed checks | 0 (30 cases) | 0 |
-| 45 % cases that raised cal_fail | 4 | at least 2 |
-| outputs unknown after reset, Icarus | 0 | 0 |
-
-## Slice and trim bank
+<!-- table wake -->
+From the CI run of commit ec460e8 (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| replica code crossing 1200 Ω, PU / PD (limit 3 to 28) | 16.5 / 16.5 | 27.3 / 27.1 | 8.1 / 9.0 |
-| largest step above code 0, % of the conductance, PU / PD | 1.90 / 1.93 | 1.82 / 1.86 | 1.98 / 1.96 |
-| step at code 0, % | 1.94 / 1.98 | 1.86 / 1.90 | 2.02 / 2.00 |
-| slice PU at code 16, pad at 0.3 / 0.9 V (Ω) | 1203 / 1196 | 1377 / 1365 | 1053 / 1049 |
-| slice PD at code 16, pad at 0.3 / 0.9 V (Ω) | 1197 / 1203 | 1366 / 1381 | 1067 / 1071 |
-| driver capacitance on one pad at 1.25 GHz, pads left out (fF) | 1567 | 1518 | 1627 |
-| pad and ESD at 0.6 V (fF) | 199.8 | 202.7 | 197.1 |
+| wake command to settled data (ns) | 17.45 | 17.62 | 16.93 |
+| of which the clock restart, to the first gated edge (ns) | 4.70 | 4.65 | 4.72 |
+| of which the monitor, to the logic's monitor running (ns) | 4.90 | 4.95 | 4.88 |
+| of which park, two settle cycles to settled data (ns) | 7.85 | 8.02 | 7.33 |
+<!-- end table -->
 
-The bank ends were sized from these replica sweeps at ss and ff (design review item R5). At tt,
-replicas 45 % above or below nominal resistance would cross near codes 49 and −14, well beyond
-2 LSB outside the bank (`doc/notes/slice-trim-bank.md`).
+ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
+restart. Before that change the monitor could wait four gated edges, and wake took 24.0 ns at
+ss (`doc/notes/wake-bench.md`).
 
-## Calibration blocks
+### Real-number model
 
-| Figure | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| op-amp DC gain (dB) | 64.3 | 61.4 | 66.3 | at least 60 |
-| op-amp phase margin, PD / PU loop (°) | 72.6 / 79.5 | 77.6 / 82.8 | 60.5 / 67.2 | at least 60 |
-| op-amp settling to 0.1 % after a 2 % step (ns) | 9.8 | 17.3 | 6.6 | at most 10, missed at ss |
-| op-amp offset, 3σ of 10 samples (mV) | 1.57 | | | at most 3 |
-| integrator swing over 76.8 ns (V) | | 0.524 | 0.554 | at least 0.5 at ss, at most 0.62 at ff |
-| StrongARM offset, 3σ of 10 samples (mV) | 7.89 | | | at most 10 |
-| StrongARM decision (ns) | 1.98 | 2.87 | 1.39 | at most 5 |
-| StrongARM valid after the clock (ns) | 2.08 | 3.01 | 1.47 | at most 5 |
+The model (`model/`) runs tx_digital as written, in Icarus, with models of the calibration loops,
+the retimer, the muxes, the driver and the channel. The model bench (`benches/model.py`) measures
+each parameter at the corner it runs at, from the same cells as the transistor benches. The far
+end is the launched levels through the channel's pulse response, with the driver's impedance at
+the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md` give the
+equations.
 
-The op-amp's settling at ss is open and listed in `signoff/pending`. The replica integrates more
-than 100 ns after each code change, and the continuous trim of `imped`, which simulates that
-settling, meets zpu and zpd with no calibration failure in all 30 mismatch samples. The valid output rises once the
-two StrongARM outputs differ and holds until the next rising clock, so the logic reads the
-decision and its valid flag together in the low phase.
+<!-- table model -->
+From the CI run of commit ec460e8 (model).
 
-## Clock and data path
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| reset released to both codes calibrated (µs) | 2.288 | 2.288 | 2.288 |
+| codes PU / PD found by the logic | 16 / 16 | 25 / 25 | 9 / 10 |
+| driver pull-up / pull-down at those codes (Ω) | 49.97 / 49.98 | 50.95 / 50.96 | 48.84 / 48.79 |
+| start-to-mission check failures | 0 | 0 | 0 |
+| far-end eye height, PRBS7 / PRBS15 (mVppd) | 393.8 / 378.8 | 372.3 / 357.8 | 415.7 / 400.3 |
+| far-end eye width, PRBS7 / PRBS15 (UI) | 0.893 / 0.868 | 0.895 / 0.868 | 0.892 / 0.867 |
+| bits compared, PRBS7 / PRBS15 | 10217 / 10202 | 10217 / 10202 | 10218 / 10204 |
+<!-- end table -->
 
-| Figure | tt | ss | ff | Budget |
-|---|---|---|---|---|
-| ckbuf delay, into two extracted mux4 (ps) | 104.9 | 143.4 | 80.1 | at most 150 |
-| ckbuf phase error between the four buffers (ps) | 2.41 | 3.68 | 1.82 | at most 5 |
-| ckdiv clock-to-out (ps) | 148.7 | 204.3 | 107.5 | at most 250 |
-| retime output stable before / after its mux window (ps) | 464 / 561 | 323 / 631 | 557 / 518 | at least 150 |
-| ckmon period (ns) | 12.80 | 12.80 | 12.80 | 12.7 to 12.9 |
-| mux4 y/yb skew, extracted, nominal and worst of 5 mismatch samples (ps) | 5.7, 7.1 | 6.5, 8.2 | 4.3, 5.7 | at most 10 |
-| mux4 duty error, extracted, nominal and worst of 5 mismatch samples (ps) | 4.7, 8.2 | 10.6, 13.6 | 5.1, 6.6 | at most 10 |
-| pre-driver edge at the slice gates, 20–80 % (ps) | 39.2 | 53.2 | 30.0 | at most 60 |
+The model has no noise, no jitter and no mux duty error, so a count of errors from it estimates
+the eye's opening and is never a bit error rate. Its eye width is wider than the transistor
+lane's for the same reason.
 
-The ckbuf restart, the retime bit order and the mux4 bit order were checked in their benches
-with no error at any corner. The clock buffer figures are without mismatch. Under mismatch the
-extracted mux4 misses its duty budget at ss, and that row stands in `signoff/pending` with
-three recorded attempts (`doc/notes/mux4-mismatch.md`).
+### Logic
 
-## mux4 layout
+tx_digital is synthesised by Yosys onto the kit's standard cells with `check -assert` (`make
+rtl`), and `doc/tx_digital.md` gives its size. The logic bench (`benches/logic.py`) runs 30 cases in
+Icarus with the loops closed around the model at tt, listed in `doc/notes/logic-bench.md`. The
+gate netlist is checked by Yosys and its 16:8 runs as transistors in the lane, but the rest of
+it is not simulated.
 
-The 4:1 mux with its output inverters, 148 device instances, is drawn in Magic from the kit's
-device generators by `layout/mux4.tcl` (`make layout`). The y and yb halves are mirror images
-about the data inverters. The cell is 77.5 µm by 17.6 µm (1364 µm²), with 211 fF of extracted
-wiring capacitance. Its own configuration, `signoff/mux4.toml`, passes the kit's DRC deck with
-no violation and LVS (148 devices and 13 ports), and simulates the extracted mux with its
-pre-driver and slice loads as schematics.
+## IBIS-AMI model
 
-| Figure (extracted) | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| y/yb skew (ps) | 5.66 | 6.47 | 4.30 | at most 10 |
+The IBIS-AMI model gives the board and package teams the driver for their channel flows.
+`make build` writes it into `build/ibis/`:
 
-![mux4 layout](mux4_layout.png)
+| File | Contents | Made by |
+|---|---|---|
+| `inseries.ibs` | IBIS 5.0 [Component] `inseries` with pad_p (pin 1) and pad_n (pin 2) joined by [Diff Pin], both on the Output [Model] `inseries_tx`: V/I and V/t tables, C_comp, typ from tt, min from ss and max from ff | `make ibis`: the `ibis` bench on transistor decks of the driver at the codes the logic finds on the model, at each corner, then `ibis/ibis_writer.py` |
+| `inseries_tx.so` | the AMI FFE, C++ built with g++ from `ibis/ami/inseries_tx.cpp` | `make ami` |
+| `inseries_tx.ami` | its parameter file, from `ibis/inseries_tx.ami` | `make ami` |
 
-## Crossed corners
+The driver has no high-impedance state, because each slice's data pair always has one device
+on and park pulls both pads down. The clamp tables are therefore those of the pad cell alone.
+`doc/notes/ibis.md` describes how each table is measured.
 
-Each block's bench was run once, nominal, at six crossings that the specification's ranges
-allow beside the three locked corners: ss at −40 °C, ff at 125 °C and 1.14 V, tt with the
-resistors and capacitors at wcs and at bcs, ss with bcs passives and ff with wcs passives
-(`make crossed`, schematic with the mux4 schematic, 20 December 2026). No block stopped working,
-the trimmed pull-up and pull-down stayed within 48.8 to 51.7 Ω, and the lane at the first two
-crossings carried PRBS7 with no error in 144 bits. Four of the project's own block rows were
-missed and stand in `signoff/pending`: the op-amp's phase margin at ff with wcs passives (49.8°
-and 54.3° against 60°), its settling at four crossings (up to 13.1 ns against 10 ns), the
-pull-up bank's largest step at ff with wcs passives (2.013 % against 2 %), and the mux4's skew
-and duty under mismatch (up to 13.7 and 14.3 ps). The table is in `doc/notes/crossed-corners.md`.
+The AMI model has one parameter, h, from 0 to 15 with a default of 8, the same setting as the
+FFE register. It puts h of 48 half-slices on the post-cursor, so the main tap is 1 − h/48 and
+the post tap −h/48. The de-emphasis bench lands within 0.03 dB of these taps at every setting and
+corner. AMI_Init returns the impulse response with the FFE applied, and AMI_GetWave applies it to
+a waveform. A channel simulator that reads IBIS-AMI loads `inseries.ibs`, whose [Algorithmic
+Model] names the library and the parameter file beside it (Linux, gcc, 64 bits). In Python,
+`ibis/ami.py` loads them through pyibis-ami, and `doc/notes/ibis-ami.md` shows the steps.
+
+The IBIS-AMI far-end eye against the transistor lane's (row ami_eye) was not built when the run
+above was made, so its figure is pending the next CI run. The lane bench prints it at every
+corner, with the IBIS column of that corner (typ at tt, min at ss, max at ff).
 
 ## Channel
 
 The channel model is a coupled 100 Ω RLGC ladder of 24 sections with skin-effect and dielectric
 branches, −8.00 dB SDD21 at 1.25 GHz and −1.69 dB at DC, with 2.22 ns of its 2.24 ns delay in
-two ideal T lines. It stands for a 376 mm edge-coupled stripline, 20 µm copper, which is longer
-than a route on one package; the length was chosen so that the loss at 1.25 GHz comes from skin
-and dielectric loss rather than DC resistance (`doc/notes/channel-flat-loss.md`). No compliance
-with a standard is claimed. The loss is plotted in `doc/channel_loss.png`.
+two ideal T lines. It stands for a 376 mm edge-coupled stripline with 20 µm copper, longer than
+a route on one package, so that the loss at 1.25 GHz comes from skin and dielectric loss rather
+than DC resistance (`doc/notes/channel-flat-loss.md`). No compliance with a standard is claimed.
+
+![channel loss](channel_loss.png)
+
+## mux4 layout
+
+The 4:1 mux with its output inverters, 148 device instances, is drawn in Magic from the kit's
+device generators by `layout/mux4.tcl` (`make layout`). The y and yb halves are mirror images
+about the data inverters. The cell is 77.5 µm by 17.6 µm. In the CI run of commit ec460e8 its
+own configuration, `signoff/mux4.toml`, passed the kit's DRC deck with no violation and LVS
+(148 devices and 13 ports), and reported 1364 µm² of cell area and 211 fF of extracted wiring
+capacitance. Its row mux4_skew_extracted is in the specification table above.
+
+![mux4 layout](mux4_layout.png)
 
 ## Verification faults
 
 Four planted slips, each a patch applied to a copy of the project, must each fail a row or a
 check that passes without them.
 
+<!-- table faults -->
+From the CI run of commit ec460e8.
+
 | Fault | Slip | Caught by |
 |---|---|---|
-| replica_copy_1to4 | cal_integ's pull-down copy drawn 1:4 instead of 1:5 | the model's driver pull-down at the codes found (zpd_model) |
-| search_wrong_sense | the calibration search reads the comparator the wrong way round | the logic bench |
-| ckdiv_driver_width | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | ckdiv_delay |
-| nor_via | the via that carries the mux4's NOR output to its lower row left out of the layout | LVS of the mux4 |
+| `ckdiv_driver_width` | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | spec:ckdiv_delay: 514.248 ps (at most 250) at ss |
+| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 167 checks (at most 0) at tt |
+| `replica_copy_1to4` | cal_integ's pull-down copy drawn 1:4 instead of 1:5 | spec:zpd_model: 63.3706 ohm (at least 46, at most 54) at ss |
+| `nor_via` | the via from the mux4's NOR output to its lower row left out of the layout | lvs:mux4: 63 nets in the layout, 61 in the schematic |
+<!-- end table -->
 
-## Not yet built
+## Unmet and open items
 
-The IBIS-AMI model and the logic's OpenROAD flow are not built yet. Their rows stand in
-`signoff/pending`, with the rows that are built and unmet: the mux4 duty error under mismatch at
-ss, the op-amp's settling at ss, and the crossed-corner misses above.
+The rows missed in the run above are the op-amp's settling at ss and the extracted mux4's duty
+error under mismatch at ss, both own block budgets, and the pull-up's ±4 % stretch band. Neither
+block miss stops the lane. The continuous trim simulates the settling after every code change
+and still meets zpu and zpd with no calibration failure, and the lane with the extracted mux4
+meets its eye rows at ss. Each miss has at least three recorded attempts in its note. The
+IBIS-AMI eye and the logic's flow were not built when the run was made.
+
+The table below is `signoff/pending`, every open item with its best figure and reason, as it
+stood when the tables were written, so it can hold figures of benches built after the run. The
+crossed corners (`make crossed`, outside CI) miss four own rows, listed there too.
+
+<!-- table pending -->
+As `signoff/pending` stood when the tables were written.
+
+| Item | Figure and reason |
+|---|---|
+| `inseries:spec:opamp_settle` | 13.7 ns (pull-down) and 17.3 ns (pull-up) at ss against 10 ns; tt 9.8 ns, ff 6.6 ns. With a fixed 10 uA bias the loop crossover moves 3 to 4 times from ss to ff, and ff's phase margin caps the fast end. Attempts: a sizing search of about 360 points, twice the bias current, a MOS nulling resistor, a Widlar tail (doc/notes/cal_opamp-settling-spread.md); next is a constant-gm bias. The calibration still trims: imped's continuous transient, which simulates the settling after every code change, meets zpu and zpd and raises no calibration failure in its 30 mismatch samples at tt, ss and ff |
+| `inseries:spec:mux4_duty` | 13.6 ps at ss (sample 4) against 10 ps on the extracted mux; 9.0 to 13.6 ps over its 5 samples at ss (three over), tt up to 8.2, ff up to 6.6, nominal 4.7, 10.6 and 5.1 at tt, ss and ff (doc/notes/mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
+| `crossed-opamp_pm` | 49.8 deg (pull-down) and 54.3 deg (pull-up) at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd and cmim wcs) against the own 60 deg of opamp_pm_pd and opamp_pm_pu; ff 60.5 and 67.2, every other crossing at least 64.3. The wcs rppd raises the nulling resistor and the plant gain; of the nulling resistor lengths 3.6, 4.0 and 4.4 um none meets 60 deg at both ff and ff_wcs (4.0 um gives 59.2 and 59.1). A res corner apart from the process can't be a row at a locked corner. make crossed, doc/notes/cal_opamp-crossed-corners.md |
+| `crossed-opamp_settle` | the own 10 ns of opamp_settle at the crossed corners: 10.8 ns at ss_cold (ss, 1.14 V, -40 C), 11.7 at ff_hot_low (ff, 1.14 V, 125 C), 11.4 at tt_wcs, 13.1 at ss_bcs (pull-up loop each); same cause and next step as inseries:spec:opamp_settle (17.3 ns at ss). make crossed, doc/notes/cal_opamp-crossed-corners.md |
+| `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
+| `crossed-mux4` | mux4_skew and mux4_duty at the crossed corners, 5 mismatch samples: skew up to 9.1 ps at ss_cold (ss, 1.14 V, -40 C) and 13.7 ps at ff_hot_low (ff, 1.14 V, 125 C), duty error up to 14.3 and 12.8 ps, against 10 ps; nominal 5.3/6.0 and 7.7/7.7 ps, on the schematic before the drawn cell. Same cause and next step as inseries:spec:mux4_duty. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5, doc/notes/crossed-corners.md |
+<!-- end table -->
+
+## Not run
+
+The following were not run, or not in the form that the figures above might suggest:
+
+- No row proves an error rate. Each lane run compares 144 bits, and the model's estimates assume
+  no noise or jitter.
+- The transistor lane runs at the three corners without mismatch. Mismatch samples run on the
+  blocks that match (the trim, the op-amp, the comparator and the mux4).
+- tx_digital runs as RTL in Icarus and in the model. Its gate netlist is not simulated apart from
+  the 16:8, and the OpenROAD flow on it was not in the run. The lane's 16:8 drives the retimer
+  without the d8 register of tx_digital.
+- tx_cal is not in the lane. The lane takes its codes from the logic on the model, and the
+  `imped` bench runs the transistor loops of tx_cal on their own.
+- Only the mux4 is drawn. Every other block is a schematic with estimated wire loads.
+- The lane's tx_lane netlist fixes h = 8. The other settings run in the de-emphasis bench and the
+  model.
+- The crossed corners ran once, nominal, outside CI (`doc/notes/crossed-corners.md`).
+- No ESD, latch-up, electromigration or IR-drop check was run, and the pad's ESD diodes are the
+  kit's as given.
 
 ## References
 

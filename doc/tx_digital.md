@@ -22,7 +22,7 @@ are parameters only so that each value is written once, and no bench overrides t
 | word | in | 16 | data word from the core, bit 0 sent first |
 | wclk | out | 1 | word clock for the core, ck312 / 2; a word is taken on the ck312 edge where wclk falls |
 | wclk_ret | in | 1 | the word clock as it comes back from the core's launch flops, watched in mission |
-| d8 | out | 8 | byte to the retimer, bit 0 first, the serialized word except in PRBS, where it is the generator |
+| d8 | out | 8 | byte to the retimer, bit 0 first, the serialized word except in PRBS, where it is the generator; from flops, one ck312 cycle behind the serializer |
 | lb8 | in | 8 | loopback byte for the PRBS checker, bit 0 first, one a ck312 cycle, registered once on entry |
 | reg_we | in | 1 | register write strobe, one ck312 cycle |
 | reg_addr | in | 3 | register address |
@@ -45,10 +45,19 @@ are parameters only so that each value is written once, and no bench overrides t
 | ck_en | out | 1 | runs the four gated clock buffers, low only in IDLE_ENTRY and IDLE |
 | ckmon | in | 1 | gated-clock monitor from the ckmon cell, asynchronous, toggles while the gated phases run |
 
-cmp_pu, cmp_pd, both valid flags, ckmon and wclk_ret pass through two synchroniser flops before
-any logic uses them. Every output except d8 and reg_rdata comes straight from a flop, so the
-phases and codes never glitch. In reset park and ck_en are high, cal_en is low, and the replica
-and driver codes are 16 with the replica half legs off.
+cmp_pu, cmp_pd, both valid flags, ckmon and wclk_ret pass through two synchroniser flops before any
+logic uses them. Every output except reg_rdata comes straight from a flop, so the phases and codes
+never glitch. In reset park and ck_en are high, cal_en is low, and the replica and driver codes are
+16 with the replica half legs off.
+
+## Data path
+
+The serializer takes a word on the ck312 edge where wclk falls. d8 is registered once more
+after the select between the serializer and the PRBS generator, because the retimer captures
+it on the fall of ck312 from its own clock pin, and a gate after the flops would eat into that
+half cycle. The low byte of a word is therefore on d8 from the edge after the one that takes
+it, and the high byte from the edge after that, one ck312 cycle (3.2 ns) later than the
+serializer's own d8. The generator's bytes are delayed the same way.
 
 ## Calibration frame
 
@@ -107,6 +116,10 @@ ck312 cycles, plus the two of the reset synchroniser, to reach mission with cali
 | 8 | WAKE | ckmon running after ck_en rises | 64 | STATUS.timeout, stays parked in WAKE |
 | 9 | HALT | CTRL.start or reset | none | |
 
+The sequencer compares its count with the state's final count one cycle ahead and keeps the
+result in a flop, so the state decode does not wait on the 21-bit compare. The time-outs keep
+the counts in the table.
+
 park is high in every state except MISSION and PRBS, and in MISSION it is high only while the
 watchdog has expired. An edge of wclk_ret releases it on the next cycle. cal_en is high in BIAS
 and CAL. ck_en is low in IDLE_ENTRY and IDLE only.
@@ -141,10 +154,11 @@ CTRL.prbs15 at the start of the run.
 The checker needs no alignment with the generator. Until it locks, it predicts each received bit
 from the earlier received ones. It locks after two bytes of fill and four more bytes without a
 mismatch, on a history that is not all zeros, and STATUS.prbs_locked is set. Once locked it runs
-free on its own prediction, so a flipped bit counts one error and not one for each tap. The
-count in PRBS_ERR adds the mismatched bits of each byte, saturates at 65535, is cleared when a
-run starts, and freezes when the run ends. A loopback that never carries the pattern leaves
-prbs_locked low and the count at 0, so a run is judged by both.
+free on its own prediction, so a flipped bit counts one error and not one for each tap. The count
+in PRBS_ERR adds the mismatched bits of each byte, saturates at 65535, is cleared when a run
+starts, and freezes when the run ends. The mismatches of a byte are counted in one cycle and added
+in the next, so PRBS_ERR is final one ck312 cycle after the sequencer leaves PRBS. A loopback that
+never carries the pattern leaves prbs_locked low and the count at 0, so a run is judged by both.
 
 ## Registers
 
@@ -233,9 +247,9 @@ took 2.0 CPU seconds for 2.6 µs.
 
 `rtl/tx_digital_synth.sh`, run by `make rtl`, reads the sources with read_slang, synthesises
 tx_digital flat onto the kit's typical Liberty, and writes `build/rtl/tx_digital.v` after
-`check -assert`. The result is 1137 cells, 233 of them flops, and 20353 µm² of cell area. The
-ser16to8 netlist and its SPICE subcircuit are built as before. No timing analysis has been run
-on the netlist yet.
+`check -assert`. The result is 1148 cells, 247 of them flops, and 20952 µm² of cell area. The
+ser16to8 netlist and its SPICE subcircuit are built as before. The stock OpenROAD flow
+(`doc/notes/flow.md`) places, routes and times the same sources.
 
 ## Verification
 
@@ -252,13 +266,15 @@ replicas whose threshold sits at a fractional code, and checks the following:
 | either side of 16 | 15.2, 16.9 | 15, 16 | 0, 0 |
 | after a time-out | 12.5, 20.5 | 12, 20 | 0, 0 |
 
-It also checks every count of every calibration frame against the phase table, the 313 cycles
-of bias, a frame whose pull-down valid flag never rises (HALT with timeout and park), the mission
-watchdog, idle and wake, a wake with a dead monitor, a PRBS7 and a PRBS15 run of 256 cycles with
-4 and 3 injected bit errors (two of them in one byte), a run with every bit inverted after lock
-that saturates at 65535, and the register rules above. `tx_digital_cosim_tb.sv` checks the
-wrapper's bit order from reset to mission. The tests take about 6 s.
+It also checks every count of every calibration frame against the phase table, the 313 cycles of
+bias, 40 bytes of mission data on d8 at the latency of the data path, a frame whose pull-down valid
+flag never rises (HALT with timeout and park), the mission watchdog, idle and wake, a wake with a
+dead monitor, a PRBS7 and a PRBS15 run of 256 cycles with 4 and 3 injected bit errors (two of them
+in one byte), a run with every bit inverted after lock that saturates at 65535, and the register
+rules above. `tx_digital_cosim_tb.sv` checks the wrapper's bit order from reset to mission. The
+tests take about 10 s.
 
-The testbenches run on the RTL only. The gate netlist is checked by Yosys but not simulated, and
-the real comparator, with its settling and metastability, is left to the logic bench around the
-tx_cal model.
+A test of the synthesised netlist checks that each bit of d8 is the Q of a flop on ck312 with
+nothing else driving it. The testbenches run on the RTL only. The gate netlist is checked by Yosys
+but not simulated, and the real comparator, with its settling and metastability, is left to the
+logic bench around the tx_cal model.

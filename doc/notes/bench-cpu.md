@@ -73,6 +73,21 @@ imped cost most of CI while its time points came from the 50 ps edges of an anal
 29 a cycle whatever the largest step. With ck312 made in the digital domain and the driver
 measured at DC, a run takes about 5,200 points (`imped-step.md`).
 
+## IBIS
+
+| Bench | Runs | tt | ss | ff | How the run was made |
+|---|---|---|---|---|---|
+| ibis (model bench 102 to 108, V/I sweeps, C_comp and clamps 15 to 18, two transients of 5.2 ns at a 5 ps step 24 to 44) | 3 in `make ibis` at build time, none in `signoff run` | 146, 150 | 156, 154 | 169, 164 | two signoff sim runs each, as the bench reported it, on a loaded machine |
+
+## Flow
+
+The flow bench runs once, with no corner, and the flow uses two threads (`NUM_CORES = 2`), so
+its CPU time is about 1.6 times its wall time. Detailed routing takes most of it (`flow.md`).
+
+| Run | Wall s | CPU s | Of which detailed routing, wall and CPU | How the run was made |
+|---|---|---|---|---|
+| flow to the routed design, then timing at the slow and fast libraries | 473 | 776 | 294, 507 | `/usr/bin/time signoff sim signoff/inseries.toml flow` on the shared machine, 21 December 2026 |
+
 ## Lane
 
 | Run | tt | How the run was made |

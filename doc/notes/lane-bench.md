@@ -18,8 +18,11 @@ the energy per bit, and exits non-zero when ngspice fails or a measurement can't
 | far end | a pad cell on each line from its own supply, 50 Ω from each line to a 1 pF common-mode capacitor |
 
 The lane has its own supply, `vlane`, which feeds every cell of tx_lane including the clock
-buffers and the near-end pads. The bench sources and the far-end pad supply are separate, so
-the energy figure holds the lane alone. Every bench input goes through 100 Ω with 50 ps edges.
+buffers and the near-end pads. tx_lane has a supply port for each group of blocks (clock
+buffers, ckdiv, ckmon, 16:8, retime, mux4, driver with the pads), and each port is fed from
+`vlane` through its own 0 V sense source, behind a 1 mΩ resistor (`energy-split.md`). The
+bench sources and the far-end pad supply are separate, so the energy figure holds the lane
+alone. Every bench input goes through 100 Ω with 50 ps edges.
 ck_en, park and the ten code bits are static sources behind 100 Ω as well.
 
 The codes are the ones that tx_digital finds on the real-number model at the same corner. The
@@ -94,7 +97,8 @@ closed eye is sampled at the phase with the fewest errors and then the largest i
 and its width is 0. Bit errors are counted at the chosen phase against a 0 V threshold.
 
 The energy per bit is the integral of vdd times the current of `vlane` over the far-end window
-of the compared bits (144 UI, nine word periods), divided by 144. The window sits about a
+of the compared bits (144 UI, nine word periods), divided by 144. The same integral of each sense source gives the group's share, and the
+bench fails if the shares miss the total by more than 0.01 %. The window sits about a
 channel delay after the lane sent those bits, which does not matter in a steady PRBS run.
 
 The far-end waveform, the sampling time and the bits sent are saved in `far_end.npz` in the run

@@ -23,7 +23,8 @@ tx_digital runs in Icarus through d_cosim inside the wrapper `benches/wake_cosim
 ck312 is the divider's output, so the monitor's synchroniser, the settle count and the park
 register act on the lane's own clock edges. Its ck_en, park, wclk and d8 reach the lane through
 dac bridges and 100 Ω. Its own 16:8 (the RTL that the lane's standard-cell 16:8 is synthesized
-from) feeds the retimer, which keeps its 642 MOSFETs out of the transient. A 66 fF capacitor on
+from) feeds the retimer through d8's output flops, which keeps its 642 MOSFETs out of the transient. tx_lane_wake drops the 16:8's supply port with the cell, and the deck ties every other
+supply port of tx_lane to the one lane supply. A 66 fF capacitor on
 ck312 stands for the 16:8's 17 flop clock pins (2.9 fF each in the kit's Liberty) and its clock
 wire. The logic's outputs change a flop's clock-to-output after each edge: the kit's
 sg13g2_dfrbpq_1 into 23 fF, 260 ps at tt, 390 ps at ss (from the 1.08 V library) and 180 ps at
@@ -104,6 +105,8 @@ step 40 ps.
 | ss | 17.621 | 4.654 | 4.947 | 8.021 | 25, 25 |
 | tt | 17.453 | 4.696 | 4.904 | 7.852 | 16, 16 |
 | ff | 16.932 | 4.722 | 4.879 | 7.332 | 9, 10 |
+
+Sign-off runs the bench at ss alone, where the specification's row binds. The tt and ff rows above take about 800 CPU s each, so `make wake-corners` makes them outside CI.
 
 The specification's row (20 ns at ss) is met with 2.4 ns to spare. Whole ck312 cycles still
 make up most of the time: one for the sequencer to raise ck_en, two for the synchroniser, and
