@@ -49,7 +49,7 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -73,19 +73,19 @@ From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inserie
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
 | `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 |  |  |  | IBIS-AMI against the lane | not run, pending |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.54 | 1.07 | model against the lane | met (stretch) |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 1.77 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.53 | 1.07 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `route_drc` | detailed-route DRC violations | at most 0 |  |  |  | routed logic | not run, pending |
-| `route_antenna` | antenna violations | at most 0 |  |  |  | routed logic | not run, pending |
-| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 |  |  |  | routed logic | not run, pending |
-| `flow_derate` | derate in the slack figures (%) | at least 5 |  |  |  | routed logic | not run, pending |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.0657 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1689 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8723 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1044 |  |  | routed logic | met |
+| `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
+| `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
+| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
+| `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
 | `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
 <!-- end table -->
 
@@ -99,7 +99,7 @@ the opening and give no error rate.
 The project needs these tools on the PATH: `signoff` (the sign-off command, see below), ngspice
 45, Yosys with its built-in read_slang, Icarus Verilog, Magic, netgen, KLayout, g++ (the AMI
 library), Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The flow
-bench also needs the kit's stock OpenROAD flow under `$FLOW_HOME`. Python packages (numpy,
+bench also needs OpenROAD on the PATH and its stock flow under `$FLOW_HOME`. Python packages (numpy,
 scikit-rf, matplotlib, pytest, pyibis-ami) are installed into `build/venv` by the Makefile.
 
 Two commands set up a fresh clone and run it:
@@ -111,12 +111,12 @@ Two commands set up a fresh clone and run it:
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
-The CI run of 20 December 2026 on commit 5c53b53 took 3051 s (51 minutes) from a clean clone
-on 8 cores, and a rerun of commit 911e7a5, with the longest benches started first, took 2427 s
-(40 minutes) and printed the same values. Both ran at a lower machine speed than the run before
-them, whose unchanged benches took 1.4 to 1.9 times less time, so CI is over its 30 minute aim
-on this machine for now. In the CI run of commit ec460e8, which made the table above, the spec
-check of `signoff/inseries.toml` took 2057 s and its three faults 215 s.
+The CI run of 21 December 2026 on commit 9b0831c, which made the tables above, took 2612 s
+(44 minutes) from a clean clone on 8 cores: about 400 s for the build and `make test`, 1878 s
+for the spec check of `signoff/inseries.toml`, 224 s for its three faults and about 100 s for
+`signoff/mux4.toml`. The spec check's runs add up to about 14,500 s, so CI is over its
+30 minute aim on this machine as it runs now. Runs of the same benches took 1.4 to 1.9 times
+less time on 20 December.
 `doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
 
 ## Sign-off

@@ -192,7 +192,7 @@ extracted mux4" means that both mux4 in the lane are the netlist extracted from 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -216,19 +216,19 @@ From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inserie
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
 | `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 |  |  |  | IBIS-AMI against the lane | not run, pending |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.54 | 1.07 | model against the lane | met (stretch) |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 1.77 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.53 | 1.07 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 |  |  |  | routed logic | not run, pending |
-| `route_drc` | detailed-route DRC violations | at most 0 |  |  |  | routed logic | not run, pending |
-| `route_antenna` | antenna violations | at most 0 |  |  |  | routed logic | not run, pending |
-| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 |  |  |  | routed logic | not run, pending |
-| `flow_derate` | derate in the slack figures (%) | at least 5 |  |  |  | routed logic | not run, pending |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.0657 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1689 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8723 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1044 |  |  | routed logic | met |
+| `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
+| `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
+| `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
+| `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
 | `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
 <!-- end table -->
 
@@ -241,13 +241,13 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit ec460e8, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
-| `wake_clock` | wake command to the first gated ckq_0 rise | printed | 4.696 | 4.654 | 4.722 | schematic, extracted mux4 | printed |
-| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed | 4.904 | 4.947 | 4.879 | schematic, extracted mux4 | printed |
-| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed | 7.852 | 8.021 | 7.332 | schematic, extracted mux4 | printed |
+| `wake_clock` | wake command to the first gated ckq_0 rise | printed |  | 4.654 |  | schematic, extracted mux4 | printed |
+| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.947 |  | schematic, extracted mux4 | printed |
+| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 8.021 |  | schematic, extracted mux4 | printed |
 | `retime_setup` | worst retime output change before its mux window opens | at least 150 | 413.6 | 250.4 | 519.9 | schematic, extracted mux4 load | met |
 | `retime_hold` | worst retime output change after its mux window closes | at least 150 | 568.3 | 640.6 | 522.9 | schematic, extracted mux4 load | met |
 | `retime_bits` | retime outputs against the pattern sent, per mux window | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
@@ -305,7 +305,7 @@ end at 0 V and compares the bits with those sent. The first 71 of the 215 simula
 reset, latency and warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit ec460e8 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit 9b0831c (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -315,20 +315,24 @@ From the CI run of commit ec460e8 (schematic lane, extracted mux4; model and IBI
 | energy, whole lane (pJ/bit) | 7.460 | 6.577 | 8.555 |
 | codes PU / PD, found by the logic on the model | 16 / 16 | 25 / 25 | 9 / 10 |
 | model eye height (mVppd) | 393.8 | 372.3 | 415.7 |
-| model eye height against the lane's (%) | 2.50 | 6.54 | 1.07 |
-| IBIS-AMI eye height (mVppd) | not printed | not printed | not printed |
-| IBIS-AMI eye height against the lane's (%) | not printed | not printed | not printed |
-| link budget eye height, from the model's tables (mVppd) | not printed | not printed | not printed |
+| model eye height against the lane's (%) | 2.50 | 6.53 | 1.07 |
+| IBIS-AMI eye height (mVppd) | 390.9 | 367.6 | 417.0 |
+| IBIS-AMI eye height against the lane's (%) | 1.77 | 5.20 | 1.38 |
+| link budget eye height, from the model's tables (mVppd) | 511.3 | 481.4 | 542.5 |
 <!-- end table -->
 
 ![far-end eye at tt](eye_tt.png)
 ![far-end eye at ss](eye_ss.png)
 ![far-end eye at ff](eye_ff.png)
 
-The eyes at ss and ff (`doc/eye_ss.png`, `doc/eye_ff.png`) are plotted by `benches/plot_eye.py`
-from the far-end waveforms of the CI run of commit ec460e8. The eye at tt (`doc/eye_tt.png`) is
-the plot that `make lane` writes from its own run of the schematic lane with the extracted mux4
-at tt.
+The three eyes are plotted by `benches/plot_eye.py` from the far-end waveforms of the CI run
+named in each plot's title. `make lane` rewrites `doc/eye_tt.png` from its own run at tt.
+
+The IBIS-AMI line is the far-end eye of the same bits built from `build/ibis/inseries.ibs` (the
+column of the lane's corner), the AMI FFE at h = 8 and the channel's pulse response, and measured
+by the lane's own code. The link budget is the plain estimate of the next paragraph. It leaves
+out the driver's capacitance and edge, which the model and the IBIS-AMI model carry, so it stands
+about a third above the lane (`doc/notes/budget.md`).
 
 The link budget (`model/budget.py`) estimates the far-end eye from the model's driver tables,
 the channel's pulse response and the FFE, and the lane prints it beside the transistor eye. The
@@ -358,13 +362,18 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit ec460e8 (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit 9b0831c (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
+| clock buffers, four gated and the always-on one | 0.287 | 0.256 | 0.322 |
+| ckdiv | 0.051 | 0.045 | 0.058 |
+| ckmon with its and2 and dummies | 0.043 | 0.038 | 0.048 |
+| 16:8 standard cells | 0.084 | 0.075 | 0.095 |
+| retime | 0.108 | 0.096 | 0.123 |
+| two mux4 | 0.467 | 0.416 | 0.528 |
+| driver, pre-drivers and slices | 6.419 | 5.651 | 7.379 |
 | lane, all groups | 7.460 | 6.577 | 8.555 |
-
-The run printed the total alone, so the split by block is pending.
 <!-- end table -->
 
 ### Impedance after trim
@@ -396,7 +405,7 @@ At ss, h = 12 gave 5.997 dB in the CI run of commit ec460e8, so the 6 dB row res
 above.
 
 <!-- table deemph -->
-From the CI run of commit ec460e8 (schematic).
+From the CI run of commit 9b0831c (schematic).
 
 | h | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -411,17 +420,19 @@ The `wake` bench starts from idle and runs the lane less its 16:8 (clock buffers
 retime, both extracted mux4, driver and pads into 100 Ω) with tx_digital co-simulated on the
 divider's ck312. It measures from the ck312 edge that takes the wake command to the centre of
 the first bit after which every bit at the pads lies within 5 % of its final level. The row is
-set at ss, and the runs at tt and ff only print their figures.
+set at ss, where sign-off runs the bench. The runs at tt and ff bind nothing, so `make
+wake-corners` makes them outside CI. With the same lane before d8's output register and the
+supply split, they gave 17.45 ns at tt and 16.93 ns at ff (`doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit ec460e8 (schematic, extracted mux4).
+From the CI run of commit 9b0831c (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| wake command to settled data (ns) | 17.45 | 17.62 | 16.93 |
-| of which the clock restart, to the first gated edge (ns) | 4.70 | 4.65 | 4.72 |
-| of which the monitor, to the logic's monitor running (ns) | 4.90 | 4.95 | 4.88 |
-| of which park, two settle cycles to settled data (ns) | 7.85 | 8.02 | 7.33 |
+| wake command to settled data (ns) | not run | 17.62 | not run |
+| of which the clock restart, to the first gated edge (ns) | not run | 4.65 | not run |
+| of which the monitor, to the logic's monitor running (ns) | not run | 4.95 | not run |
+| of which park, two settle cycles to settled data (ns) | not run | 8.02 | not run |
 <!-- end table -->
 
 ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
@@ -438,7 +449,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit ec460e8 (model).
+From the CI run of commit 9b0831c (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -448,7 +459,7 @@ From the CI run of commit ec460e8 (model).
 | start-to-mission check failures | 0 | 0 | 0 |
 | far-end eye height, PRBS7 / PRBS15 (mVppd) | 393.8 / 378.8 | 372.3 / 357.8 | 415.7 / 400.3 |
 | far-end eye width, PRBS7 / PRBS15 (UI) | 0.893 / 0.868 | 0.895 / 0.868 | 0.892 / 0.867 |
-| bits compared, PRBS7 / PRBS15 | 10217 / 10202 | 10217 / 10202 | 10218 / 10204 |
+| bits compared, PRBS7 / PRBS15 | 10217 / 10194 | 10217 / 10194 | 10218 / 10196 |
 <!-- end table -->
 
 The model has no noise, no jitter and no mux duty error, so a count of errors from it estimates
@@ -463,6 +474,17 @@ Icarus with the loops closed around the model at tt, listed in `doc/notes/logic-
 gate netlist is checked by Yosys and its 16:8 runs as transistors in the lane, but the rest of
 it is not simulated.
 
+The `flow` bench takes tx_digital through the kit's stock OpenROAD flow (`flow/run_flow.py`,
+`make flow`), at a 3.2 ns ck312 with the slow and fast libraries as its corners, to a routed and
+filled block of about 1150 cells (247 flops) on a 288 µm square die at 35 % utilisation. It then
+times the routed design once with each library, extracted with the kit's rules, with a 5 %
+derate early and late on cells and nets, and fails on any unconstrained port or endpoint
+(`check_setup`) apart from the two forwarded clocks. Its figures are the flow rows of the
+specification table. `flow/tx_digital.sdc` defines ck312, the word clock wclk (ck312 / 2), the
+comparator's clock cal_clk and the word clock returned by the core. d8 leaves the block from
+flops and is timed to the fall of ck312 at the port, where the retimer captures it.
+`doc/notes/flow.md` has the floorplan and the paths with the least slack.
+
 ## IBIS-AMI model
 
 The IBIS-AMI model gives the board and package teams the driver for their channel flows.
@@ -470,7 +492,7 @@ The IBIS-AMI model gives the board and package teams the driver for their channe
 
 | File | Contents | Made by |
 |---|---|---|
-| `inseries.ibs` | IBIS 5.0 [Component] `inseries` with pad_p (pin 1) and pad_n (pin 2) joined by [Diff Pin], both on the Output [Model] `inseries_tx`: V/I and V/t tables, C_comp, typ from tt, min from ss and max from ff | `make ibis`: the `ibis` bench on transistor decks of the driver at the codes the logic finds on the model, at each corner, then `ibis/ibis_writer.py` |
+| `inseries.ibs` | IBIS 7.0 [Component] `inseries` with pad_p (pin 1) and pad_n (pin 2) joined by [Diff Pin], both on the Output [Model] `inseries_tx`: V/I and V/t tables, C_comp, typ from tt, min from ss and max from ff | `make ibis`: the `ibis` bench on transistor decks of the driver at the codes the logic finds on the model, at each corner, then `ibis/ibis_writer.py` |
 | `inseries_tx.so` | the AMI FFE, C++ built with g++ from `ibis/ami/inseries_tx.cpp` | `make ami` |
 | `inseries_tx.ami` | its parameter file, from `ibis/inseries_tx.ami` | `make ami` |
 
@@ -486,9 +508,10 @@ a waveform. A channel simulator that reads IBIS-AMI loads `inseries.ibs`, whose 
 Model] names the library and the parameter file beside it (Linux, gcc, 64 bits). In Python,
 `ibis/ami.py` loads them through pyibis-ami, and `doc/notes/ibis-ami.md` shows the steps.
 
-The IBIS-AMI far-end eye against the transistor lane's (row ami_eye) was not built when the run
-above was made, so its figure is pending the next CI run. The lane bench prints it at every
-corner, with the IBIS column of that corner (typ at tt, min at ss, max at ff).
+The AMI library needs a bit time that is a whole number of sample intervals, as its .ami file
+says. The lane bench prints the IBIS-AMI far-end eye at every corner, with the IBIS column of that
+corner (typ at tt, min at ss, max at ff), and row ami_eye holds it within 20 % of the transistor
+lane's eye at tt (the lane table above).
 
 ## Channel
 
@@ -517,7 +540,7 @@ Four planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit ec460e8.
+From the CI run of commit 9b0831c.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -533,8 +556,7 @@ The rows missed in the run above are the op-amp's settling at ss and the extract
 error under mismatch at ss, both own block budgets, and the pull-up's ±4 % stretch band. Neither
 block miss stops the lane. The continuous trim simulates the settling after every code change
 and still meets zpu and zpd with no calibration failure, and the lane with the extracted mux4
-meets its eye rows at ss. Each miss has at least three recorded attempts in its note. The
-IBIS-AMI eye and the logic's flow were not built when the run was made.
+meets its eye rows at ss. Each miss has at least three recorded attempts in its note.
 
 The table below is `signoff/pending`, every open item with its best figure and reason, as it
 stood when the tables were written, so it can hold figures of benches built after the run. The
@@ -557,12 +579,12 @@ As `signoff/pending` stood when the tables were written.
 
 The following were not run, or not in the form that the figures above might suggest:
 
-- No row proves an error rate. Each lane run compares 144 bits, and the model's estimates assume
-  no noise or jitter.
+- No row proves an error rate. Each lane run compares 144 bits. The model's eye assumes no
+  noise or jitter, and its bathtub adds the noise and jitter printed on the plot.
 - The transistor lane runs at the three corners without mismatch. Mismatch samples run on the
   blocks that match (the trim, the op-amp, the comparator and the mux4).
 - tx_digital runs as RTL in Icarus and in the model. Its gate netlist is not simulated apart from
-  the 16:8, and the OpenROAD flow on it was not in the run. The lane's 16:8 drives the retimer
+  the 16:8. The routed block is judged by static timing alone. The lane's 16:8 drives the retimer
   without the d8 register of tx_digital.
 - tx_cal is not in the lane. The lane takes its codes from the logic on the model, and the
   `imped` bench runs the transistor loops of tx_cal on their own.

@@ -11,29 +11,29 @@ each of its corners.
 
 | Bench | Version | tt | ss | ff | How the run was made |
 |---|---|---|---|---|---|
-| ckbuf | both mux4 loads as instances, 226 ns, 5 ps | 1063 | | | signoff sim |
-| ckbuf | one mux4 instance with m=2 | 776 | 730 | 570 | signoff sim |
-| retime | 44 ns, 5 ps | 607 | | | signoff sim |
-| retime | stops at 39 ns | 468 | 439 | 442 | signoff sim |
-| predrv | 128 bits, 1 ps | 171 | | | ngspice on the signoff deck |
-| predrv | 2 ps | 100 | 97 | 79 | signoff sim |
-| mux4 | 128 bits of PRBS7, 1 ps, first cell | 294 | 397 | 269 | ngspice on the signoff deck (ss: signoff sim) |
-| mux4 | 68 bits, 5 ps, mended cell | 46 | 44 | 55 | signoff sim, `--samples 0` |
+| ckbuf | both mux4 loads as instances, 226 ns, 5 ps | 1063 | | | signoff sim | 1220 | 422 |
+| ckbuf | one mux4 instance with m=2 | 776 | 730 | 570 | signoff sim | 1220 | 422 |
+| retime | 44 ns, 5 ps | 607 | | | signoff sim | 2110 | 726 |
+| retime | stops at 39 ns | 468 | 439 | 442 | signoff sim | 2110 | 726 |
+| predrv | 128 bits, 1 ps | 171 | | | ngspice on the signoff deck | 389 | 137 |
+| predrv | 2 ps | 100 | 97 | 79 | signoff sim | 389 | 137 |
+| mux4 | 128 bits of PRBS7, 1 ps, first cell | 294 | 397 | 269 | ngspice on the signoff deck (ss: signoff sim) | 1368 | 78 |
+| mux4 | 68 bits, 5 ps, mended cell | 46 | 44 | 55 | signoff sim, `--samples 0` | 1368 | 78 |
 
-| ckmon | 40 ns, 10 ps | 180 | 171 | 165 | signoff sim |
-| cal_cmp | offset search, decision and valid checks | 180 | 134 | 135 | signoff sim; cmp_offset adds 10 samples at tt |
+| ckmon | 40 ns, 10 ps | 180 | 171 | 165 | signoff sim | 329 | 121 |
+| cal_cmp | offset search, decision and valid checks | 180 | 134 | 135 | signoff sim; cmp_offset adds 10 samples at tt | 1287 | 110 |
 
 A step study at tt (signoff sim, the two versions side by side on a loaded machine) then set
 the largest step of the benches below:
 
 | Bench | Largest step before, after | CPU s before, after | Effect on the figures |
 |---|---|---|---|
-| ckbuf | 5 ps, 20 ps | 830, 298 | at tt every figure the same to the printed digit; at ss the delay 134.37 to 133.85 ps and the phase error 1.31 to 1.23 ps (779 and 287 CPU s) |
-| ckdiv | 5 ps, 20 ps | 76, 28 | delay 148.81 to 148.68 ps |
-| ckmon | 10 ps, 40 ps | 173, 98 | period, edge counts the same, pin charge 5.945 to 5.938 fF |
-| cal_cmp | 50 ps (ramp), 200 ps | 167, 81 | kept at 50 ps: at tt the offset moved from 0.9 to 0.5 µV, but mismatch samples stopped with "timestep too small" at the clock inverter (3 of 10 at 200 ps, 1 of 10 at 100 ps) |
-| retime | 5 ps, 10 ps | 537, 365 | kept at 5 ps: the nibble check reads ck312 at a window edge and counted 56 errors |
-| mux4 | 5 ps, 20 ps | 67, 33 | kept at 5 ps: skew 1.71 to 2.51 ps |
+| ckbuf | 5 ps, 20 ps | 830, 298 | at tt every figure the same to the printed digit; at ss the delay 134.37 to 133.85 ps and the phase error 1.31 to 1.23 ps (779 and 287 CPU s) | 1220 | 422 |
+| ckdiv | 5 ps, 20 ps | 76, 28 | delay 148.81 to 148.68 ps | 91 | 33 |
+| ckmon | 10 ps, 40 ps | 173, 98 | period, edge counts the same, pin charge 5.945 to 5.938 fF | 329 | 121 |
+| cal_cmp | 50 ps (ramp), 200 ps | 167, 81 | kept at 50 ps: at tt the offset moved from 0.9 to 0.5 µV, but mismatch samples stopped with "timestep too small" at the clock inverter (3 of 10 at 200 ps, 1 of 10 at 100 ps) | 1287 | 110 |
+| retime | 5 ps, 10 ps | 537, 365 | kept at 5 ps: the nibble check reads ck312 at a window edge and counted 56 errors | 2110 | 726 |
+| mux4 | 5 ps, 20 ps | 67, 33 | kept at 5 ps: skew 1.71 to 2.51 ps | 1368 | 78 |
 
 At 200 ps and 1 ns the comparator's latch also settled high from its operating point before the
 first clock, so the upward trip had to be taken after the first compare.
@@ -46,10 +46,10 @@ Blank cells were not run. The cuts change no figure beyond what the table below 
 
 | Bench | Cut | Effect on the figures |
 |---|---|---|
-| ckbuf | the main and post mux4 loads, which see the same clocks, data and loads, are one instance with m=2 | every figure the same at tt |
-| retime | the run ends at 39 ns, after the last hold search (38.1 ns at the latest) | every figure the same at tt |
-| predrv | largest step 2 ps | at tt the edge moved from 39.23 to 39.25 ps and the delay by 0.01 ps; 53.2 and 30.0 ps at ss and ff as before |
-| mux4 | 68 bits and a 5 ps step, see `mux4-design.md` | within 0.13 ps at tt, ss and ff on the first cell |
+| ckbuf | the main and post mux4 loads, which see the same clocks, data and loads, are one instance with m=2 | every figure the same at tt | 1220 | 422 |
+| retime | the run ends at 39 ns, after the last hold search (38.1 ns at the latest) | every figure the same at tt | 2110 | 726 |
+| predrv | largest step 2 ps | at tt the edge moved from 39.23 to 39.25 ps and the delay by 0.01 ps; 53.2 and 30.0 ps at ss and ff as before | 389 | 137 |
+| mux4 | 68 bits and a 5 ps step, see `mux4-design.md` | within 0.13 ps at tt, ss and ff on the first cell | 1368 | 78 |
 
 KLU (`option klu`) gave no saving on the mux4 bench (56 s against 51 s at ss), whose matrix is
 small, so the block benches keep the default solver. A 5 ps step on the predrv bench (45 s at
@@ -125,24 +125,34 @@ faults, and the same values. Its lane runs took 2926 s, wake 2283 s, imped 1937 
 slower than in the first run. CI stays over its 30 minute aim here. The wake runs at tt and ff,
 which only print, and the lane's model step are the largest items left to cut.
 
-| Bench | Runs | First run: seconds, all runs | Longest | Second run: seconds, all runs | Longest |
-|---|---|---|---|---|---|
-| lane | 3 | 2158 | 773 | 3187 | 1166 |
-| wake | 3 | | | 2393 | 850 |
-| imped | 31 | 1479 | 56 | 2053 | 84 |
-| retime | 3 | 1371 | 475 | 1956 | 666 |
-| cal_cmp | 13 | 817 | 68 | 1517 | 130 |
-| ckbuf | 3 | 718 | 248 | 1409 | 494 |
-| mux4 | 18 | 848 | 65 | 1284 | 90 |
-| deemph | 3 | | | 583 | 200 |
-| ckmon | 3 | 195 | 71 | 387 | 136 |
-| predrv | 3 | 286 | 98 | 373 | 128 |
-| model | 3 | 209 | 76 | 342 | 124 |
-| cal_opamp_settle | 3 | 116 | 39 | 226 | 79 |
-| ckdiv | 3 | 64 | 22 | 119 | 41 |
-| logic | 1 | 53 | 53 | 95 | 95 |
-| cal_opamp_loop | 13 | 33 | 3 | 60 | 6 |
-| the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 | 86 | 25 |
-| all | 115, 121 | 8394 | | 16070 | |
+The third run, of commit 9b0831c on 21 December 2026, took 2612 s: about 400 s for the build
+(with the IBIS bench at three corners) and `make test`, 1878 s for the spec check, 224 s for the
+three faults, and about 100 s for `signoff/mux4.toml`. The wake bench now runs at ss alone, and
+the new flow bench took 478 s of wall time (686 s of CPU on its two threads), alongside the
+ngspice runs. The runs in the spec check add up to about 14,500 s, so on 8 cores that check
+cannot end before about 1,800 s here, and CI stays over its 30 minute aim on this machine as it
+runs now. The largest items left are the lane (3 runs of about 1,000 s, each with its model
+step), retime (700 s a corner, kept at a 5 ps step, see above), imped (31 runs) and ckbuf.
+
+| Bench | Runs | First run: seconds, all runs | Longest | Second run: seconds, all runs | Longest | Third run: seconds, all runs | Longest |
+|---|---|---|---|---|---|---|---|
+| lane | 3 | 2158 | 773 | 3187 | 1166 | 3222 | 1184 |
+| wake | 0, 3, 1 | | | 2393 | 850 | 727 | 727 |
+| imped | 31 | 1479 | 56 | 2053 | 84 | 2046 | 72 |
+| retime | 3 | 1371 | 475 | 1956 | 666 | 2110 | 726 |
+| cal_cmp | 13 | 817 | 68 | 1517 | 130 | 1287 | 110 |
+| ckbuf | 3 | 718 | 248 | 1409 | 494 | 1220 | 422 |
+| mux4 | 18 | 848 | 65 | 1284 | 90 | 1368 | 78 |
+| deemph | 3 | | | 583 | 200 | 581 | 201 |
+| flow (two threads, wall time) | 0, 0, 1 | | | | | 478 | 478 |
+| ckmon | 3 | 195 | 71 | 387 | 136 | 329 | 121 |
+| predrv | 3 | 286 | 98 | 373 | 128 | 389 | 137 |
+| model | 3 | 209 | 76 | 342 | 124 | 295 | 108 |
+| cal_opamp_settle | 3 | 116 | 39 | 226 | 79 | 171 | 59 |
+| ckdiv | 3 | 64 | 22 | 119 | 41 | 91 | 33 |
+| logic | 1 | 53 | 53 | 95 | 95 | 88 | 88 |
+| cal_opamp_loop | 13 | 33 | 3 | 60 | 6 | 47 | 5 |
+| the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 | 86 | 25 | 66 | 17 |
+| all | 115, 121, 121 | 8394 | | 16070 | | 14515 | |
 
 The lane and wake runs are the longest paths, and each starts with the model bench.
