@@ -3,7 +3,6 @@
 
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -137,28 +136,14 @@ def figures(table):
 
 def parse_args(argv):
     parser = lane.bench_parser(__doc__)
-    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
-                        help="use these codes instead of the model's")
     return lane.bench_args(parser, argv)
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(args):
-    workdir = Path(args.dir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    cells = Path(args.cells).resolve()
-    header = Path(args.header).resolve()
-    for path, what in ((cells, "cells"), (header, "header")):
-        if not path.exists():
-            raise DeemphError(f"{what} file {path} is missing")
-    args.cells, args.header = cells, header
+    workdir = lane.bench_files(args)
 
     code_pu, code_pd, code_source, _ = lane.model_codes(args, workdir)
-    model_cpu = child_cpu()
+    model_cpu = lane.child_cpu()
 
     # one deck a setting, each in its own folder
     levels = {}
@@ -168,10 +153,10 @@ def run(args):
         driver = folder / "tx_driver.sp"
         write_driver(str(driver), h)
         deck = folder / "deemph.sp"
-        deck.write_text(deck_text(header, cells, driver, h, code_pu, code_pd, args.vdd))
+        deck.write_text(deck_text(args.header, args.cells, driver, h, code_pu, code_pd, args.vdd))
         lane.run_ngspice(deck, folder)
         levels.update(parse_levels((folder / "ngspice.log").read_text(errors="replace"), [h]))
-    deck_cpu = child_cpu() - model_cpu
+    deck_cpu = lane.child_cpu() - model_cpu
     table = deemphasis_db(levels)
     result = figures(table)
 

@@ -280,6 +280,8 @@ def bench_parser(description):
     parser.add_argument("--vdd", type=float, default=float(environ.get("SIGNOFF_VDD", 1.2)))
     parser.add_argument("--vref", type=float, default=float(environ.get("SIGNOFF_VREF", 0.6)))
     parser.add_argument("--iref", type=float, default=float(environ.get("SIGNOFF_IREF", 100e-6)))
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
+                        help="use these codes instead of the model's")
     return parser
 
 
@@ -298,8 +300,6 @@ def parse_args(argv):
                         help="behavioural cells for the leaves that --cells does not define")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit")
     parser.add_argument("--h", type=int, default=MISSION_SETTING, help="FFE setting")
-    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
-                        help="use these codes instead of the replica trim")
     parser.add_argument("--warmup", type=int, default=16, help="bits left out at the start")
     parser.add_argument("--bits", type=int, default=144, help="bits compared")
     parser.add_argument("--latency-max", type=float, default=12e-9,
@@ -311,16 +311,26 @@ def parse_args(argv):
     return args
 
 
-def run(args):
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_files(args, *extra):
+    """The run folder, made, with the cells and header files (and any extra ones) resolved."""
     workdir = Path(args.dir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    cells = Path(args.cells).resolve()
-    header = Path(args.header).resolve()
+    args.cells = Path(args.cells).resolve()
+    args.header = Path(args.header).resolve()
+    for path, what in [(args.cells, "cells"), (args.header, "header")] + list(extra):
+        if not Path(path).exists():
+            raise BenchError(f"{what} file {Path(path).resolve()} is missing")
+    return workdir
+
+
+def run(args):
+    workdir = bench_files(args, (args.channel, "channel"))
     channel = Path(args.channel).resolve()
-    for path, what in ((cells, "cells"), (header, "header"), (channel, "channel")):
-        if not path.exists():
-            raise BenchError(f"{what} file {path} is missing")
-    args.cells, args.header = cells, header
     standins = Path(args.standins).resolve() if args.standins else None
     if standins and not standins.exists():
         raise BenchError(f"stand-in file {standins} is missing")
@@ -338,10 +348,10 @@ def run(args):
     timing.words = int(np.ceil((stop - timing.first_ck312_rise) / timing.word_period)) + 1
     bits, words = stimulus.stream_bits(timing.words * stimulus.WORD_BITS)
 
-    cell_files, standin_cells = cell_includes(cells, standins, workdir)
+    cell_files, standin_cells = cell_includes(args.cells, standins, workdir)
     if standin_cells:
         print(f"note: behavioural stand-ins for {', '.join(standin_cells)}")
-    includes = [header] + cell_files
+    includes = [args.header] + cell_files
     includes += [LANE, driver, channel]
 
     # XSPICE bridges add up to a time step of jitter, so stand-ins get a finer step.

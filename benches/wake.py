@@ -359,8 +359,6 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
 
 def parse_args(argv):
     parser = lane.bench_parser(__doc__)
-    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
-                        help="use these codes instead of the model's")
     parser.add_argument("--tmax", type=float, default=STEP, help="largest time step, seconds")
     args = lane.bench_args(parser, argv)
     if args.corner not in LOGIC_DELAY:
@@ -371,13 +369,7 @@ def parse_args(argv):
 
 
 def run(args):
-    workdir = Path(args.dir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    args.cells = Path(args.cells).resolve()
-    args.header = Path(args.header).resolve()
-    for path, what in ((args.cells, "cells"), (args.header, "header")):
-        if not path.exists():
-            raise BenchError(f"{what} file {path} is missing")
+    workdir = lane.bench_files(args)
 
     code_pu, code_pd, code_source, _ = lane.model_codes(args, workdir)
     driver = workdir / "tx_driver.sp"

@@ -22,8 +22,8 @@ SDC = FLOW / "tx_digital.sdc"
 CLOCK = "ck312"
 SECTIONS = ("checks", "clocks", "setup", "hold", "constraints", "antennas", "end")
 
-# Wire R and C at each library, about as far from the extraction rules' nominal as sign-off's
-# slow and fast corners
+# The extraction rules have one, nominal corner, so the wires' R and C are moved 11 % with
+# each library. The 11 % is this bench's own margin.
 RC_SCALE = {"slow": 1.11, "fast": 0.89}
 
 FLOW_TIMEOUT = 1800

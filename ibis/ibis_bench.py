@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -265,32 +264,18 @@ def impedances(tables, vdd):
     return (vdd - Z_VOLTS) / -high, Z_VOLTS / low
 
 
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def parse_args(argv):
     parser = lane.bench_parser(__doc__)
     parser.add_argument("--temp", type=float,
                         default=float(os.environ.get("SIGNOFF_TEMP", 25)))
-    parser.add_argument("--codes", type=int, nargs=2, metavar=("PU", "PD"),
-                        help="use these codes instead of the model's")
     return lane.bench_args(parser, argv)
 
 
 def run(args):
-    workdir = Path(args.dir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    cells = Path(args.cells).resolve()
-    header = Path(args.header).resolve()
-    for path, what in ((cells, "cells"), (header, "header")):
-        if not path.exists():
-            raise IbisBenchError(f"{what} file {path} is missing")
-    args.cells, args.header = cells, header
+    workdir = lane.bench_files(args)
 
     code_pu, code_pd, code_source, _ = lane.model_codes(args, workdir)
-    model_cpu = child_cpu()
+    model_cpu = lane.child_cpu()
 
     driver = workdir / "tx_driver.sp"
     write_driver(str(driver), SETTING)
@@ -299,16 +284,16 @@ def run(args):
     folder = workdir / "dc"
     folder.mkdir(exist_ok=True)
     deck = folder / "ibis_dc.sp"
-    deck.write_text(dc_deck(header, cells, driver, code_pu, code_pd, args.vdd))
+    deck.write_text(dc_deck(args.header, args.cells, driver, code_pu, code_pd, args.vdd))
     lane.run_ngspice(deck, folder)
     ccomp = parse_ccomp((folder / "ngspice.log").read_text(errors="replace"))
     clamp_folder = workdir / "clamp"
     clamp_folder.mkdir(exist_ok=True)
     clamp = clamp_folder / "ibis_clamp.sp"
-    clamp.write_text(clamp_deck(header, cells))
+    clamp.write_text(clamp_deck(args.header, args.cells))
     lane.run_ngspice(clamp, clamp_folder)
     tables = read_dc(folder, clamp_folder)
-    dc_cpu = child_cpu() - model_cpu
+    dc_cpu = lane.child_cpu() - model_cpu
 
     # V/t into both fixtures
     waveforms = {}
@@ -316,14 +301,14 @@ def run(args):
         folder = workdir / f"wave_{fixture}"
         folder.mkdir(exist_ok=True)
         deck = folder / "ibis_wave.sp"
-        deck.write_text(wave_deck(header, cells, driver, code_pu, code_pd, fixture))
+        deck.write_text(wave_deck(args.header, args.cells, driver, code_pu, code_pd, fixture))
         lane.run_ngspice(deck, folder)
         data = measure.read_wrdata(folder / f"wave_{fixture}.data", ["pad"])
         for edge, (time, volts) in split_edges(data["time"], data["pad"]).items():
             waveforms[f"{edge}_{fixture}"] = {
                 "fixture_ohms": FIXTURE_OHMS, "fixture_volts": 0.0 if fixture == "gnd" else args.vdd,
                 "time": time.tolist(), "volts": volts.tolist()}
-    wave_cpu = child_cpu() - model_cpu - dc_cpu
+    wave_cpu = lane.child_cpu() - model_cpu - dc_cpu
 
     # pull-up and pull-down without the clamps, which the IBIS simulator adds in both states
     clamps = tables["power_clamp_amps"] + tables["gnd_clamp_amps"]
@@ -357,7 +342,7 @@ def run(args):
     print(f"ibis_c_comp_low_ff = {ccomp['low'] * 1e15:.2f}")
     for name in WAVEFORMS:
         print(f"ibis_{name}_ps = {edges[name][0] * 1e12:.2f}")
-    print(f"ibis_cpu_s = {child_cpu():.1f}")
+    print(f"ibis_cpu_s = {lane.child_cpu():.1f}")
     print(f"code_pu = {code_pu}")
     print(f"code_pd = {code_pd}")
 

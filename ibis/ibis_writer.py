@@ -374,18 +374,15 @@ def ibis_text(corners, file_name):
               f"[Temperature Range]  {typ_min_max(temp, lambda v: f'{v:g}')}",
               f"[Voltage Range]      {typ_min_max(vdd, lambda v: f'{v:g}')}", ""]
 
-    lines += vi_table("Pulldown", "pin voltage; current into the pin", grid,
-                      vi_columns(corners, "pulldown_amps", grid, False))
-    lines.append("")
-    lines += vi_table("Pullup", "vdd minus pin voltage; current into the pin", grid,
-                      vi_columns(corners, "pullup_amps", grid, True))
-    lines.append("")
-    lines += vi_table("GND Clamp", "pin voltage; current into the pin", grid,
-                      vi_columns(corners, "gnd_clamp_amps", grid, False))
-    lines.append("")
-    lines += vi_table("POWER Clamp", "vdd minus pin voltage; current into the pin", grid,
-                      vi_columns(corners, "power_clamp_amps", grid, True))
-    lines.append("")
+    # the pull-up and power clamp tables count from vdd
+    for keyword, key, from_vdd in (("Pulldown", "pulldown_amps", False),
+                                   ("Pullup", "pullup_amps", True),
+                                   ("GND Clamp", "gnd_clamp_amps", False),
+                                   ("POWER Clamp", "power_clamp_amps", True)):
+        reference = "vdd minus pin voltage" if from_vdd else "pin voltage"
+        lines += vi_table(keyword, f"{reference}; current into the pin", grid,
+                          vi_columns(corners, key, grid, from_vdd))
+        lines.append("")
 
     lines += ["[Ramp]", "| variable      typ  min  max"]
     for edge in ("r", "f"):

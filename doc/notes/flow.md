@@ -27,8 +27,8 @@ fill. No GDS is streamed, since no figure needs one.
 | Fill | fill_1 and fill_2 before detailed routing, no decap cells |
 
 The timing session extracts the routed design with the platform's OpenRCX rules and scales the
-wires' R and C by 1.11 at the slow library and 0.89 at the fast one, about as far from nominal as
-sign-off's slow and fast corners.
+wires' R and C by 1.11 at the slow library and 0.89 at the fast one. The rules have one nominal
+corner, and the 11 % is a margin of the bench's own, not read from the kit.
 
 ## Clocks
 
