@@ -18,7 +18,7 @@ CROSSED_CONFIG = benches/crossed/crossed.toml
 CROSSED_DIR ?= build/crossed
 CROSSED_CORNERS ?= ss_cold,ff_hot_low,tt_wcs,tt_bcs,ss_bcs,ff_wcs
 CROSSED_BENCHES ?= ckbuf ckdiv ckmon retime mux4 predrv replica_sweep slice_rv pad_cap driver_cap \
-	cal_opamp_loop cal_opamp_settle cal_integ cal_cmp imped model
+	cal_opamp_unity cal_loop cal_integ cal_cmp imped model
 CROSSED_LANE_CORNERS ?= ss_cold,ff_hot_low
 
 .PHONY: crossed crossed-lane

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -29,6 +30,12 @@ def driven(name, node, value):
     return [f"v{name} {name}_source 0 {value}", f"r{name} {name}_source {node} {SOURCE_OHMS}"]
 
 
+def supply_lines(vref_source="{vref}"):
+    """vdd, vss, the 0.6 V reference behind its source impedance and the iref source."""
+    return ["* supplies and references", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+            *driven("vref", "vref", vref_source), "iiref vdd iref {iref}"]
+
+
 FAILURES = ("error", "failed", "aborted", "timestep too small", "iteration limit", "no convergence",
             "mismatched xspice/co-simulator", "simulated event is in the past",
             "impossible delay", "requested output in the past")
@@ -47,6 +54,30 @@ def check_log(text):
             continue
         if any(word in lower for word in FAILURES):
             raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def parse_values(text, prefix):
+    """'PREFIX name number' lines as a dict; a line with the prefix that can't be read raises."""
+    pattern = re.compile(rf"^{re.escape(prefix)}\s+(\w+)\s+(\S+)\s*$")
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(prefix):
+            match = pattern.match(line)
+            if not match:
+                raise SimulationError(f"unreadable value line: {line!r}")
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"unreadable value line: {line!r}") from error
+    return values
+
+
+def print_figures(result, names):
+    """Prints each figure as 'name = value', floats to four decimals."""
+    for name in names:
+        value = result[name]
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def run_deck(deck, workdir, name="calibrate", timeout=3600):

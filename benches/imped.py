@@ -98,7 +98,6 @@ FIGURES = ("zpu_ohm", "zpd_ohm", "zpu_untrimmed_ohm", "zpd_untrimmed_ohm",
            "code_pu", "code_pd", "residual_pu_lsb", "residual_pd_lsb",
            "cal_fail_pu", "cal_fail_pd", "cal_timeout", "cal_time_us")
 
-VALUE = re.compile(r"^imped_value\s+(\w+)\s+(\S+)\s*$")
 FRAME = re.compile(r"^imped_frame\s+(.*)$")
 FRAME_FIELDS = (["index", "time", "volts_pu", "volts_pd", "q_pu", "q_pd", "valid_pu", "valid_pd"]
                 + REPLICA_LINES)
@@ -183,11 +182,7 @@ def netlist_text(vdd, image):
     """Sources, bridges, the co-simulated logic and tx_cal."""
     driven = calibrate.driven
     lines = [
-        "* supplies and references",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        *driven("vref", "vref", "{vref}"),
-        "iiref vdd iref {iref}",
+        *calibrate.supply_lines(),
         "",
         "* logic clock and reset",
         *clock_lines(),
@@ -459,19 +454,7 @@ def build_driver_deck(header, netlist, corner_params, codes):
 
 
 def parse_values(text):
-    """imped_value lines as a dict; a missing or unreadable one raises."""
-    values = {}
-    for line in text.splitlines():
-        line = line.strip()
-        if line.startswith("imped_value"):
-            match = VALUE.match(line)
-            if not match:
-                raise SimulationError(f"unreadable value line: {line!r}")
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise SimulationError(f"unreadable value line: {line!r}") from error
-    return values
+    return calibrate.parse_values(text, "imped_value")
 
 
 def logic_level(volts, vdd, what):
@@ -755,9 +738,7 @@ def main(argv=None):
         print(line)
     print(f"note: ngspice took {cpu:.1f} CPU seconds and {points} time points with the largest "
           f"step at {args.step * 1e9:g} ns")
-    for name in FIGURES:
-        value = result[name]
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    calibrate.print_figures(result, FIGURES)
     return 0
 
 

@@ -30,6 +30,8 @@ CASES = (
     "hold_mission", "hold_prbs", "hold_idle",
     "timeout_valid_pu", "timeout_valid_pd", "timeout_idle_entry", "timeout_wake", "timeout_wclk",
     "timeout_prbs", "long_idle",
+    "prbs_length_shorter", "prbs_length_longer", "start_during_cal", "idle_park_lead",
+    "restart_after_wake",
     "reset_states", "idle_during_cal", "wake", "ffe", "registers",
     "prbs7_inject", "prbs15_inject", "prbs7_clean", "prbs15_clean", "prbs_saturate",
 )

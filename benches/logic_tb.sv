@@ -534,19 +534,22 @@ module logic_tb;
                        code, failed, error));
     endfunction
 
-    // CTRL.idle from mission to IDLE
-    task automatic enter_idle(input string when);
+    // CTRL.idle from mission to IDLE; returns the cycles from park rising to ck_en falling
+    task automatic enter_idle(input string when, output int lead);
         logic [15:0] status;
-        bit          early = 1'b0;
-        int          cycles = 0;
+        int          cycles = 0, parked_at = -1, stopped_at = -1;
         write_register(CTRL, IDLE_ON);
         do begin
             poll(status);
             cycles++;
-            if (ck_en !== 1'b1 && park !== 1'b1) early = 1'b1;
+            if (parked_at < 0 && park === 1'b1) parked_at = cycles;
+            if (stopped_at < 0 && ck_en !== 1'b1) stopped_at = cycles;
         end while (state_of(status) != IDLE && cycles < IDLE_ENTRY_TIMEOUT + 8);
         check(state_of(status) == IDLE, {when, ": no IDLE after CTRL.idle"});
-        check(!early, {when, ": ck_en fell before park rose"});
+        lead = stopped_at - parked_at;
+        check(parked_at >= 0 && stopped_at >= 0 && lead >= 1,
+              $sformatf("%s: park rose at cycle %0d of idle entry, ck_en fell at cycle %0d",
+                        when, parked_at, stopped_at));
     endtask
 
     // held state: nothing may be raised; returns the cycles held
@@ -774,12 +777,12 @@ module logic_tb;
     endtask
 
     task automatic case_hold_idle();
-        int          code_pu, code_pd;
+        int          code_pu, code_pd, lead;
         bit          reached;
         int          cycles;
         power_up();
         reach_mission("from reset", code_pu, code_pd);
-        enter_idle("idle");
+        enter_idle("idle", lead);
         check(ck_en === 1'b0, "ck_en high in IDLE");
         hold_quiet("idle held", IDLE, 1'b1, HOLD);
         write_register(CTRL, 16'd0);
@@ -867,18 +870,25 @@ module logic_tb;
         check(ok, {when, ": state, flags or park moved"});
     endtask
 
+    // mission, idle, then CTRL.idle cleared with the monitor kept stopped, so WAKE waits
+    task automatic wake_with_monitor_stopped(output int code_pu, output int code_pd);
+        int cycles, lead;
+        bit reached;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        enter_idle("idle", lead);
+        ckmon_kept_stopped = 1'b1;
+        write_register(CTRL, 16'd0);
+        wait_state(WAKE, 4, reached, cycles);
+        check(reached, "no WAKE after CTRL.idle cleared");
+    endtask
+
     // monitor not restarting at wake: time-out, stays parked in WAKE
     task automatic case_timeout_wake();
         int          code_pu, code_pd, cycles;
         bit          reached;
         logic [15:0] status;
-        power_up();
-        reach_mission("from reset", code_pu, code_pd);
-        enter_idle("idle");
-        ckmon_kept_stopped = 1'b1;
-        write_register(CTRL, 16'd0);
-        wait_state(WAKE, 4, reached, cycles);
-        check(reached, "no WAKE after CTRL.idle cleared");
+        wake_with_monitor_stopped(code_pu, code_pd);
         for (cycles = 1; cycles <= WAKE_TIMEOUT + 4; cycles++) begin
             poll(status);
             if (status[7] === 1'b1) break;
@@ -961,14 +971,185 @@ module logic_tb;
               $sformatf("PRBS_ERR %0d at the end, %0d after errors in mission", at_end, later));
     endtask
 
+    // cycles in PRBS from its first one, a negedge into the run; CTRL is written at cycle
+    // write_at of the run when that is positive
+    task automatic time_prbs_run(input int write_at, input logic [15:0] control, input int limit,
+                                 output int cycles);
+        cycles = 0;
+        while (dut.state === PRBS && cycles < limit) begin
+            cycles++;
+            if (cycles == write_at) begin
+                reg_addr  = CTRL;
+                reg_wdata = control;
+                reg_we    = 1'b1;
+            end else if (write_at > 0 && cycles == write_at + 1) begin
+                reg_we    = 1'b0;
+                reg_wdata = 16'd0;
+                reg_addr  = STATUS;
+            end
+            @(negedge ck312);
+        end
+    endtask
+
+    // CTRL.prbs_len written during a run: the run keeps the length it started with, and the
+    // next run takes the new one
+    task automatic case_prbs_length(input bit shorter);
+        int          code_pu, code_pd, cycles;
+        bit          reached;
+        logic [15:0] status, data;
+        int          first = shorter ? 8 : 2;
+        int          second = shorter ? 4 : 8;
+        int          write_at = shorter ? 600 : 100;
+        int          limit = 4 * 8 * PRBS_UNIT;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        write_register(CTRL, {8'(first), 8'd0} | PRBS_ON | START);
+        wait_state(PRBS, CAL_CYCLES + 16, reached, cycles);
+        check(reached, "no PRBS after start");
+        time_prbs_run(write_at, {8'(second), 8'd0} | PRBS_ON, limit, cycles);
+        result("first_run_cycles", cycles);
+        if (cycles >= limit) begin
+            check(1'b0, $sformatf("with prbs_len %0d written at cycle %0d, the run of length %0d never ended (%0d cycles)",
+                                  second, write_at, first, cycles));
+            return;
+        end
+        check(cycles == first * PRBS_UNIT,
+              $sformatf("with prbs_len %0d written at cycle %0d, the run of length %0d lasted %0d cycles, %0d expected",
+                        second, write_at, first, cycles, first * PRBS_UNIT));
+        poll(status);
+        check(state_of(status) == MISSION && status[7] === 1'b0 && park === 1'b0,
+              $sformatf("state %0d, timeout %b, park %b after the run", state_of(status),
+                        status[7], park));
+        read_register(CTRL, data);
+        check(data[15:8] == 8'(second), $sformatf("CTRL %h after the run, prbs_len %0d written",
+                                                  data, second));
+
+        write_register(CTRL, {8'(second), 8'd0} | PRBS_ON | START);
+        wait_state(PRBS, CAL_CYCLES + 16, reached, cycles);
+        check(reached, "no second PRBS run");
+        time_prbs_run(0, 16'd0, limit, cycles);
+        result("second_run_cycles", cycles);
+        check(cycles == second * PRBS_UNIT,
+              $sformatf("the next run lasted %0d cycles, %0d expected", cycles,
+                        second * PRBS_UNIT));
+        read_register(PRBS_ERR, data);
+        check(data === 16'd0 && dut.prbs_locked === 1'b1,
+              $sformatf("PRBS_ERR %0d, locked %b after the next run", data, dut.prbs_locked));
+    endtask
+
+    // follows the state from a negedge until MISSION after a new BIAS; park must stay high
+    // until then, and an FFE_LOAD that ends before that BIAS must go on to it
+    task automatic follow_restart(input string when, input int limit, output bit reached);
+        logic [3:0] previous = dut.state;
+        logic [3:0] after_load = RESET;
+        int         bias_entries = 0, cycles = 0, bias_at = -1;
+        bit         unparked = 1'b0;
+        reached = 1'b0;
+        while (!reached && cycles < limit) begin
+            @(negedge ck312);
+            cycles++;
+            if (dut.state === BIAS && previous !== BIAS) begin
+                bias_entries++;
+                bias_at = cycles;
+            end
+            if (previous === FFE_LOAD && dut.state !== FFE_LOAD && after_load == RESET
+                && bias_entries == (dut.state === BIAS ? 1 : 0))
+                after_load = dut.state;
+            reached = dut.state === MISSION && bias_entries > 0;
+            if (!reached && park !== 1'b1) unparked = 1'b1;
+            previous = dut.state;
+        end
+        check(reached, $sformatf("%s: no MISSION after a new BIAS within %0d cycles", when, limit));
+        check(!unparked, {when, ": park fell before the new calibration ended"});
+        check(bias_entries == 1, $sformatf("%s: %0d entries into BIAS", when, bias_entries));
+        if (after_load != RESET)
+            check(after_load == BIAS, $sformatf("%s: FFE_LOAD went on to state %0d, not BIAS",
+                                                when, after_load));
+        if (reached)
+            check(cycles - bias_at == CAL_CYCLES,
+                  $sformatf("%s: %0d cycles from BIAS to MISSION, %0d expected", when,
+                            cycles - bias_at, CAL_CYCLES));
+    endtask
+
+    // CTRL.start during calibration: the search and the load end, then a new BIAS, parked
+    task automatic case_start_during_cal();
+        int          code_pu, code_pd, cycles;
+        bit          reached;
+        logic [15:0] data;
+        power_up();
+        wait_state(CAL, START_LIMIT, reached, cycles);
+        check(reached, "no CAL from reset");
+        repeat (FRAME) @(negedge ck312);
+        write_register(CTRL, START);
+        follow_restart("start in CAL", 2 * START_LIMIT, reached);
+        reach_mission("after the start in CAL", code_pu, code_pd);
+        judge_search("after the start in CAL", 1'b1, 1.0, code_pu, reg_flag(5), 1'b1);
+        judge_search("after the start in CAL", 1'b0, 1.0, code_pd, reg_flag(6), 1'b1);
+        read_register(CTRL, data);
+        check(data[0] === 1'b0, "CTRL.start still set in MISSION");
+    endtask
+
+    // time of the last rise of park and fall of ck_en
+    realtime park_rose_ns = -1.0;
+    realtime ck_en_fell_ns = -1.0;
+    always @(posedge park) park_rose_ns = $realtime;
+    always @(negedge ck_en) ck_en_fell_ns = $realtime;
+
+    // idle entry from mission: ck_en falls a ck312 cycle or more after park rises
+    task automatic case_idle_park_lead();
+        int  code_pu, code_pd, cycles, lead;
+        bit  reached;
+        real lead_ns;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        enter_idle("idle", lead);
+        lead_ns = ck_en_fell_ns - park_rose_ns;
+        result("park_lead_cycles", lead);
+        result("park_lead_ns", lead_ns);
+        check(park_rose_ns > 0.0 && ck_en_fell_ns > 0.0 && lead_ns > CK312_NS - 0.01,
+              $sformatf("park rose at %0.2f ns and ck_en fell at %0.2f ns", park_rose_ns,
+                        ck_en_fell_ns));
+        check(park === 1'b1 && ck_en === 1'b0, $sformatf("park %b, ck_en %b in IDLE", park, ck_en));
+        write_register(CTRL, 16'd0);
+        wait_state(MISSION, WAKE_TIMEOUT, reached, cycles);
+        check(reached, "no wake");
+    endtask
+
+    // wake timed out with the monitor stopped: CTRL.start recalibrates with no reset
+    task automatic case_restart_after_wake();
+        int          code_pu, code_pd, cycles, lead;
+        bit          reached;
+        logic [15:0] status;
+        wake_with_monitor_stopped(code_pu, code_pd);
+        repeat (WAKE_TIMEOUT + 8) @(negedge ck312);
+        poll(status);
+        check(state_of(status) == WAKE && status[7] === 1'b1 && park === 1'b1,
+              $sformatf("state %0d, timeout %b, park %b before the start", state_of(status),
+                        status[7], park));
+
+        write_register(CTRL, START);
+        follow_restart("start after the wake time-out", START_LIMIT, reached);
+        reach_mission("start after the wake time-out", code_pu, code_pd);
+        judge_search("start after the wake time-out", 1'b1, 1.0, code_pu, reg_flag(5), 1'b1);
+        judge_search("start after the wake time-out", 1'b0, 1.0, code_pd, reg_flag(6), 1'b1);
+
+        // the monitor back, idle and wake work again
+        ckmon_kept_stopped = 1'b0;
+        repeat (8) @(negedge ck312);
+        enter_idle("idle after the restart", lead);
+        write_register(CTRL, 16'd0);
+        wait_state(MISSION, WAKE_TIMEOUT, reached, cycles);
+        check(reached, "no wake after the restart");
+    endtask
+
     // a long idle sets codes_stale at 2^20 cycles and nothing else
     task automatic case_long_idle();
-        int          code_pu, code_pd, cycles;
+        int          code_pu, code_pd, cycles, lead;
         bit          reached;
         logic [15:0] status, data;
         power_up();
         reach_mission("from reset", code_pu, code_pd);
-        enter_idle("idle");
+        enter_idle("idle", lead);
         repeat (IDLE_COUNT - 2) @(negedge ck312);
         poll(status);
         check(status[8] === 1'b0, "codes_stale before 2^20 cycles");
@@ -993,7 +1174,7 @@ module logic_tb;
 
     // reset asserted in every state, mid-cycle
     task automatic reset_in(input logic [3:0] wanted);
-        int          code_pu, code_pd, cycles;
+        int          code_pu, code_pd, cycles, lead;
         bit          reached;
         logic [15:0] status;
         string       when = $sformatf("reset in state %0d", wanted);
@@ -1028,7 +1209,7 @@ module logic_tb;
             end
             WAKE: begin
                 reach_mission(when, code_pu, code_pd);
-                enter_idle(when);
+                enter_idle(when, lead);
                 write_register(CTRL, 16'd0);
                 wait_state(WAKE, 8, reached, cycles);
                 check(reached, {when, ": state not reached"});
@@ -1118,11 +1299,11 @@ module logic_tb;
 
     // wake: ck_en up, park released two ck312 cycles after the synchronised monitor runs
     task automatic case_wake();
-        int          code_pu, code_pd, cycles, running_at, park_at;
+        int          code_pu, code_pd, cycles, running_at, park_at, lead;
         logic [15:0] status;
         power_up();
         reach_mission("from reset", code_pu, code_pd);
-        enter_idle("idle");
+        enter_idle("idle", lead);
         repeat (20) @(negedge ck312);
         check(dut.ckmon_running === 1'b0, "monitor reads running in IDLE");
         write_register(CTRL, 16'd0);
@@ -1375,6 +1556,11 @@ module logic_tb;
         else if (name == "timeout_wake") case_timeout_wake();
         else if (name == "timeout_wclk") case_timeout_wclk();
         else if (name == "timeout_prbs") case_timeout_prbs();
+        else if (name == "prbs_length_shorter") case_prbs_length(1'b1);
+        else if (name == "prbs_length_longer") case_prbs_length(1'b0);
+        else if (name == "start_during_cal") case_start_during_cal();
+        else if (name == "idle_park_lead") case_idle_park_lead();
+        else if (name == "restart_after_wake") case_restart_after_wake();
         else if (name == "long_idle") begin
             cycle_limit = IDLE_COUNT + 8000;
             case_long_idle();

@@ -29,9 +29,12 @@ RESULT = re.compile(r"^model_tb\s+(\w+)\s+(\S+)\s*$")
 TB_NAMES = ["cal_time_us", "cal_limit_us", "calibrated", "reset_to_cal_us", "cal_done",
             "cal_fail_pu", "cal_fail_pd", "cal_timeout", "code_pu", "code_pd",
             "start_mission_failures", "cal_model_violations", "link_model_violations",
-            "failures"]
+            "after_mission_failures", "failures"]
 TB_NAMES += [f"{pattern}_{name}" for pattern in PATTERNS
              for name in ("start_ns", "stop_ns", "bits", "errors", "locked")]
+
+# figures of failed checks, each gated by its own row
+GATED = ("start_mission_failures", "after_mission_failures")
 
 # the eye and the rate are of a model with neither noise nor jitter
 EYE_NOTE = ("the model's eye has no noise and no jitter (pulse response of driver, pads and "
@@ -46,6 +49,11 @@ class ModelError(Exception):
         super().__init__(message)
         self.figures = figures or {}
         self.notes = notes or []
+
+
+class ModelChecksFailed(ModelError):
+    """The run ended, and a gated figure counts failed checks. The model bench prints its
+    figures for the rows to judge, and a bench that wants the model's codes stops."""
 
 
 def rtl_sources():
@@ -133,6 +141,46 @@ def parse_tb(text):
     return values, failures
 
 
+def whole(value, what):
+    """A count printed by the bench as a number, or ModelError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value \
+            or value < 0 or value != int(value):
+        raise ModelError(f"{what} = {value!r} is not a count")
+    return int(value)
+
+
+def after_mission(values, eyes):
+    """Failed checks after mission and why: the bench's own, then each PRBS checker's count
+    against the bit errors of its eye. eyes maps a pattern to the figures of link.eye."""
+    failures = whole(values.get("after_mission_failures"), "after_mission_failures")
+    reasons = [f"{failures} failed checks of the bench after mission"] if failures else []
+    for pattern, eye in eyes.items():
+        checker = whole(values.get(f"{pattern}_errors"), f"{pattern} checker errors")
+        errors = whole(eye.get("bit_errors"), f"{pattern} eye bit errors")
+        if checker != errors:
+            failures += 1
+            reasons.append(f"the {pattern} checker counted {checker} errors and the eye "
+                           f"{errors}")
+    return failures, reasons
+
+
+def gate_failures(figures):
+    """Each gated figure that is missing, unreadable or not zero, as a line."""
+    problems = []
+    for name in GATED:
+        if name not in figures:
+            problems.append(f"no {name}")
+            continue
+        try:
+            count = whole(figures[name], name)
+        except ModelError as error:
+            problems.append(str(error))
+            continue
+        if count:
+            problems.append(f"{name} = {count}")
+    return problems
+
+
 def reset_to_cal(values):
     """reset_to_cal_us and a note: the time for calibrated codes, else the run's length."""
     if values["calibrated"] == 1 and values["reset_to_cal_us"] < values["cal_limit_us"]:
@@ -152,7 +200,8 @@ def simulate(image, workdir, plusargs):
 def run(header, netlist, workdir, corner_params, corner="", patterns=PATTERNS):
     """Block parameters, link extraction, the model run and its eyes; returns figures and notes.
 
-    The lane bench calls this in a folder of its own for the codes and the PRBS7 eye."""
+    The lane bench calls this in a folder of its own for the codes and the PRBS7 eye. A failed
+    check raises ModelChecksFailed with the figures, so no caller takes codes from such a run."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     start = child_cpu()
@@ -195,27 +244,37 @@ def run(header, netlist, workdir, corner_params, corner="", patterns=PATTERNS):
     zpu, zpd = link.driver_impedance(link_tables, values["code_pu"], values["code_pd"])
     figures["zpu_model_ohm"] = zpu
     figures["zpd_model_ohm"] = zpd
-    figures["start_mission_failures"] = int(values["start_mission_failures"])
+    figures["start_mission_failures"] = whole(values["start_mission_failures"],
+                                              "start_mission_failures")
     if failures:
         notes.append("failed checks: " + "; ".join(failures))
     if values["cal_model_violations"] or values["link_model_violations"]:
         notes.append(f"model assertions over the whole run: {values['cal_model_violations']:g} "
                      f"in cal_model, {values['link_model_violations']:g} in link_model")
 
+    eyes = {}
     for pattern in patterns:
         try:
             eye = link.eye(samples, pattern, sim_cpu, MIN_BITS)
         except link.LinkError as error:
             raise ModelError(f"{pattern} eye: {error}", figures, notes) from error
+        eyes[pattern] = eye
         figures[f"{pattern}_eye_height_mv"] = eye["eye_height"] * 1e3
         figures[f"{pattern}_eye_width_ui"] = eye["eye_width_ui"]
         figures[f"{pattern}_bit_errors"] = eye["bit_errors"]
         figures[f"{pattern}_bits_compared"] = eye["bits_compared"]
-        figures[f"{pattern}_checker_errors"] = int(values[f"{pattern}_errors"])
+        figures[f"{pattern}_checker_errors"] = whole(values[f"{pattern}_errors"],
+                                                     f"{pattern} checker errors")
         figures["bits_per_cpu_s"] = eye["bits_per_cpu_s"]
+    figures["after_mission_failures"], reasons = after_mission(values, eyes)
+    if reasons:
+        notes.append("after mission: " + "; ".join(reasons))
     notes.append(EYE_NOTE)
     notes.append(f"CPU: block decks {cal_cpu:.1f} s, link extraction {link_cpu:.1f} s, "
                  f"model run {sim_cpu:.1f} s, all {child_cpu() - start:.1f} s")
+    problems = gate_failures(figures)
+    if problems:
+        raise ModelChecksFailed(f"failed checks: {', '.join(problems)}", figures, notes)
     return figures, notes
 
 
@@ -230,6 +289,10 @@ def main(argv=None):
     try:
         figures, notes = run(args.header, args.netlist, args.workdir,
                              calibrate.corner_from_environment(), corner)
+    except ModelChecksFailed as error:
+        # the rows of the gated figures fail on what is printed
+        figures, notes = error.figures, error.notes
+        print(f"model: {error}", file=sys.stderr)
     except ModelError as error:
         # what was measured before the failure is still printed, and the bench fails
         figures, notes = error.figures, error.notes

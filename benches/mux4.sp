@@ -49,21 +49,28 @@ rpark park_src park 100
 
 xdut d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd_mux 0 mux4
 
-* 25 pre-drivers and their slices on each output, as on one side of the driver
+* 25 pre-drivers and their slices on each output: y drives the P side, yb the N side
 * The loads come in as schematics, so the mux's own configuration, whose one cell is the
 * drawn mux, simulates them too. Where they are cells, signoff supplies them instead.
 .include $ROOT/circuits/predrv.sp
 .include $ROOT/circuits/slice.sp
+.include $ROOT/circuits/pad.sp
 cw_y y 0 50f
 cw_yb yb 0 50f
 xload_y y 0 0 gate_y vdd_load 0 predrv m=25
 xload_yb yb 0 0 gate_yb vdd_load 0 predrv m=25
 cw_gate_y gate_y 0 100f
 cw_gate_yb gate_yb 0 100f
-vpad pad 0 {0.5*vdd}
 vpub pub 0 {vdd}
-xslice_y gate_y pad pub pub pub pub 0 0 0 0 0 vdd_load vdd_load 0 slice m=25
-xslice_yb gate_yb pad pub pub pub pub 0 0 0 0 0 vdd_load vdd_load 0 slice m=25
+xslice_y gate_y pad_p pub pub pub pub 0 0 0 0 0 vdd_load vdd_load 0 slice m=25
+xslice_yb gate_yb pad_n pub pub pub pub 0 0 0 0 0 vdd_load vdd_load 0 slice m=25
+
+* pads and the far end's termination, so the pads swing in opposition as in the lane
+xpad_p pad_p vdd_load 0 pad
+xpad_n pad_n vdd_load 0 pad
+rterm_p pad_p far_cm 50
+rterm_n pad_n far_cm 50
+cterm far_cm 0 1p
 
 .control
 set num_threads=1

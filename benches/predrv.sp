@@ -1,11 +1,12 @@
 predrv bench: main and post pre-drivers into slice gates, PRBS7 at 2.5 Gb/s
 
 * supplies
-vpre vdd_pre 0 {vdd}
+vpre_main vdd_pre_main 0 {vdd}
+vpre_post vdd_pre_post 0 {vdd}
 vpre_half vdd_pre_half 0 {vdd}
 vdd vdd 0 {vdd}
 
-* main input am and post input ap (the previous bit, inverted), 100 ohm and 50 ps edges
+* P side: main input am and post input ap (the previous bit, inverted), 100 ohm and 50 ps edges
 vam am_src 0 pwl(
 + 0n {vdd} 3.775n {vdd} 3.825n 0 6.175n 0 6.225n {vdd} 6.575n {vdd}
 + 6.625n 0 8.575n 0 8.625n {vdd} 9.375n {vdd} 9.425n 0 10.975n 0
@@ -55,23 +56,98 @@ vap ap_src 0 pwl(
 + 51.825n {vdd} 52.175n {vdd} 52.225n 0)
 rap ap_src ap 100
 
-xmain am ap 0 gate_main vdd_pre 0 predrv
-xpost am ap vdd gate_post vdd_pre 0 predrv
-xhalf am ap 0 gate_half vdd_pre_half 0 predrv
+* N side: the complements, as the complementary mux outputs
+vam_n am_n_src 0 pwl(
++ 0n 0 3.775n 0 3.825n {vdd} 6.175n {vdd} 6.225n 0 6.575n 0
++ 6.625n {vdd} 8.575n {vdd} 8.625n 0 9.375n 0 9.425n {vdd} 10.975n {vdd}
++ 11.025n 0 11.375n 0 11.425n {vdd} 11.775n {vdd} 11.825n 0 12.175n 0
++ 12.225n {vdd} 13.375n {vdd} 13.425n 0 14.975n 0 15.025n {vdd} 15.775n {vdd}
++ 15.825n 0 16.175n 0 16.225n {vdd} 17.375n {vdd} 17.425n 0 17.775n 0
++ 17.825n {vdd} 18.175n {vdd} 18.225n 0 18.975n 0 19.025n {vdd} 19.775n {vdd}
++ 19.825n 0 20.975n 0 21.025n {vdd} 21.375n {vdd} 21.425n 0 21.775n 0
++ 21.825n {vdd} 22.175n {vdd} 22.225n 0 22.575n 0 22.625n {vdd} 23.375n {vdd}
++ 23.425n 0 25.375n 0 25.425n {vdd} 25.775n {vdd} 25.825n 0 26.175n 0
++ 26.225n {vdd} 27.775n {vdd} 27.825n 0 28.975n 0 29.025n {vdd} 30.175n {vdd}
++ 30.225n 0 30.575n 0 30.625n {vdd} 31.375n {vdd} 31.425n 0 31.775n 0
++ 31.825n {vdd} 32.575n {vdd} 32.625n 0 33.375n 0 33.425n {vdd} 33.775n {vdd}
++ 33.825n 0 34.575n 0 34.625n {vdd} 34.975n {vdd} 35.025n 0 35.375n 0
++ 35.425n {vdd} 35.775n {vdd} 35.825n 0 36.575n 0 36.625n {vdd} 36.975n {vdd}
++ 37.025n 0 38.575n 0 38.625n {vdd} 38.975n {vdd} 39.025n 0 39.775n 0
++ 39.825n {vdd} 40.975n {vdd} 41.025n 0 41.775n 0 41.825n {vdd} 42.175n {vdd}
++ 42.225n 0 42.575n 0 42.625n {vdd} 43.375n {vdd} 43.425n 0 43.775n 0
++ 43.825n {vdd} 44.175n {vdd} 44.225n 0 45.375n 0 45.425n {vdd} 45.775n {vdd}
++ 45.825n 0 46.975n 0 47.025n {vdd} 47.775n {vdd} 47.825n 0 48.575n 0
++ 48.625n {vdd} 49.375n {vdd} 49.425n 0 49.775n 0 49.825n {vdd} 50.175n {vdd}
++ 50.225n 0 50.575n 0 50.625n {vdd} 50.975n {vdd} 51.025n 0 51.375n 0
++ 51.425n {vdd} 51.775n {vdd} 51.825n 0)
+ram_n am_n_src am_n 100
+vap_n ap_n_src 0 pwl(
++ 0n {vdd} 4.175n {vdd} 4.225n 0 6.575n 0 6.625n {vdd} 6.975n {vdd}
++ 7.025n 0 8.975n 0 9.025n {vdd} 9.775n {vdd} 9.825n 0 11.375n 0
++ 11.425n {vdd} 11.775n {vdd} 11.825n 0 12.175n 0 12.225n {vdd} 12.575n {vdd}
++ 12.625n 0 13.775n 0 13.825n {vdd} 15.375n {vdd} 15.425n 0 16.175n 0
++ 16.225n {vdd} 16.575n {vdd} 16.625n 0 17.775n 0 17.825n {vdd} 18.175n {vdd}
++ 18.225n 0 18.575n 0 18.625n {vdd} 19.375n {vdd} 19.425n 0 20.175n 0
++ 20.225n {vdd} 21.375n {vdd} 21.425n 0 21.775n 0 21.825n {vdd} 22.175n {vdd}
++ 22.225n 0 22.575n 0 22.625n {vdd} 22.975n {vdd} 23.025n 0 23.775n 0
++ 23.825n {vdd} 25.775n {vdd} 25.825n 0 26.175n 0 26.225n {vdd} 26.575n {vdd}
++ 26.625n 0 28.175n 0 28.225n {vdd} 29.375n {vdd} 29.425n 0 30.575n 0
++ 30.625n {vdd} 30.975n {vdd} 31.025n 0 31.775n 0 31.825n {vdd} 32.175n {vdd}
++ 32.225n 0 32.975n 0 33.025n {vdd} 33.775n {vdd} 33.825n 0 34.175n 0
++ 34.225n {vdd} 34.975n {vdd} 35.025n 0 35.375n 0 35.425n {vdd} 35.775n {vdd}
++ 35.825n 0 36.175n 0 36.225n {vdd} 36.975n {vdd} 37.025n 0 37.375n 0
++ 37.425n {vdd} 38.975n {vdd} 39.025n 0 39.375n 0 39.425n {vdd} 40.175n {vdd}
++ 40.225n 0 41.375n 0 41.425n {vdd} 42.175n {vdd} 42.225n 0 42.575n 0
++ 42.625n {vdd} 42.975n {vdd} 43.025n 0 43.775n 0 43.825n {vdd} 44.175n {vdd}
++ 44.225n 0 44.575n 0 44.625n {vdd} 45.775n {vdd} 45.825n 0 46.175n 0
++ 46.225n {vdd} 47.375n {vdd} 47.425n 0 48.175n 0 48.225n {vdd} 48.975n {vdd}
++ 49.025n 0 49.775n 0 49.825n {vdd} 50.175n {vdd} 50.225n 0 50.575n 0
++ 50.625n {vdd} 50.975n {vdd} 51.025n 0 51.375n 0 51.425n {vdd} 51.775n {vdd}
++ 51.825n 0 52.175n 0 52.225n {vdd})
+rap_n ap_n_src ap_n 100
 
-* slices at code 16, pads held at mid-swing
-vpad pad 0 {0.5*vdd}
+* P side at h = 8: 19 whole main, 4 whole post and 2 half main slices
+* Each group is one instance with a multiplier, as in tx_driver, so each gate node sees one
+* pre-driver with its own slice.
+xmain am ap 0 gate_main vdd_pre_main 0 predrv m=19
+xpost am ap vdd gate_post vdd_pre_post 0 predrv m=4
+xhalf am ap 0 gate_half vdd_pre_half 0 predrv m=2
+
+* N side, the partner pad's driver
+* Its two half slices run as one more whole main slice, which has their conductance at every
+* corner. The half slice is the costliest cell here, and the P side's figures moved by
+* 0.001 ps.
+xmain_n am_n ap_n 0 gate_n_main vdd 0 predrv m=20
+xpost_n am_n ap_n vdd gate_n_post vdd 0 predrv m=4
+
+* slices at code 16
 vpub pub 0 {vdd}
-xslice_main gate_main pad pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice
-xslice_post gate_post pad pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice
-xslice_half gate_half pad pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice_half
-cw_main gate_main 0 4f
-cw_post gate_post 0 4f
-cw_half gate_half 0 4f
+xslice_main gate_main pad_p pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice m=19
+xslice_post gate_post pad_p pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice m=4
+xslice_half gate_half pad_p pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice_half m=2
+xslice_n_main gate_n_main pad_n pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice m=20
+xslice_n_post gate_n_post pad_n pub pub pub pub 0 0 0 0 0 vdd vdd 0 slice m=4
+cw_main gate_main 0 76f
+cw_post gate_post 0 16f
+cw_half gate_half 0 8f
+cw_n_main gate_n_main 0 80f
+cw_n_post gate_n_post 0 16f
+
+* pads and the far end's termination
+xpad_p pad_p vdd 0 pad
+xpad_n pad_n vdd 0 pad
+rterm_p pad_p far_cm 50
+rterm_n pad_n far_cm 50
+cterm far_cm 0 1p
 
 .control
 set num_threads=1
-tran 2p 53n
+* Sparse spent ten times as long on each time point once the pads were free nodes under the
+* multiplied slices. KLU takes the same time points and gives the same figures.
+* The largest step is 3 ps to hold the run near its cost with one pad. It moved the edge by
+* 0.05 ps at tt and 0.02 ps at ss against 2 ps.
+option klu
+tran 3p 53n
 
 * expected bits
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1
@@ -83,10 +159,11 @@ let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
 
 * supply power of one pre-driver with its slice's gates, whole and half slice
-meas tran iwhole avg i(vpre) from=$&t0 to=$&tstop > /dev/null
+meas tran imain avg i(vpre_main) from=$&t0 to=$&tstop > /dev/null
+meas tran ipost avg i(vpre_post) from=$&t0 to=$&tstop > /dev/null
 meas tran ihalf avg i(vpre_half) from=$&t0 to=$&tstop > /dev/null
-let predrv_power_mw = -iwhole*v(vdd)[0]*1e3/2
-let predrv_half_power_mw = -ihalf*v(vdd)[0]*1e3
+let predrv_power_mw = -(imain/19 + ipost/4)*v(vdd)[0]*1e3/2
+let predrv_half_power_mw = -ihalf*v(vdd)[0]*1e3/2
 let predrv_lane_power_mw = 2*(23*predrv_power_mw + 2*predrv_half_power_mw)
 
 * gate edges and delays, whole slices, every transition

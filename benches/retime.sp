@@ -103,13 +103,23 @@ cload_yb_post yb_post 0 90f
 set num_threads=1
 tran 5p 39n
 
+* Every measure starts from a value it can't return, and one that doesn't come back with a
+* value, or finds its edge outside the slot where it belongs, is counted as a bit error.
+* A missing clock rise would otherwise pull the window onto the next period's edge.
+let ui = 0.4n
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
 let cycles = 16
+let missing = 0
 
 * windows from the sixth ckq_0 rise on
-meas tran tfirst when v(ckq_0)=$&vh rise=6
+let tfirst = -1
+meas tran tfirst when v(ckq_0)=$&vh rise=6 > /dev/null
+if tfirst lt 0
+  let missing = missing + 1
+  let cycles = 0
+end
 
 let setup_worst = 1
 let hold_worst = 1
@@ -122,12 +132,22 @@ let last_dm3 = -1
 let m = 0
 while m lt cycles
   let tzero = tfirst + m*1.6n - 5p
-  meas tran topen when v(ckq_0)=$&vh rise=1 td=$&tzero
+  let topen = -1
+  meas tran topen when v(ckq_0)=$&vh rise=1 td=$&tzero > /dev/null
+  let level = -1
+  if (topen gt 0) and (topen - tzero lt 0.5*ui)
+    meas tran level find v(ck312) at=$&topen > /dev/null
+  end
 
   * nibble select
   * ck312 high as window 0 opens: first nibble of the word on d8 one ck312 cycle earlier.
   * ck312 low: second nibble of the word on d8 one and a half cycles earlier.
-  meas tran level find v(ck312) at=$&topen
+  if level lt -0.5
+    let missing = missing + 1
+    let period_ok = 0
+  else
+    let period_ok = 1
+  end
   if level gt vh
     let tword = topen - 3.2n
     let base = 0
@@ -141,118 +161,184 @@ while m lt cycles
     let knext = kk + 1 - 4*floor((kk + 1)/4)
     let klate = kk + 2 - 4*floor((kk + 2)/4)
     let bitm = base + kk
-    meas tran ts when v(ckq_$k)=$&vh rise=1 td=$&tzero
-    meas tran te when v(ckq_$&knext)=$&vh rise=1 td=$&ts
-    meas tran tlate when v(ckq_$&klate)=$&vh rise=1 td=$&te
-    let centre = 0.5*(ts + te)
-    let tearly = tlate - 1.6n
+    let ts = -1
+    let te = -1
+    let tlate = -1
+    let dword = -1
+    let dprev = -1
+    if period_ok gt 0
+      meas tran ts when v(ckq_$k)=$&vh rise=1 td=$&tzero > /dev/null
+    end
+    if ts gt 0
+      meas tran te when v(ckq_$&knext)=$&vh rise=1 td=$&ts > /dev/null
+    end
+    if te gt 0
+      meas tran tlate when v(ckq_$&klate)=$&vh rise=1 td=$&te > /dev/null
+    end
+
+    * window edges each in their own UI
+    let inslot = (ts gt 0) and (abs(ts - topen - kk*ui) lt 0.5*ui)
+    let inslot = inslot and (te gt 0) and (abs(te - ts - ui) lt 0.5*ui)
+    let inslot = inslot and (tlate gt 0) and (abs(tlate - te - ui) lt 0.5*ui)
 
     * expected bits
-    meas tran dword find v(d8_$&bitm) at=$&tword
-    let want_m = dword gt vh
-    if kk gt 0
-      let bitp = bitm - 1
-      meas tran dprev find v(d8_$&bitp) at=$&tword
-      let want_p = dprev gt vh
-    else
-      let want_p = last_dm3
+    if inslot
+      meas tran dword find v(d8_$&bitm) at=$&tword > /dev/null
+      if kk gt 0
+        let bitp = bitm - 1
+        meas tran dprev find v(d8_$&bitp) at=$&tword > /dev/null
+      end
+    end
+    if (inslot eq 0) or (dword lt -0.5) or ((kk gt 0) and (dprev lt -0.5))
+      let missing = missing + 1
+      let inslot = 0
     end
 
-    let side = 0
-    foreach out dm_$k dp_$k
-      meas tran got find v($out) at=$&centre
-      let have = got gt vh
-      if side eq 0
-        let want = want_m
+    if inslot
+      let centre = 0.5*(ts + te)
+      let tearly = tlate - 1.6n
+      let want_m = dword gt vh
+      if kk gt 0
+        let want_p = dprev gt vh
       else
-        let want = want_p
-      end
-      let side = side + 1
-      if want ge 0
-        let bits_checked = bits_checked + 1
-        if have ne want
-          let bit_errors = bit_errors + 1
-        end
+        let want_p = last_dm3
       end
 
-      * setup side: longest time before the window opens over which the output holds a rail
-      let lo = -250p
-      let hi = 950p
-      let n = 0
-      while n lt 12
-        let mid = 0.5*(lo + hi)
-        let tfrom = ts - mid
-        meas tran vmax max v($out) from=$&tfrom to=$&centre
-        meas tran vmin min v($out) from=$&tfrom to=$&centre
-        if (vmax lt vlo) or (vmin gt vhi)
-          let lo = mid
+      let side = 0
+      foreach out dm_$k dp_$k
+        let got = -1
+        meas tran got find v($out) at=$&centre > /dev/null
+        let have = got gt vh
+        if side eq 0
+          let want = want_m
         else
-          let hi = mid
+          let want = want_p
         end
-        let n = n + 1
-      end
-      if lo lt setup_worst
-        let setup_worst = lo
-      end
-      let x = ts - lo - tearly
-      if x gt end_max
-        let end_max = x
-      end
+        let side = side + 1
+        if got lt -0.5
+          let missing = missing + 1
+        else
+          if want ge 0
+            let bits_checked = bits_checked + 1
+            if have ne want
+              let bit_errors = bit_errors + 1
+            end
+          end
+        end
 
-      * hold side
-      let lo = -250p
-      let hi = 950p
-      let n = 0
-      while n lt 12
-        let mid = 0.5*(lo + hi)
-        let tto = te + mid
-        meas tran vmax max v($out) from=$&centre to=$&tto
-        meas tran vmin min v($out) from=$&centre to=$&tto
-        if (vmax lt vlo) or (vmin gt vhi)
-          let lo = mid
-        else
-          let hi = mid
+        * setup side: longest time before the window opens over which the output holds a rail
+        let lo = -250p
+        let hi = 950p
+        let n = 0
+        while n lt 12
+          let mid = 0.5*(lo + hi)
+          let tfrom = ts - mid
+          let vmax = -1
+          let vmin = -1
+          meas tran vmax max v($out) from=$&tfrom to=$&centre > /dev/null
+          meas tran vmin min v($out) from=$&tfrom to=$&centre > /dev/null
+          if (vmax lt -0.5) or (vmin lt -0.5)
+            let missing = missing + 1
+            let hi = mid
+          else
+            if (vmax lt vlo) or (vmin gt vhi)
+              let lo = mid
+            else
+              let hi = mid
+            end
+          end
+          let n = n + 1
         end
-        let n = n + 1
+        if lo lt setup_worst
+          let setup_worst = lo
+        end
+        let x = ts - lo - tearly
+        if x gt end_max
+          let end_max = x
+        end
+
+        * hold side
+        let lo = -250p
+        let hi = 950p
+        let n = 0
+        while n lt 12
+          let mid = 0.5*(lo + hi)
+          let tto = te + mid
+          let vmax = -1
+          let vmin = -1
+          meas tran vmax max v($out) from=$&centre to=$&tto > /dev/null
+          meas tran vmin min v($out) from=$&centre to=$&tto > /dev/null
+          if (vmax lt -0.5) or (vmin lt -0.5)
+            let missing = missing + 1
+            let hi = mid
+          else
+            if (vmax lt vlo) or (vmin gt vhi)
+              let lo = mid
+            else
+              let hi = mid
+            end
+          end
+          let n = n + 1
+        end
+        if lo lt hold_worst
+          let hold_worst = lo
+        end
+        let x = te + lo - tlate
+        if x lt start_min
+          let start_min = x
+        end
       end
-      if lo lt hold_worst
-        let hold_worst = lo
+      if kk eq 3
+        let last_dm3 = want_m
       end
-      let x = te + lo - tlate
-      if x lt start_min
-        let start_min = x
+    else
+      if kk eq 3
+        let last_dm3 = -1
       end
-    end
-    if kk eq 3
-      let last_dm3 = want_m
     end
   end
   let m = m + 1
 end
+
+* ck312 lag behind ckq_0
+let tback = tfirst - 5p
+let t312 = -1
+let tq0 = -1
+if tfirst gt 0
+  meas tran t312 when v(ck312)=$&vh cross=1 td=$&tback > /dev/null
+  meas tran tq0 when v(ckq_0)=$&vh rise=1 td=$&tback > /dev/null
+end
+if (t312 lt 0) or (tq0 lt 0)
+  let missing = missing + 1
+end
+let retime_ck312_lag_ps = (t312 - tq0)*1e12
+
+* supply power over four ck312 cycles
+* The supplies deliver current, so a positive average is the unmeasured start value.
+let tp0 = tfirst
+let tp1 = tfirst + 12.8n
+let ibuf = 1
+let irt = 1
+if tfirst gt 0
+  meas tran ibuf avg i(vbuf) from=$&tp0 to=$&tp1 > /dev/null
+  meas tran irt avg i(vrt) from=$&tp0 to=$&tp1 > /dev/null
+end
+if (ibuf gt 0) or (irt gt 0)
+  let missing = missing + 1
+end
+let clock_buffers_power_mw = -ibuf*v(vdd)[0]*1e3
+let retime_ckdiv_power_mw = -irt*v(vdd)[0]*1e3
 
 let retime_setup_margin_ps = setup_worst*1e12
 let retime_hold_margin_ps = hold_worst*1e12
 let retime_change_start_ps = start_min*1e12
 let retime_change_end_ps = end_max*1e12
 let retime_bits_checked = bits_checked
-let retime_bit_errors = bit_errors
-
-* ck312 lag behind ckq_0
-let tback = tfirst - 5p
-meas tran t312 when v(ck312)=$&vh cross=1 td=$&tback
-meas tran tq0 when v(ckq_0)=$&vh rise=1 td=$&tback
-let retime_ck312_lag_ps = (t312 - tq0)*1e12
-
-* supply power over four ck312 cycles
-let tp0 = tfirst
-let tp1 = tfirst + 12.8n
-meas tran ibuf avg i(vbuf) from=$&tp0 to=$&tp1
-meas tran irt avg i(vrt) from=$&tp0 to=$&tp1
-let clock_buffers_power_mw = -ibuf*v(vdd)[0]*1e3
-let retime_ckdiv_power_mw = -irt*v(vdd)[0]*1e3
+let retime_missed_measures = missing
+let retime_bit_errors = bit_errors + missing
 
 print retime_setup_margin_ps retime_hold_margin_ps retime_change_start_ps retime_change_end_ps retime_ck312_lag_ps
-print retime_bits_checked retime_bit_errors
+print retime_bits_checked retime_bit_errors retime_missed_measures
 print clock_buffers_power_mw retime_ckdiv_power_mw
 .endc
 .end

@@ -23,11 +23,13 @@ cw_rst rstd vss 5f
 
 * gate switches: a disabled op-amp pulls its output to vss, which would turn the pmos pass
 * devices fully on; here they are cut off and pulled up instead
-xmgdn gpd en gpdi vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmgdp gpd enb gpdi vdd sg13_lv_pmos w=16u l=0.13u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+* The gate sits near 0.5 V, where the pmos half barely conducts. 24u/48u keeps the switch's
+* pole with the 1.8 pF gate above 1 GHz at ff; at 8u/16u it took 13 deg of loop phase there.
+xmgdn gpd en gpdi vss sg13_lv_nmos w=24u l=0.13u as=6.96p ad=6.96p ps=48.58u pd=48.58u
+xmgdp gpd enb gpdi vdd sg13_lv_pmos w=48u l=0.13u as=13.92p ad=13.92p ps=96.58u pd=96.58u
 xmgdu gpdi en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmgvn gvs en gvsi vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmgvp gvs enb gvsi vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmgvn gvs en gvsi vss sg13_lv_nmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xmgvp gvs enb gvsi vdd sg13_lv_pmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.58u pd=24.58u
 xmgvu gvsi en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 cw_gpdi gpdi vss 10f
 cw_gvsi gvsi vss 5f
@@ -46,14 +48,39 @@ xmgo ng enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58
 xmgi iref enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 cw_ng ng vss 20f
 
-* bias currents: 10 uA into each op-amp and into the cascode bias diodes
+* cascode bias currents, 10 uA from iref
 xmbn pb ng vss vss sg13_lv_nmos w=10u l=3u as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xmbd pb pb vdd vdd sg13_lv_pmos w=2u l=2u m=5 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmb1 ibpd pb vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmb2 ibpu pb vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmb3 ibvs pb vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmb4 vcn pb vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmb5 vcp ng vss vss sg13_lv_nmos w=6u l=3u as=1.74p ad=1.74p ps=12.58u pd=12.58u
+
+* op-amp bias, constant gm: 10 uA into each op-amp at tt
+* With a fixed bias the input pairs lose gm at 125 C and gain it at -40 C, so the loops cross
+* over 3.7 times higher at ff than at ss. Here the current is about ln(4) n Vt / R, and xmgb1
+* runs at the input pairs' current density, so their gm follows 1/R of the rppd instead.
+xmgb1 nb nb vss vss sg13_lv_nmos w=43.2u l=1.5u as=12.53p ad=12.53p ps=86.98u pd=86.98u
+xmgb2 pg nb sgb vss sg13_lv_nmos w=43.2u l=1.5u m=4 as=12.53p ad=12.53p ps=86.98u pd=86.98u
+xrgb sgb vss vss rppd w=1u l=21u
+xmgp1 nb pg vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmgp2 pg pg vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmb1 ibpd pg vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmb2 ibpu pg vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmb3 ibvs pg vdd vdd sg13_lv_pmos w=2u l=2u m=3 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+cw_nb nb vss 10f
+cw_pg pg vss 10f
+cw_sgb sgb vss 5f
+
+* start-up: stc rises through the weak pull-up while the loop carries no current and pulls
+* pg down into nb; xmgsn, at the loop's current density, holds it low once the loop runs
+xmgst pg stc nb vss sg13_lv_nmos w=1u l=0.5u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmgsp stc enb vdd vdd sg13_lv_pmos w=0.3u l=20u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xmgsn stc nb vss vss sg13_lv_nmos w=10.8u l=1.5u as=3.13p ad=3.13p ps=22.18u pd=22.18u
+cw_stc stc vss 2f
+
+* power-down: loop and start-up off
+xmgso stc enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmgpo pg en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmgno nb enb vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * cascode gate bias: a cascode-density diode on a resistor, so the main devices keep
 * about 0.2 V across them at every corner
@@ -73,6 +100,11 @@ xmvcu vcu vcu nvcu vss sg13_lv_nmos w=2u l=0.6u as=0.58p ad=0.58p ps=4.58u pd=4.
 xrvcu nvcu vss vss rppd w=1u l=110u
 cw_vcq vcq vss 10f
 cw_vcu vcu vss 10f
+* The pass cascodes' sources move with every code step and pull their gates through about
+* 1 pF, and these nodes sit behind tens of kohm, so the loops coupled and settled for 40 ns.
+* 4.8 pF to each cascode's own rail holds the gates.
+xcvcq vdd vcq cap_cmim w=40u l=40u m=2
+xcvcu vcu vss cap_cmim w=40u l=40u m=2
 
 * pmos reference branch, iref 1:1
 * PMOS mains 60u/1u, 0.15 V of overdrive at 100 uA; cascodes 160u/0.6u.
@@ -114,11 +146,12 @@ cw_gfu gfu vss 10f
 cw_gfn gfn vss 10f
 
 * level shift: vref/R1 copied 1:1 and drawn through R2 from vdd
-* Built like the pull-down path, so the copy's drain follows the pass device's. 24u/2u a
-* side keeps the gate load at 1.2 pF; twice that rang for 100 ns at ff.
-xmvsp svs gvsi vdd vdd sg13_lv_pmos w=6u l=2u m=4 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+* Built like the pull-down path, so the copy's drain follows the pass device's. 24u/1u a
+* side: at 24u/2u the gate sat at 0.26 V at ss, where the op-amp's gain falls to 51 dB, and
+* 48u/2u took the loop's margin at ff to 36 deg.
+xmvsp svs gvsi vdd vdd sg13_lv_pmos w=6u l=1u m=4 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xmvsq xvs vcq svs vdd sg13_lv_pmos w=10u l=0.6u m=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xmvsc scv gvsi vdd vdd sg13_lv_pmos w=6u l=2u m=4 as=1.74p ad=1.74p ps=12.58u pd=12.58u
+xmvsc scv gvsi vdd vdd sg13_lv_pmos w=6u l=1u m=4 as=1.74p ad=1.74p ps=12.58u pd=12.58u
 xmvsk gfv vcq scv vdd sg13_lv_pmos w=10u l=0.6u m=4 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xmfvc gfv vcn sfv vss sg13_lv_nmos w=10u l=1u m=16 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 xmfv sfv gfv vss vss sg13_lv_nmos w=10u l=3u m=6 as=2.9p ad=2.9p ps=20.58u pd=20.58u

@@ -32,10 +32,10 @@ xsink_c out ncas sink vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.
 xsink sink nbias vss vss sg13_lv_nmos w=2.75u l=1u m=25 as=0.935p ad=0.935p ps=6.18u pd=6.18u
 
 * Miller compensation
-* 1.2 kohm, about twice 1/gm of xdrive: left half plane zero near 90 MHz at tt
+* 1.2 kohm, about twice 1/gm of xdrive: left half plane zero near 75 MHz at tt
 xrz first comp vss rppd w=1u l=4.4u
-* 3.5 pF
-xcc comp out cap_cmim w=48u l=48u
+* 4.2 pF: with the pass gates of tx_cal, 3.5 pF left 50 to 54 deg of loop margin at ff
+xcc comp out cap_cmim w=53u l=53u
 
 * power-down: bias gates to vss, second stage off, out held at vss
 xcas_off ncas enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

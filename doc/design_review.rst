@@ -269,3 +269,179 @@ driven through ctypes, and the budget's eye was recomputed by hand. No circuit w
        post-tap delay was not built.
      - ``tests/test_ami.py``: the refusal
      - yes
+
+Fourth round
+------------
+
+With every row of the specification met, the lane, block and trim netlists, the benches, the
+logic, the model and the IBIS-AMI files were read again, and a clean clone ran CI with an empty
+HOME. The logic findings were confirmed by small Icarus benches of the sequencer alone, the rest
+by hand. The same reviewer then read the plan for the work that follows the specification (the
+pre-cursor tap, the jitter figures and the reference receiver, and the CI budget) and recomputed
+its CPU budget from the measured runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 10 22 16 8
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - D1
+     - The op-amp's phase margin and settling rows judged a stand-in loop
+     - ``cal_opamp_loop`` and ``cal_opamp_settle`` built their own loop with one rppd, an
+       uncascoded 80u/0.3u pass device, no gate switch and 1.05 to 1.25 pF of gate. tx_cal has a
+       120u/1u pass device with its cascode, a 1:5 copy, a transmission gate of about 106 Ω at ff
+       and 1.8 pF of gate, whose poles near 830 MHz and 1.3 GHz cost about 8° and 5° at the ff
+       crossover, where the stand-in had 0.5° to spare. The level-shift loop had no row.
+     - hides opamp_pm_pd, opamp_pm_pu, opamp_settle
+     - The ``cal_loop`` bench holds tx_cal as drawn, at the codes that a DC search over the replica
+       finds at each corner. Each loop is opened by Middlebrook's double injection at its op-amp
+       input, and a code step of at least 2 % (a 2 % step of vref for the level shift) gives the
+       settling. The stand-in decks are gone; ``cal_opamp_unity`` keeps the offset. On tx_cal as
+       it was the margins at ff were 49.8°, 55.3° and 51.5°; wider gate switches, 4.8 pF on the
+       pass cascode gates, 4.2 pF of Miller capacitance and a constant-gm op-amp bias bring them to
+       61.2°, 62.5° and 61.0° (``doc/notes/cal-loop-margin.md``). The settling misses at ss, 26.4 ns
+       in the replica loops and 24.1 ns in the level shift, and both rows stand in
+       ``signoff/pending`` with four and three attempts.
+     - ``cal_loop`` at tt, ss and ff with own rows opamp_gain, opamp_pm_pd, opamp_pm_pu,
+       opamp_pm_vs, opamp_settle and opamp_settle_vs; ``tests/test_cal_loop.py`` for the probed
+       netlist and the measurements; ``make crossed`` at the six crossings
+     - yes, settling unmet
+   * - D2
+     - ``retime.sp`` judged a window by a stale measure
+     - topen, ts, te, tlate, dword and dprev kept their last value when a measure failed, so a
+       missing ckq rise judged window k at the centre of window k − 1, and about half the time
+       the bit still matched.
+     - hides retime_setup, retime_hold, retime_bits
+     - Every measure starts from a value it cannot return and is checked, and each window's three
+       ckq rises must fall within half a UI of their slots, since a missing rise otherwise picks
+       up the next period's edge. A miss counts as a bit error and in retime_missed_measures.
+       The real runs print the same figures as before.
+     - ``retime`` at tt, ss and ff; a copy of the deck with one pulse of the bench clock vck1
+       taken out, run once outside CI, reported 6 bit errors and 3 missed measures where the old
+       deck took a change time from the wrong period (``doc/notes/retime-missing-edge.md``)
+     - yes
+   * - D3
+     - The predrv and mux4 benches held the slices' pad at vdd/2 with an ideal source
+     - The slices' data gates then saw no pad swing, which leaves out about 4 % of their gate
+       charge, the Miller share of the 22u PMOS over a pad that moves from 0.3 to 0.9 V.
+     - moves predrv_edge and the energy split
+     - Both benches load the pads as the lane does: the pad cell on each pad and 50 Ω from each
+       to a common-mode node on 1 pF, with the partner side driven in opposition. predrv_edge
+       moved by up to 0.8 ps (54.0 ps at ss) and the pre-driver power by about 2.3 %; the mux4
+       figures moved by at most 0.01 ps.
+     - ``predrv`` and ``mux4`` at tt, ss and ff, ``signoff/mux4.toml`` (``doc/notes/predrv-pad-load.md``, ``doc/notes/mux4-pad-load.md``)
+     - yes
+   * - G1
+     - A PRBS run could lose its time-out
+     - The run's end followed the live CTRL.prbs_len and needed an exact match. Lowering the
+       length from 1024 to 512 cycles at cycle 600 left the count past its end, and the run had
+       not ended 20,600 cycles later.
+     - breaks a time-out
+     - The run's last count is latched on the edge that enters PRBS, and the run ends on
+       count ≥ that count, compared a cycle ahead. A CTRL write during a run sets the next run.
+     - ``logic`` cases prbs_length_shorter and prbs_length_longer
+     - yes
+   * - G2
+     - A pending start dropped park for one cycle
+     - A start written during calibration was taken only in mission, so FFE load went to mission,
+       released park for one ck312 cycle (8 UI of data at the old codes) and then parked for the
+       new calibration.
+     - a glitch at the far end on every restart
+     - A start is taken in every state but reset, bias and calibration. FFE load takes it at
+       the end of its count, once the codes are loaded, and goes straight to bias with park held.
+     - ``logic`` cases start_during_cal (park high every cycle until mission) and restart_after_wake
+     - yes
+   * - G3
+     - Idle entry parked and dropped ck_en on the same edge
+     - Both were decoded from the next state, so which landed first was left to the routing skew
+       between the park net and the clock buffers' gates. The bench flagged ck_en only when it
+       fell with park low.
+     - a clipped last UI, untested
+     - Park rises on the edge that enters idle entry and ck_en falls on the next one, a ck312
+       cycle later.
+     - ``logic`` case idle_park_lead, and the same check at every idle entry of the other cases
+     - yes
+   * - G4
+     - The model bench stopped gating at mission
+     - Model violations after mission, a PRBS run that never ended and the PRBS checker's errors
+       were printed and gated nothing. Fifty checker errors in the PRBS7 run still passed, and the
+       lane then compared its eye with that model.
+     - hides model and logic failures
+     - ``model_tb`` counts the checks after mission apart: each PRBS run starts, lasts its
+       written length and locks, and no model assertion is raised. ``benches/model.py`` adds a
+       failure for each pattern whose checker count differs from its eye's bit errors and prints
+       after_mission_failures, an own row with a limit of 0. The lane, wake, de-emphasis and IBIS
+       benches stop on either failure count before they use the model's codes.
+     - ``model`` at tt, ss and ff, row after_mission; ``tests/test_model.py`` applies the
+       deliberate test bug ``tests/faults/prbs_check_counts_fill.patch`` (the checker counts its
+       fill bytes) to a copy and expects the bench to fail
+     - yes
+   * - C1
+     - CI could not grow and could not fit a smaller machine
+     - The spec check's runs added up to about 14,500 CPU s and CI took 44 minutes on 8 cores,
+       against 30. The longest run (the lane at ss) took about 1,200 s, and the pre-cursor lane
+       and the jitter bench add about 1,000 s more.
+     - blocks the later work
+     - A CPU budget for each bench, 9,000 s in all with the later work, no run over 1,000 s, and
+       ``.ci/run`` printing the CPU sum beside its wall time.
+     - ``.ci/run``'s printed sum and wall time; the table in ``doc/notes/bench-cpu.md``
+     - not yet; built by the CI budget work that comes next
+   * - P1
+     - The first CPU budget could not be met with the cuts already made
+     - Measured after the earlier cuts, retime, ckbuf, ckdiv, ckmon and predrv took about
+       2,800 s against 700, cal_cmp 1,040 to 1,170 against 450, mux4 870 against 650 and the
+       lane 2,500 against 2,000. The budget left out the faults and ``signoff/mux4.toml``.
+     - the budget fails on its first run
+     - Budgets restated from the measured runs (8,600 s for today's rows, 10,400 s with the later
+       work, 800 s more for the faults and the mux4 configuration), with the cuts named: the
+       retimer's nibble check read away from a window edge, and the lane's warm-up and compared
+       bits cut to what its latency and 127 bits need. Each bench is measured twice.
+     - ``.ci/run``'s printed sum; ``doc/notes/bench-cpu.md``
+     - not yet; built by the CI budget work that comes next
+   * - P2
+     - The 900 s cap on one run was already broken
+     - The ff lane took 946 and 1,059 s in two runs, and a three-tap lane has about 13 % more
+       devices.
+     - raises the floor of the wall time
+     - Cap of 1,000 s a run; the three-tap lane is budgeted at 1,000 s.
+     - ``doc/notes/bench-cpu.md``
+     - not yet; built by the CI budget work that comes next
+   * - P3
+     - The jitter bench could not fit 250 s
+     - A bench of the wake bench's size costs 1.5 to 5.5 CPU s a bit, so one PRBS7 period with
+       its warm-up takes 210 to 790 s, and a supply-sensitivity run for each supply adds 650 bits.
+     - over budget fourfold
+     - DJ and DCD from one period in CI (800 s); the supply sensitivity is a make target whose
+       results are recorded.
+     - jitter bench at tt
+     - not yet; built with the jitter figures after the pre-cursor tap
+   * - P4
+     - The DCD and DJ definitions read the pattern and the FFE as jitter
+     - PRBS7's runs of ones average 2.0 UI and its runs of zeros 1.97 UI, so half the difference
+       of the means gives 6.25 ps on ideal edges. At h = 8 an edge from a steady level crosses
+       about a tenth of an edge earlier than one from a full level (6.5 to 8.3 ps).
+     - ships artefacts as Tx_DCD and Tx_Dj, counted twice in the bathtub
+     - DCD from the mean offset of the falling against the rising crossings on the UI grid, DJ
+       at h = 0, with known answers: an ideal PRBS7 gives 0 and a 5 ps duty shift gives 5 ps.
+     - jitter bench and the tests of its measurement
+     - not yet; built with the jitter figures after the pre-cursor tap
+   * - P5
+     - A DC ``.noise`` run cannot see the clock path's random jitter
+     - At the operating point every stage from ckbuf to the pre-driver sits at a rail with no
+       small-signal gain, so only the pad's kT/C noise (about 0.2 mV) reaches the output, which
+       gives 0.013 to 0.017 ps, a hundred times below the model's assumed 2 ps.
+     - an optimistic bathtub and Tx_Rj
+     - ``.noise`` of each stage at its switching point over its own slope, root-sum-square; or a
+       transient with trrandom sources sized from ``.noise``. A known answer on one inverter.
+     - jitter bench and the tests of its measurement
+     - not yet; built with the jitter figures after the pre-cursor tap
+
+Two labels of the plan for the pre-cursor tap were also wrong and are mended there: h_pre = 2
+with h_post = 8 gives 3.93 dB of de-emphasis and 1.16 dB of pre-shoot with both taps on, and the
+driver draws 5 to 6 mA on a transition bit and 9 mA on a repeated bit at h = 8.

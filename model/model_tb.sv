@@ -1,5 +1,6 @@
 // Model bench: reset to calibrated codes, start to mission, then PRBS7 and PRBS15 runs set up
 // through the registers. The codes the search may end at come in as +code_pu_min=N and so on.
+// The checks up to mission and those after it are counted apart.
 `timescale 1ns / 1ps
 
 module model_tb;
@@ -34,6 +35,9 @@ module model_tb;
     logic        park, ck_en;
 
     int  failures = 0;
+    int  mission_failures = 0;
+    int  cal_violations_at_mission = 0;
+    int  link_violations_at_mission = 0;
     real released_ns;
 
     model_top lane (
@@ -81,10 +85,12 @@ module model_tb;
         return reg_rdata[3:0];
     endfunction
 
-    // waits on STATUS for a state, at most limit cycles; returns whether it came
-    task automatic wait_state(input logic [3:0] wanted, input int limit, output bit reached);
+    // waits on STATUS for a state, at most limit cycles; returns whether it came and the
+    // cycles waited
+    task automatic wait_state(input logic [3:0] wanted, input int limit, output bit reached,
+                              output int cycles);
         reached = 1'b0;
-        for (int cycle = 0; cycle < limit && !reached; cycle++) begin
+        for (cycles = 0; cycles < limit && !reached; cycles++) begin
             @(negedge ck312);
             reached = reg_addr == STATUS && state() == wanted;
         end
@@ -103,19 +109,24 @@ module model_tb;
 
     task automatic prbs_run(input string name, input bit long_pattern);
         bit         reached;
+        int         cycles;
         real        started, stopped;
         logic [15:0] errors, status;
         write_register(CTRL, {8'(PRBS_LEN), 4'd0, long_pattern, 1'b1, 1'b0, 1'b1});
-        wait_state(PRBS, int'(CAL_LIMIT_US * 1000.0 / CK312_NS), reached);
+        wait_state(PRBS, int'(CAL_LIMIT_US * 1000.0 / CK312_NS), reached, cycles);
         check(reached, {name, " run never started"});
         started = $realtime;
         if (reached) begin
-            wait_state(MISSION, PRBS_LEN * PRBS_UNIT + 16, reached);
+            wait_state(MISSION, PRBS_LEN * PRBS_UNIT + 16, reached, cycles);
             check(reached, {name, " run never ended"});
+            check(!reached || cycles == PRBS_LEN * PRBS_UNIT,
+                  $sformatf("%s run lasted %0d cycles, %0d written", name, cycles,
+                            PRBS_LEN * PRBS_UNIT));
         end
         stopped = $realtime;
         read_register(PRBS_ERR, errors);
         read_register(STATUS, status);
+        check(status[9] === 1'b1, {name, " checker never locked"});
         result({name, "_start_ns"}, started);
         result({name, "_stop_ns"}, stopped);
         result({name, "_bits"}, PRBS_LEN * PRBS_UNIT * 8);
@@ -125,6 +136,7 @@ module model_tb;
 
     initial begin
         bit          calibrated, reached;
+        int          cycles;
         real         cal_ns;
         logic [15:0] status, code_pu, code_pd;
 
@@ -157,7 +169,7 @@ module model_tb;
         check(calibrated, "calibration did not end with both verifies passing");
 
         // start to mission
-        wait_state(MISSION, MISSION_LIMIT, reached);
+        wait_state(MISSION, MISSION_LIMIT, reached, cycles);
         check(reached, "no MISSION after calibration");
         repeat (4) @(negedge ck312);
         status = reg_rdata;
@@ -175,13 +187,21 @@ module model_tb;
         check(lane.cal.violations == 0, "calibration model assertions");
         check(lane.link.violations == 0, "link model assertions");
         result("start_mission_failures", failures);
+        mission_failures = failures;
+        cal_violations_at_mission = lane.cal.violations;
+        link_violations_at_mission = lane.link.violations;
 
         // PRBS through the registers
         prbs_run("prbs7", 1'b0);
         prbs_run("prbs15", 1'b1);
 
+        check(lane.cal.violations == cal_violations_at_mission,
+              "calibration model assertions after mission");
+        check(lane.link.violations == link_violations_at_mission,
+              "link model assertions after mission");
         result("cal_model_violations", lane.cal.violations);
         result("link_model_violations", lane.link.violations);
+        result("after_mission_failures", failures - mission_failures);
         result("failures", failures);
         $display("model_tb_done");
         $finish;

@@ -1,6 +1,8 @@
 // Lane sequencer on ck312: reset, bias, calibration and FFE load, then mission or a PRBS run, with
 // idle and wake from mission. Every state has a count in ck312 cycles, and the action at each
-// time-out leaves a working lane running. The outputs are flops loaded from the next state.
+// time-out leaves a working lane running. A start is taken in every state after calibration and
+// goes to bias with park held, and a PRBS run keeps the length it started with. The outputs are
+// flops loaded from the next state, except that ck_en drops a cycle after park rises.
 `timescale 1ns / 1ps
 
 module tx_sequencer #(
@@ -65,8 +67,9 @@ module tx_sequencer #(
 
     logic [3:0]             state_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
-    logic [COUNT_WIDTH-1:0] prbs_cycles, prbs_last;
-    logic                   count_reload, count_last, count_expired;
+    logic [COUNT_WIDTH-1:0] prbs_cycles, prbs_end_count;
+    logic                   count_reload, count_last, count_expired, prbs_end;
+    logic                   takes_start;
     logic [1:0]             settle;
     logic                   stalled, stalled_next;
     logic                   timeout_event, stale_event;
@@ -76,15 +79,13 @@ module tx_sequencer #(
         return COUNT_WIDTH'(cycles - 1);
     endfunction
 
-    // last count of each state
-    function automatic logic [COUNT_WIDTH-1:0] final_count(input logic [3:0] of_state,
-                                                           input logic [COUNT_WIDTH-1:0] prbs);
+    // last count of each state; PRBS ends on its own compare
+    function automatic logic [COUNT_WIDTH-1:0] final_count(input logic [3:0] of_state);
         case (of_state)
             RESET:      return last(RESET_COUNT);
             BIAS:       return last(BIAS_COUNT);
             FFE_LOAD:   return last(FFE_LOAD_COUNT);
             MISSION:    return last(MISSION_TIMEOUT);
-            PRBS:       return prbs;
             IDLE_ENTRY: return last(IDLE_ENTRY_TIMEOUT);
             IDLE:       return last(IDLE_COUNT);
             WAKE:       return last(WAKE_TIMEOUT);
@@ -94,13 +95,16 @@ module tx_sequencer #(
 
     assign both_valid   = valid_pu && valid_pd;
     assign prbs_cycles  = COUNT_WIDTH'(prbs_len) * COUNT_WIDTH'(PRBS_UNIT);
-    assign prbs_last    = prbs_cycles - 1'b1;
     assign decide       = state == CAL && frame_last && both_valid;
     assign search_clear = state == BIAS;
     assign load_codes   = state == FFE_LOAD;
     assign cal_run_next = state_next == CAL;
     assign prbs_load    = state_next == PRBS && state != PRBS;
     assign prbs_run     = state == PRBS;
+
+    // FFE load finishes its count first, so the codes are always loaded
+    assign takes_start = !(state == RESET || state == BIAS || state == CAL
+                           || (state == FFE_LOAD && !count_last));
 
     // next state
     always_comb begin
@@ -110,7 +114,10 @@ module tx_sequencer #(
         stale_event   = 1'b0;
         stalled_next  = 1'b0;
 
-        case (state)
+        if (start && takes_start) begin
+            start_taken = 1'b1;
+            state_next  = BIAS;
+        end else case (state)
             RESET:
                 if (count_last) state_next = BIAS;
 
@@ -137,10 +144,7 @@ module tx_sequencer #(
 
             // The count runs from the last wclk_ret edge, and park holds only while it is stopped.
             MISSION:
-                if (start) begin
-                    start_taken = 1'b1;
-                    state_next  = BIAS;
-                end else if (idle) begin
+                if (idle) begin
                     state_next = IDLE_ENTRY;
                 end else if (!wclk_edge && count_expired) begin
                     timeout_event = !stalled;
@@ -148,7 +152,7 @@ module tx_sequencer #(
                 end
 
             PRBS:
-                if (prbs_len == 8'd0 || count_last) state_next = MISSION;
+                if (prbs_end) state_next = MISSION;
 
             IDLE_ENTRY:
                 if (!ckmon_running) begin
@@ -166,11 +170,7 @@ module tx_sequencer #(
                 if (ckmon_running && settle == 2'(WAKE_SETTLE - 1)) state_next = MISSION;
                 else if (count_last) timeout_event = 1'b1;
 
-            HALT:
-                if (start) begin
-                    start_taken = 1'b1;
-                    state_next  = BIAS;
-                end
+            HALT: ;
 
             default:
                 state_next = HALT;
@@ -184,32 +184,39 @@ module tx_sequencer #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= RESET;
-            count         <= '0;
-            count_last    <= last(RESET_COUNT) == '0;
-            count_expired <= last(MISSION_TIMEOUT) == '0;
-            settle        <= '0;
-            stalled       <= 1'b0;
-            timeout       <= 1'b0;
-            codes_stale   <= 1'b0;
-            park          <= 1'b1;
-            ck_en         <= 1'b1;
-            cal_en        <= 1'b0;
+            state          <= RESET;
+            count          <= '0;
+            count_last     <= last(RESET_COUNT) == '0;
+            count_expired  <= last(MISSION_TIMEOUT) == '0;
+            prbs_end       <= 1'b0;
+            prbs_end_count <= COUNT_MAX - 1'b1;
+            settle         <= '0;
+            stalled        <= 1'b0;
+            timeout        <= 1'b0;
+            codes_stale    <= 1'b0;
+            park           <= 1'b1;
+            ck_en          <= 1'b1;
+            cal_en         <= 1'b0;
         end else begin
             state   <= state_next;
             count   <= count_next;
             stalled <= stalled_next;
 
             // The time-outs are compared a cycle ahead, so the state decode does not wait on the
-            // 21-bit compare. count_last holds count == the state's final count, and
-            // count_expired count >= the mission time-out's.
+            // 21-bit compare. count_last holds count == the state's final count, count_expired
+            // count >= the mission time-out's, and prbs_end count >= the run's last count.
             if (count_reload) begin
-                count_last    <= final_count(state_next, prbs_last) == '0;
+                count_last    <= final_count(state_next) == '0;
                 count_expired <= last(MISSION_TIMEOUT) == '0;
+                prbs_end      <= (prbs_cycles <= COUNT_WIDTH'(1));
             end else begin
-                count_last    <= count == final_count(state, prbs_last) - 1'b1;
+                count_last    <= count == final_count(state) - 1'b1;
                 count_expired <= count >= last(MISSION_TIMEOUT) - 1'b1;
+                prbs_end      <= count >= prbs_end_count;
             end
+
+            // A CTRL write during a run sets the length of the next run only.
+            if (prbs_load) prbs_end_count <= prbs_cycles - COUNT_WIDTH'(2);
 
             // wake settling
             if (state == WAKE && ckmon_running) settle <= settle + 2'd1;
@@ -226,8 +233,12 @@ module tx_sequencer #(
 
             // lane controls
             park   <= !(state_next == PRBS || (state_next == MISSION && !stalled_next));
-            ck_en  <= !(state_next == IDLE_ENTRY || state_next == IDLE);
             cal_en <= state_next == BIAS || state_next == CAL;
+
+            // Park rises on the edge that enters IDLE_ENTRY and ck_en falls on the next one, so
+            // the driver is parked before the last gated edges and no UI is clipped.
+            ck_en  <= !((state == IDLE_ENTRY || state == IDLE)
+                        && (state_next == IDLE_ENTRY || state_next == IDLE));
         end
     end
 

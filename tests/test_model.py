@@ -1,6 +1,7 @@
 """Parameter extraction of the calibration model, its search on the tables, the model itself and
 the model bench's parsing."""
 
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+FAULTS = ROOT / "tests" / "faults"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
@@ -362,6 +364,8 @@ def test_bench_collects_failed_checks():
     ("model_tb code_pd 16.000000", "model_tb code_pd sixteen"),
     ("model_tb code_pd 16.000000", "model_tb code_pd 16.000000\nmodel_tb code_pd 16.000000"),
     ("model_tb start_mission_failures 0.000000", "model_tb start_mission_failures"),
+    ("model_tb after_mission_failures 0.000000", ""),
+    ("model_tb after_mission_failures 0.000000", "model_tb after_mission_failures x"),
 ])
 def test_bench_rejects_garbled_output(old, new):
     assert old in TB_LOG
@@ -373,3 +377,158 @@ def test_expected_plusargs():
     tables = linear_tables()
     plusargs = model.expected_plusargs(nominal_params(1e-3), tables)
     assert plusargs == ["+code_pu_min=15", "+code_pu_max=16", "+code_pd_min=15", "+code_pd_max=16"]
+
+
+# checks after mission
+
+def clean_eyes(prbs7=0, prbs15=0):
+    return {"prbs7": {"bit_errors": prbs7}, "prbs15": {"bit_errors": prbs15}}
+
+
+def tb_values(**changes):
+    values, _ = model.parse_tb(TB_LOG)
+    values.update(changes)
+    return values
+
+
+def test_after_mission_known_answer():
+    assert model.after_mission(tb_values(), clean_eyes()) == (0, [])
+    failures, reasons = model.after_mission(tb_values(after_mission_failures=2.0),
+                                            clean_eyes())
+    assert failures == 2
+    assert reasons == ["2 failed checks of the bench after mission"]
+    # equal counts pass, whatever their size
+    assert model.after_mission(tb_values(prbs7_errors=3.0, prbs15_errors=5.0),
+                               clean_eyes(prbs7=3, prbs15=5)) == (0, [])
+
+
+@pytest.mark.parametrize("checker, eye", [(50, 0), (0, 50), (3, 4), (4, 3)])
+def test_after_mission_checker_against_eye_both_ways(checker, eye):
+    failures, reasons = model.after_mission(tb_values(prbs15_errors=float(checker)),
+                                            clean_eyes(prbs15=eye))
+    assert failures == 1
+    assert reasons == [f"the prbs15 checker counted {checker} errors and the eye {eye}"]
+
+
+def test_after_mission_adds_the_bench_and_the_eyes():
+    failures, _ = model.after_mission(tb_values(after_mission_failures=1.0, prbs7_errors=50.0),
+                                      clean_eyes(prbs15=2))
+    assert failures == 3
+
+
+def test_after_mission_compares_only_the_eyes_measured():
+    assert model.after_mission(tb_values(prbs15_errors=9.0), {"prbs7": {"bit_errors": 0}}) == (0, [])
+
+
+@pytest.mark.parametrize("changes, eyes", [
+    ({"after_mission_failures": 1.5}, clean_eyes()),
+    ({"after_mission_failures": -1.0}, clean_eyes()),
+    ({"prbs7_errors": float("nan")}, clean_eyes()),
+    ({}, clean_eyes(prbs7=None)),
+    ({}, {"prbs7": {}}),
+    ({}, {"prbs9": {"bit_errors": 0}}),
+])
+def test_after_mission_rejects_garbled_counts(changes, eyes):
+    with pytest.raises(model.ModelError):
+        model.after_mission(tb_values(**changes), eyes)
+
+
+def test_gate_known_answer():
+    assert model.gate_failures({"start_mission_failures": 0, "after_mission_failures": 0}) == []
+    assert model.gate_failures({"start_mission_failures": 0, "after_mission_failures": 2}) == [
+        "after_mission_failures = 2"]
+    assert model.gate_failures({"start_mission_failures": 1, "after_mission_failures": 0}) == [
+        "start_mission_failures = 1"]
+
+
+@pytest.mark.parametrize("figures", [
+    {"start_mission_failures": 0},
+    {"after_mission_failures": 0},
+    {"start_mission_failures": 0, "after_mission_failures": 0.5},
+    {"start_mission_failures": "0", "after_mission_failures": 0},
+    {"start_mission_failures": 0, "after_mission_failures": True},
+])
+def test_gate_fails_on_missing_or_garbled_figures(figures):
+    assert model.gate_failures(figures) != []
+
+
+def run_main(monkeypatch, tmp_path, error):
+    def failing(*args, **kwargs):
+        raise error
+    monkeypatch.setattr(model, "run", failing)
+    for key in ("VDD", "VREF", "IREF"):
+        monkeypatch.setenv(f"SIGNOFF_{key}", "1.0")
+    return model.main(["--header", "h.sp", "--netlist", "c.sp", "--workdir", str(tmp_path)])
+
+
+def test_main_prints_failed_checks_for_the_rows(monkeypatch, tmp_path, capsys):
+    error = model.ModelChecksFailed("failed checks: after_mission_failures = 2",
+                                    {"code_pu": 16, "after_mission_failures": 2}, ["why"])
+    assert run_main(monkeypatch, tmp_path, error) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert "after_mission_failures = 2" in out and "note: why" in out
+
+
+def test_main_fails_when_the_run_did_not_end(monkeypatch, tmp_path):
+    assert run_main(monkeypatch, tmp_path, model.ModelError("the model bench did not run to its end")) == 1
+
+
+# model.run on a small link and a copy of the RTL; the planted checker fault must fail it
+
+def small_link_tables():
+    conductance = 1 / 1200
+    return {"vdd": 1.2, "g_pu": [conductance] * cal.CODES, "g_pd": [conductance] * cal.CODES,
+            "g_pu_half": [conductance / 2] * cal.CODES, "g_pd_half": [conductance / 2] * cal.CODES}
+
+
+def one_ui_pulse(code_pu, code_pd, phases=4):
+    """A channel that passes one UI unchanged, four samples a UI."""
+    return {"values": [1.0] * phases, "samples_per_ui": phases, "cursors": 1, "start": 0.0,
+            "main_cursor": 0, "main_phase": 1, "edge": 1e-12, "launch_delay": 191e-12,
+            "dc_gain": 1.0, "code_pu": code_pu, "code_pd": code_pd}
+
+
+def small_model_run(tmp_path, monkeypatch, rtl):
+    """model.run with the RTL of folder rtl, linear replica tables and a one-UI channel."""
+    params = nominal_params()
+    params.update(vrep_pu=0.6 / 1.0005, vrep_pd=0.6 / 1.0005)
+    tables = linear_tables()
+
+    def write_parameters(path, link_tables, code_pu, code_pd):
+        Path(path).write_text(model.link.parameter_text(link_tables, one_ui_pulse(code_pu, code_pd)))
+
+    monkeypatch.setattr(model, "ROOT", rtl.parent)
+    monkeypatch.setattr(model.cal, "measure", lambda *args: (params, tables))
+    monkeypatch.setattr(model.link, "extract", lambda *args: small_link_tables())
+    monkeypatch.setattr(model.link, "write_parameters", write_parameters)
+    return model.run("header.sp", "cells.sp", tmp_path / "run", {"vdd": "1.2"}, "test")
+
+
+def rtl_copy(tmp_path, fault=None):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    if fault:
+        with open(FAULTS / fault) as patch:
+            done = subprocess.run(["patch", "-p1"], cwd=copy, stdin=patch, capture_output=True,
+                                  text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    return copy / "rtl"
+
+
+def test_small_model_run_passes_its_checks(tmp_path, monkeypatch):
+    figures, _ = small_model_run(tmp_path, monkeypatch, rtl_copy(tmp_path))
+    assert figures["start_mission_failures"] == 0
+    assert figures["after_mission_failures"] == 0
+    assert figures["prbs7_checker_errors"] == figures["prbs7_bit_errors"] == 0
+    assert figures["prbs15_bits_compared"] >= model.MIN_BITS
+
+
+def test_checker_fault_fails_the_model_bench(tmp_path, monkeypatch):
+    with pytest.raises(model.ModelChecksFailed) as failed:
+        small_model_run(tmp_path, monkeypatch, rtl_copy(tmp_path, "prbs_check_counts_fill.patch"))
+    figures = failed.value.figures
+    assert figures["start_mission_failures"] == 0
+    assert figures["prbs7_bit_errors"] == figures["prbs15_bit_errors"] == 0
+    assert figures["prbs7_checker_errors"] > 0 and figures["prbs15_checker_errors"] > 0
+    assert figures["after_mission_failures"] == 2
+    assert model.gate_failures(figures) == ["after_mission_failures = 2"]

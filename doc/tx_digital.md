@@ -42,7 +42,7 @@ are parameters only so that each value is written once, and no bench overrides t
 | pd | out | 5 | driver pull-down code |
 | post_sel | out | 8 | post-cursor selects: bits 0 to 6 the whole slices 0 to 6 (thermometer of h / 2), bit 7 half-slice 0 (h odd) |
 | park | out | 1 | forces both muxes low, every slice pulls down |
-| ck_en | out | 1 | runs the four gated clock buffers, low only in IDLE_ENTRY and IDLE |
+| ck_en | out | 1 | runs the four gated clock buffers, low only in IDLE_ENTRY (from its second cycle) and IDLE |
 | ckmon | in | 1 | gated-clock monitor from the ckmon cell, asynchronous, toggles while the gated phases run |
 
 cmp_pu, cmp_pd, both valid flags, ckmon and wclk_ret pass through two synchroniser flops before any
@@ -108,9 +108,9 @@ ck312 cycles, plus the two of the reset synchroniser, to reach mission with cali
 | 0 | RESET | its count, synchronisers flushed | 16 | goes on to BIAS |
 | 1 | BIAS | its count, cal_en high, cal_rst high | 313 (1.0 µs) | goes on to CAL |
 | 2 | CAL | each decision's two valid flags at count 63 | 64 a frame, 6 frames | STATUS.timeout, park, to HALT |
-| 3 | FFE_LOAD | its count, parked, driver codes loaded | 8 | goes on to IDLE_ENTRY if CTRL.idle is set, to PRBS if CTRL.prbs is set, else to MISSION |
+| 3 | FFE_LOAD | its count, parked, driver codes loaded | 8 | goes on to BIAS if CTRL.start is set, to IDLE_ENTRY if CTRL.idle is set, to PRBS if CTRL.prbs is set, else to MISSION |
 | 4 | MISSION | an edge of wclk_ret | 64 since the last edge | STATUS.timeout, and park while wclk_ret is stopped |
-| 5 | PRBS | its programmed run length | CTRL.prbs_len × 128 | freezes the error count, back to MISSION |
+| 5 | PRBS | its run length, taken when the run starts | CTRL.prbs_len × 128 | freezes the error count, back to MISSION |
 | 6 | IDLE_ENTRY | ckmon stopping after ck_en falls | 64 | STATUS.timeout, stays parked, to IDLE |
 | 7 | IDLE | a long idle | 2^20 (3.4 ms) | STATUS.codes_stale, stays in IDLE, codes kept |
 | 8 | WAKE | ckmon running after ck_en rises | 64 | STATUS.timeout, stays parked in WAKE |
@@ -118,11 +118,14 @@ ck312 cycles, plus the two of the reset synchroniser, to reach mission with cali
 
 The sequencer compares its count with the state's final count one cycle ahead and keeps the
 result in a flop, so the state decode does not wait on the 21-bit compare. The time-outs keep
-the counts in the table.
+the counts in the table. A PRBS run ends on a compare of its own, count ≥ the run's last count,
+made a cycle ahead in the same way.
 
 park is high in every state except MISSION and PRBS, and in MISSION it is high only while the
 watchdog has expired. An edge of wclk_ret releases it on the next cycle. cal_en is high in BIAS
-and CAL. ck_en is low in IDLE_ENTRY and IDLE only.
+and CAL. ck_en is low in IDLE and in IDLE_ENTRY from its second cycle on: park rises on the
+edge that enters IDLE_ENTRY, and ck_en falls one ck312 cycle later, so the driver is parked
+before the gated clocks send their last edges. ck_en rises on the edge that leaves IDLE.
 
 The monitor counts as running from the cycle in which it sees an edge of the synchronised ckmon
 until 8 ck312 cycles pass without one. The ckmon cell divides one quarter-rate phase by 8, so it
@@ -134,22 +137,34 @@ last edge.
 Idle is requested by setting CTRL.idle, and the sequencer takes the request in MISSION and at
 the end of FFE_LOAD. A request set during calibration therefore goes from FFE_LOAD straight to
 IDLE_ENTRY, and park never drops. A request set during a PRBS run waits for mission. IDLE_ENTRY
-parks, drops ck_en, and waits for the monitor to stop. Clearing CTRL.idle starts WAKE, which
-raises ck_en, waits for the monitor to run again, and enters MISSION, which releases park, two
-ck312 cycles after the monitor reads running. A WAKE that timed out keeps waiting, and a monitor
-that starts late still takes the lane to mission.
+parks, drops ck_en a cycle later, and waits for the monitor to stop. Clearing CTRL.idle starts
+WAKE, which raises ck_en, waits for the monitor to run again, and enters MISSION, which releases
+park, two ck312 cycles after the monitor reads running. A WAKE that timed out keeps waiting, and
+a monitor that starts late still takes the lane to mission.
 
-CTRL.start stays set until the sequencer takes it in MISSION or HALT, where it starts BIAS and
-clears STATUS.timeout, codes_stale, cal_done and both cal_fail flags. A start written in another
-state waits for mission. A PRBS run is entered only from FFE_LOAD, so a new run is started with
-CTRL.prbs and CTRL.start together, which also calibrates again. A run length of 0 returns to
-MISSION after one cycle.
+CTRL.start stays set until the sequencer takes it. It is taken in every state but RESET, BIAS
+and CAL: at once in MISSION, PRBS, IDLE_ENTRY, IDLE, WAKE and HALT, and in FFE_LOAD at the end
+of its count, once the codes are loaded. Taking it starts BIAS with park held and clears
+STATUS.timeout, codes_stale, cal_done and both cal_fail flags. A start written during RESET,
+BIAS or CAL therefore goes from the end of FFE_LOAD straight to a new BIAS, and park stays high
+from the first calibration through the second. For example, a start written in the second
+frame of calibration lets the search and the load finish, then runs bias and calibration again,
+and the lane enters mission 705 cycles after the first FFE_LOAD ended. A start in PRBS ends the
+run and freezes its error count. A lane whose WAKE timed out is restarted with CTRL.start, with
+no reset.
+
+A PRBS run is entered only from FFE_LOAD, so a new run is started with CTRL.prbs and CTRL.start
+together, which also calibrates again. The run takes CTRL.prbs_len on the edge that enters
+PRBS and keeps it, so a CTRL write during the run changes the length of the next run only
+(CTRL reads back the new value at once). For example, prbs_len 4 written 600 cycles into a run
+of length 8 leaves that run at 1024 cycles, and the next run lasts 512. A run length of 0
+returns to MISSION after one cycle.
 
 ## PRBS
 
 The generator makes PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1), eight bits a cycle with
 bit 0 first, from an all-ones seed loaded as the run starts. The pattern is chosen by
-CTRL.prbs15 at the start of the run.
+CTRL.prbs15 and the length by CTRL.prbs_len, both at the start of the run.
 
 The checker needs no alignment with the generator. Until it locks, it predicts each received bit
 from the earlier received ones. It locks after two bytes of fill and four more bytes without a
@@ -247,7 +262,7 @@ took 2.0 CPU seconds for 2.6 µs.
 
 `rtl/tx_digital_synth.sh`, run by `make rtl`, reads the sources with read_slang, synthesises
 tx_digital flat onto the kit's typical Liberty, and writes `build/rtl/tx_digital.v` after
-`check -assert`. The result is 1148 cells, 247 of them flops, and 20952 µm² of cell area. The
+`check -assert`. The result is 1181 cells, 257 of them flops, and 21644 µm² of cell area. The
 ser16to8 netlist and its SPICE subcircuit are built as before. The stock OpenROAD flow
 (`doc/notes/flow.md`) places, routes and times the same sources.
 
@@ -273,6 +288,11 @@ dead monitor, a PRBS7 and a PRBS15 run of 256 cycles with 4 and 3 injected bit e
 in one byte), a run with every bit inverted after lock that saturates at 65535, and the register
 rules above. `tx_digital_cosim_tb.sv` checks the wrapper's bit order from reset to mission. The
 tests take about 10 s.
+
+The sequencer's start handling, the PRBS length taken at the start of a run, and the order of
+park and ck_en at idle entry are checked by the logic bench (`doc/notes/logic-bench.md`), whose
+cases write CTRL during a run, write a start during calibration and after a wake time-out, and
+time park against ck_en.
 
 A test of the synthesised netlist checks that each bit of d8 is the Q of a flop on ck312 with
 nothing else driving it. The testbenches run on the RTL only. The gate netlist is checked by Yosys

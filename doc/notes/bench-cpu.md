@@ -155,4 +155,10 @@ step), retime (700 s a corner, kept at a 5 ps step, see above), imped (31 runs) 
 | the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 | 86 | 25 | 66 | 17 |
 | all | 115, 121, 121 | 8394 | | 16070 | | 14515 | |
 
+The stand-in op-amp benches cal_opamp_settle and cal_opamp_loop of these runs were replaced by
+cal_loop, which holds the loops of tx_cal itself, and cal_opamp_unity, which gives the offset.
+Two runs of each through `signoff sim` on 21 December 2026 took 71.3 and 67.4 CPU s for
+cal_loop's three corners (20 to 26 s a corner) and 9.4 and 9.5 s for cal_opamp_unity's ten
+samples at tt (`cal-loop-bench.md`).
+
 The lane and wake runs are the longest paths, and each starts with the model bench.

@@ -13,6 +13,14 @@ The copy feeds wide-swing cascoded folds, and every current that reaches an inte
 from a cascoded output whose reference has the same Vds. The pull-up current is folded twice so
 that both loops use the same two outputs.
 
+The three op-amps take their bias from a constant-gm loop in cal_integ (a beta multiplier on an
+rppd, with a start-up), not from iref. Its lower device runs at the op-amps' input-pair current
+density, so their gm follows 1/R of the rppd and the loops' crossover spreads 2.7 times from ss
+to ff instead of 3.7 times. The cascode gates of the pass devices (vcq, vcu) carry 4.8 pF each
+to their own rail, because every code step pulls them through the cascodes' gate capacitance
+and they sit behind tens of kΩ. Without the caps the loops coupled through them, and the pull-up
+and level-shift loops took 23 and 51 ns to settle at tt.
+
 One decision takes two calclk periods. In the first high phase (win1) iref is sourced into the
 cap. In the second (win2) the replica current divided by five is sunk from it, over the same
 76.8 ns. The cap ends below its starting level when the replica conducts more than
@@ -57,7 +65,8 @@ tx_cal: `vref iref en win1 win2 rst clk pub_0 .. pub_4 pd_0 .. pd_4 halfb half q
 
 cal_integ: `iref en win1 win2 rst gpd gpu gvs xpd xpu xvs vpuref ibpd ibpu ibvs vpd hpd vpu hpu vdd vss`.
 gpd, gpu and gvs take the op-amp outputs, xpd, xpu and xvs are the held nodes, vpuref is the
-level shift's output node, ibpd, ibpu and ibvs source 10 µA into the op-amps' ibias pins, and
+level shift's output node, ibpd, ibpu and ibvs source the constant-gm bias into the op-amps'
+ibias pins (10.0 µA at tt, 11.5 µA at ss, 9.4 µA at ff), and
 vpd, hpd, vpu and hpu are the integrating and hold caps. cal_cmp: `inp inn clk q valid vdd vss`,
 q high when inp is above inn at the rising edge of clk, valid as above. cal_vshift:
 `sense out vdd vss`.
@@ -85,14 +94,37 @@ rst falls at the edge where win1 of the next frame rises. q and valid can be rea
 The copy ratio N is 5 and the reference ratio k is 1, so each integrator moves 100 µA. The cap is
 7.2 pF of cap_cmim and about 6 pF of NMOS and PMOS gate capacitors. The MOS share does not
 follow the cmim corner, which narrows the swing spread between ss and ff to 6 %. The pass
-devices' gates load the op-amps with about 1.8 pF (pull-down and pull-up) and 1.2 pF (level
-shift), above the 1 pF of the cal_opamp notes. The code-step transients settle without ringing
-at all three corners.
+devices' gates load the op-amps with about 1.8 pF (pull-down and pull-up) and 0.6 pF (level
+shift, 24 µm / 1 µm a side). The pull-down and level-shift gates sit behind transmission gates
+of 24u/48u and 6u/12u, wide enough that their pole lies above 1 GHz at ff. The op-amp's Miller
+capacitor is 4.2 pF for these loads (`cal-loop-margin.md`).
 
 R2 of cal_vshift is 1.1 % shorter than R1. The wide-swing folds run their outputs 0.5 to 0.8 %
 high, and the pull-up path has two more of them than the reference path, so R2 takes that up.
 
 ## Results
+
+### Loops
+
+`cal_loop` (`cal-loop-bench.md`) on tx_cal at the codes the trim finds, schematic, `signoff sim
+signoff/inseries.toml cal_loop --corner tt,ss,ff --samples 0 -j 3`, 21 December 2026. The
+replica step is one code and the half leg, 2.14 to 2.52 % of the conductance, and the
+level-shift step is 2 % of vref.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| codes, pull-up / pull-down | 16 / 16 | 25 / 25 | 9 / 10 |
+| phase margin, pull-down / pull-up / level shift (°) | 73.2 / 74.5 / 69.0 | 80.1 / 81.6 / 74.8 | 61.2 / 62.5 / 61.0 |
+| crossover, pull-down / pull-up / level shift (MHz) | 37 / 40 / 35 | 21 / 19 / 22 | 57 / 67 / 50 |
+| op-amp gain in the loop, pull-down / pull-up / level shift (dB) | 65.1 / 65.0 / 65.2 | 61.2 / 60.8 / 61.4 | 67.2 / 67.8 / 67.4 |
+| 0.1 % settling, pull-down / pull-up / level shift (ns) | 13.5 / 12.1 / 14.6 | 23.0 / 26.4 / 24.1 | 7.5 / 5.6 / 9.7 |
+| the same at the integrator outputs, pull-down / pull-up (ns) | 16.4 / 17.3 | 27.4 / 31.7 | 9.5 / 11.1 |
+
+The settling misses its 10 ns at tt and ss (`cal_opamp-settling-spread.md`). The trim leaves
+more than 100 ns between a code change and the window that integrates it, so the trim is not
+affected, as the runs below show.
+
+### Balance and trim
 
 Schematic, kit op-amp and replica, ideal-resistor replicas for the balance points. The target is
 vref / (5 iref) at each corner's references.
@@ -155,13 +187,36 @@ references.
 No sample raised cal_fail. The spread after trim is the loop's own (mirrors, op-amp and
 comparator offsets) plus the replica's mismatch against the driver, which the search cannot see.
 
+With the constant-gm bias, the wider gate switches, the cascode gate caps, 4.2 pF and the new
+level-shift pass, the continuous bench ran with its ten samples at each corner (`signoff sim
+signoff/inseries.toml imped --corner tt,ss,ff -j 3`, schematic, 21 December 2026). The kit draws
+mismatch in netlist order, so a seed does not pick the same draw as on the earlier bench, and
+only the spreads compare.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| zpu (Ω) | 48.53 to 50.72, 0.69 | 49.67 to 51.60, 0.59 | 47.22 to 49.70, 0.79 |
+| zpd (Ω) | 49.27 to 50.79, 0.54 | 50.33 to 51.63, 0.36 | 48.01 to 49.69, 0.60 |
+| zpu at code 16 (Ω) | 49.90 to 50.06, 0.05 | 57.00 to 57.19, 0.06 | 43.74 to 43.88, 0.04 |
+| zpd at code 16 (Ω) | 49.91 to 50.10, 0.06 | 57.06 to 57.35, 0.08 | 44.48 to 44.64, 0.05 |
+| pull-up code | 15 to 18 | 24 to 27 | 8 to 11 |
+| pull-down code | 15 to 17 | 24 to 26 | 9 to 11 |
+| residual pu (LSB) | -2.01 to 1.12, 0.89 | -0.20 to 2.90, 0.89 | -3.15 to -0.43, 0.92 |
+| residual pd (LSB) | -1.19 to 1.17, 0.77 | 0.76 to 2.83, 0.63 | -2.85 to -0.34, 0.80 |
+
+All 60 values are inside 46 to 54 Ω, and no sample raised cal_fail or timed out. Three ff
+pull-ups fall below the 48 Ω of the stretch band (47.22 Ω at worst). The nominal runs give the
+same codes and impedances as before to 0.01 Ω (tt 49.97 and 49.98 Ω, ss 50.95 and 50.96 Ω, ff
+48.84 and 48.79 Ω).
+
 The continuous bench has been run with three samples at tt (seeds 1 to 3): zpu 49.30 to 50.87 Ω,
 zpd 49.30 to 50.73 Ω, codes 15 to 17 on both sides, residuals −0.88 to 0.88 LSB (pull-up) and
 −0.88 to 1.36 LSB (pull-down), no cal_fail and no time-out. One run takes about 21,400 time
 points and 240 to 290 CPU seconds on a shared machine (see `imped-step.md`).
 
-With en high the calibration draws 3.6 mA at tt. With en low it draws 0.4 µA besides the
-100 µA that the iref pin sinks.
+With en high the calibration draws 9.5 mA at tt, 7.3 mA of it in the reset divider. With en low
+it draws 0.65 µA besides the 100 µA that the iref pin sinks (0.37 µA before the constant-gm
+bias).
 
 ## Not covered
 
@@ -170,7 +225,6 @@ each code change, the reset and what each decision leaves to the next are in it.
 the replica conductances after the trim come from transient segments in which the bench offsets
 cal_en and the replica lines with series sources, because an operating point after the
 co-simulation loses the logic (see `imped-cosim-op.md`). Only the p side of the driver is in the
-deck, since only pad_p is measured. The ten-sample spread above was not rerun with the
-continuous bench, which has three samples at tt so far. The comparator's offset was sampled at tt
-only. An imped run takes about 250 CPU seconds, above the 150 s aimed at for CI, and the ck312
-edges, not the time step, set that cost.
+deck, since only pad_p is measured. The comparator's offset was sampled at tt only. An imped
+run took 47 to 72 CPU seconds of ngspice in the ten-sample runs above. The op-amp loops' margin
+and settling are judged at nominal only, without mismatch.

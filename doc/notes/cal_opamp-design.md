@@ -16,14 +16,15 @@ its tail under 0.1 V at tt. The second stage is a PMOS common source (64 µm / 0
 cascoded NMOS sink of about 120 µA. The lv NMOS has an intrinsic gain of only 20 to 55 at
 L = 1 to 4 µm, so without the cascode the gain stops near 50 dB at tt.
 
-Compensation is a 3.5 pF cap_cmim in series with a 1.2 kΩ rppd from the first-stage output to
+Compensation is a 4.2 pF cap_cmim in series with a 1.2 kΩ rppd from the first-stage output to
 out. The resistor is about twice 1/gm of the driver, which moves the Miller zero into the left
-half plane near 90 MHz at tt. The loop's crossover is the op-amp's gain-bandwidth times the
+half plane near 75 MHz at tt. The capacitor was 3.5 pF until the loops were judged in tx_cal
+itself (`cal-loop-margin.md`). The loop's crossover is the op-amp's gain-bandwidth times the
 plant gain gm·R of the pass device and replica (about 4 in the benches), so the capacitor is
 sized for the loop, not for unity-gain use.
 
 All NMOS current sources are multiples of one 2.75 µm / 1 µm unit on nbias. ibias (10 µA into
-the pin) flows through a wide weak-inversion device and then the diode on nbias. The wide device
+the pin at tt, from the constant-gm bias in cal_integ) flows through a wide weak-inversion device and then the diode on nbias. The wide device
 puts ncas about 0.28 V above nbias, which biases the sink's cascode and keeps it saturated down
 to out near 0.35 V. Below that the gain falls but out still moves. The pin ibias sits at 0.59 to
 0.62 V, so the PMOS source that feeds it keeps more than 0.5 V. The open-loop gain stays above
@@ -57,6 +58,9 @@ After en rises the op-amp brings a pull-down loop with about 1.2 pF of gate load
 0.1 % of 0.6 V in 137 to 171 ns, well inside the sequencer's 1 µs bias wait.
 
 ## Results
+
+This section and its table are the stand-in loops' of the first design. tx_cal's own loops
+are in `cal-loop.md` and `cal-loop-bench.md`.
 
 Schematic, `signoff sim` from a private configuration with the three benches below. The pass
 devices in the benches are a PMOS 80 µm / 0.3 µm and an NMOS 20 µm / 0.3 µm at 0.5 mA with a
@@ -111,8 +115,8 @@ to ff, and the phase margin at ff with the heavy load sets the upper end. The at
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| cal_opamp_loop | both loops, operating point, loop gain by voltage and current injection at inp at both gate loads | opamp_gain_db, opamp_pm_pd_deg, opamp_pm_pu_deg, opamp_offset_mv (the pull-down loop), opamp_offset_pd_mv, opamp_offset_pu_mv, opamp_supply_ua and the per-load figures |
-| cal_opamp_settle | both loops, a 58 kΩ leg switched on at 300 ns and off at 450 ns through 100 Ω with 50 ps edges, light then heavy load | opamp_settle_ns, opamp_settle_pd_ns, opamp_settle_pu_ns and per load |
+| cal_opamp_unity | two unity-gain followers, at vref and at vdd − vref, each loaded with its pass gates | opamp_offset_mv, opamp_offset_pd_mv, opamp_offset_pu_mv |
+| cal_loop | the three loops of tx_cal (`cal-loop-bench.md`) | gain, margin and settling rows |
 | cal_opamp_dc | open-loop DC sweep with a pass gate as load, a powered-down op-amp, a pull-down loop woken at 100 ns | opamp_out_low_v, opamp_out_high_v, opamp_off_supply_na, opamp_off_out_v, opamp_off_ibias_v, opamp_wake_ns |
 
 The bias current comes from the corner's iref through a 10:1 PMOS mirror, and every reference

@@ -111,6 +111,13 @@ calibration's analog blocks, and the mux4 rows were missed under mismatch. A sec
 cal_opamp_loop, cal_opamp_settle and replica_sweep at the five crossings concerned gave the
 same figures to the last digit, and their logs show no simulator error.
 
+The cal_opamp_loop and cal_opamp_settle rows of these tables come from the stand-in loops of
+that time, which left out tx_cal's gate switches, cascodes and copies. Those benches are gone.
+tx_cal's own loops at the crossings, on the cal_loop bench, are in `cal_opamp-crossed-corners.md`.
+The mux4 figures here are those of the schematic mux. On the drawn and extracted mux, with the
+pads loaded as in the lane, the nominal skew is 12.17 ps at ss_cold and 10.10 ps at ff_hot_low,
+and `signoff/pending` (crossed-mux4) gives the five-sample spread (`mux4-pad-load.md`).
+
 | Row | Worst crossing | Figure | At tt, ss, ff | What was done |
 |---|---|---|---|---|
 | opamp_pm_pd, opamp_pm_pu (≥ 60°) | ff_wcs | 49.8°, 54.3° | 72.6 / 79.5, 77.6 / 82.8, 60.5 / 67.2 | listed as crossed-opamp_pm (`cal_opamp-crossed-corners.md`) |

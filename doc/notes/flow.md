@@ -18,7 +18,7 @@ fill. No GDS is streamed, since no figure needs one.
 
 | Item | Value |
 |---|---|
-| Cells after synthesis | 1386, 247 of them flops, 23,523 µm² |
+| Cells after synthesis | 1328, 257 of them flops, 23,301 µm² |
 | Die, core | 294.3 µm square, 258.7 µm × 257.0 µm |
 | Utilisation | 35 % at the floorplan, 41 % after repair, the tree and hold buffers |
 | Placement density | 0.60 |
@@ -63,19 +63,20 @@ wclk_ret reach only synchronisers, so each keeps a bound of one ck312 period
 
 ## Results
 
-From `signoff sim signoff/inseries.toml flow` on 21 December 2026, routed and extracted:
+From `signoff sim signoff/inseries.toml flow --out build/h3/flow` on 21 December 2026, after the
+sequencer's restart and PRBS-length changes, routed and extracted:
 
 | Figure | Slow library | Fast library | Limit |
 |---|---|---|---|
-| worst setup slack, 5 % derate | +0.066 ns | +0.872 ns | at least 0 |
-| worst hold slack, 5 % derate | +0.169 ns | +0.104 ns | at least 0 |
+| worst setup slack, 5 % derate | +0.049 ns | +0.915 ns | at least 0 |
+| worst hold slack, 5 % derate | +0.175 ns | +0.103 ns | at least 0 |
 | detailed-route violations | 0 | | 0 |
 | antenna violations (check_antennas) | 0 | | 0 |
 | clock period as read from the SDC | 3.2 ns | | at most 3.2 ns |
 | derate as written back by the timer | 5 % | | at least 5 % |
 
 The routed design has no slew, capacitance or fanout violation at either library. Both
-libraries meet setup, the slow one with 0.066 ns to spare.
+libraries meet setup, the slow one with 0.049 ns to spare.
 
 ## Setup at the slow library
 

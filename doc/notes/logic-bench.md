@@ -28,6 +28,8 @@ Two monitors run in every case. Every tx_digital output must stay 0 or 1 from re
 CAL, every count of every frame must show the phases of the contract's frame table, and the
 trial code and half leg applied at count 0 must be the one that the search rule gives from
 the comparator decisions that the model returned (five decisions MSB first, then the verify).
+Every idle entry from mission, in any case, must also see park rise at least one ck312 cycle
+before ck_en falls.
 
 ## Cases
 
@@ -46,6 +48,11 @@ the comparator decisions that the model returned (five decisions MSB first, then
 | timeout_wake | monitor kept stopped: timeout 64 cycles into WAKE, ck_en high, parked in WAKE for 192 more cycles |
 | timeout_wclk | wclk_ret stopped low, then high: park and timeout within 64 to 69 cycles, still MISSION; when it returns, park falls and timeout stays set until CTRL.start |
 | timeout_prbs | a PRBS run of 256 cycles ends in MISSION exactly then; errors injected afterwards leave PRBS_ERR frozen |
+| prbs_length_shorter | CTRL.prbs_len 4 written at cycle 600 of a run of length 8: the run ends at exactly 1024 cycles, CTRL reads back 4, the next run lasts exactly 512 |
+| prbs_length_longer | CTRL.prbs_len 8 written at cycle 100 of a run of length 2: the run ends at exactly 256 cycles, the next run lasts exactly 1024 |
+| start_during_cal | CTRL.start in the second frame: FFE_LOAD goes straight to BIAS, park stays high at every cycle until MISSION, one new BIAS, 705 cycles from it to MISSION, codes against the reference search |
+| idle_park_lead | idle entry from mission: ck_en falls a cycle after park rises (`park_lead_cycles`, `park_lead_ns`); wake after |
+| restart_after_wake | WAKE timed out with the monitor kept stopped: CTRL.start goes to BIAS, park held until MISSION, timeout cleared, codes against the reference search; then idle and wake with the monitor back |
 | long_idle | codes_stale set exactly 2^20 cycles into IDLE and not a cycle before; no timeout, still IDLE, parked, codes kept; wake keeps codes_stale, start clears it |
 | reset_states | rstb asserted mid-cycle in each of the ten states: RESET at once, parked, cal_en low, codes 16, FFE back to 8; after release the lane calibrates again |
 | idle_during_cal | CTRL.idle in the second frame: the search runs to its end, codes are loaded, ck_en stays high until cal_done, park never falls on the way from FFE_LOAD to IDLE_ENTRY, then IDLE |
@@ -77,23 +84,30 @@ bench.
 
 ## Results
 
-`signoff sim signoff/inseries.toml logic --corner tt`, schematic parameters:
+`signoff sim signoff/inseries.toml logic --out build/h3/logic`, at tt, schematic parameters, on
+21 December 2026:
 
 | Figure | Value |
 |---|---|
-| logic_failures | 0 of 862 checks in 30 cases |
+| logic_failures | 0 of 947 checks in 35 cases |
 | cal_fail_flagged | 4 |
 | reset_x_outputs | 0 |
 
-The run took 129 s of CPU: 47 s for the block decks and the link extraction (run two at a
-time) and 79 s for the 30 simulations, 42 s of it the long idle.
+The run took 142 s of CPU: 44 s for the block decks and the link extraction (run two at a
+time) and 98 s for the 35 simulations. The five cases added for the sequencer's start handling,
+PRBS length and idle entry take about 7 s of it.
 
-With `tests/faults/search_wrong_sense.patch` applied in a copy of the tree, logic_failures is
-167 and 29 of the 30 cases fail. cal_fail_flagged stays at 4.
+The five cases from prbs_length_shorter to restart_after_wake were also run, on the same
+parameters, against the sequencer as it was before the PRBS length was latched, before start
+was taken outside MISSION and HALT, and while park and ck_en still changed on one edge. All
+five failed there (`rtl-sequencer-restart.md`).
 
-Two things were seen that the contract does not settle, and no check fails on them. With
-CTRL.idle set during calibration, park falls for one cycle in MISSION between FFE_LOAD and
-IDLE_ENTRY. After a wake time-out, the lane goes on to MISSION once the monitor runs again.
+With `tests/faults/search_wrong_sense.patch` applied to a copy of `rtl/`, the 35 cases run by
+Icarus on the parameters of that run give 180 failed checks, and 34 of the 35 cases fail (all
+but power_up). cal_fail_flagged stays at 4.
+
+After a wake time-out the lane still goes on to MISSION once the monitor runs again
+(timeout_wake prints this as a note). The contract leaves it open, and no check fails on it.
 
 ## Icarus hazards
 

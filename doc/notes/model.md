@@ -75,6 +75,12 @@ extraction of `model/link.py`, compiles `rtl/*.sv` with the model in Icarus, and
    and each code lies in the range that the replica tables give (below).
 3. CTRL starts a PRBS7 run of 10 240 bits (prbs_len 10), then a PRBS15 run of the same length.
    Each start calibrates again before the run.
+4. After mission, each PRBS run must start, last exactly its written 1280 cycles and lock the
+   checker, and neither model may raise an assertion. These checks are counted in
+   after_mission_failures, apart from step 2, and the bench adds one for each pattern whose
+   checker count differs from the bit errors of its eye. A run with either failure figure above
+   zero raises ModelChecksFailed from model.run. The model bench still prints every figure for
+   its rows, and the lane, wake, deemph and ibis benches stop before using its codes.
 
 The expected codes are those of the logic's search run on the tables, with the balance moved
 by ±V_os / S. A code one off is accepted only where the table's crossing lies within that band
@@ -87,6 +93,7 @@ the expected codes and runs again if the search ends elsewhere.
 | code_pu, code_pd | codes found by the logic |
 | zpu_model_ohm, zpd_model_ohm | driver pull-up and pull-down at those codes, from the slice tables at 0.6 V |
 | start_mission_failures | failed checks of step 2 |
+| after_mission_failures | failed checks of step 4 |
 | prbs7_*, prbs15_* | eye height, width, bit errors and bits compared of `link.eye`, and the PRBS checker's own count |
 | bits_per_cpu_s | bits simulated per CPU second of the Icarus run |
 
@@ -127,7 +134,7 @@ move, because the logic did what the replica told it.
 low, an unknown input once cal_rst has been high for 1 ns (the logic's reset drives it high),
 both windows open at once, an unknown replica code while win2 integrates it, a code outside the
 table, and a scale factor that is not positive. The bench counts these into
-start_mission_failures.
+start_mission_failures up to mission and into after_mission_failures after it.
 
 `+rep_scale_pu=F` and `+rep_scale_pd=F` multiply a replica's conductance by F, for example 0.55
 or 1.45 for a replica 45 % off nominal. The module parameters REP_SCALE_PU and REP_SCALE_PD set

@@ -45,7 +45,9 @@ benches/mux4.sp sends 68 bits: four ones, then 64 bits that hold every 4-bit seq
 each window phase, so each window's rising and falling edges meet every 3-bit history, with
 runs of one to seven bits. The data move 200 to 150 ps before each window opens, the tightest
 setup the retimer allows. Each output carries 25 predrv cells, each with a slice, and 50 fF of
-wire. The bench checks every bit of y and yb mid-bit and counts every crossing, then parks the
+wire. y drives the P pad's slices and yb the N pad's, and each pad has the pad cell and 50 Ω to
+a 1 pF common-mode node, so the pads swing in opposition as in the lane (`mux4-pad-load.md`).
+The bench checks every bit of y and yb mid-bit and counts every crossing, then parks the
 cell as window 2 opens, with clocks and data still running. The supply power is taken over
 bits 4 to 67, which have one edge in two bits as PRBS7 has. Schematic figures, `signoff sim
 signoff/inseries.toml mux4 --corner tt,ff` and `--corner ss --samples 10`:

@@ -91,10 +91,10 @@ its wire loads (`mux4-design.md`):
 | supply power, both cells, extracted (mW) | 1.17 | 1.03 | 1.32 |
 
 The mux's own configuration lists the drawn mux as its one cell. The bench includes the
-pre-driver and slice schematics as the mux's load, so the row is judged on the extracted mux
-with those loads, and `signoff run signoff/mux4.toml -j 2` ends SIGNOFF PASS (drc, lvs, pex,
-the row at tt, ss and ff, and the layout fault). signoff notes the 66 kit devices of the loads,
-which are in no layout. When the loads were listed as cells with no layout, signoff held the
+pre-driver, slice and pad schematics as the mux's load, so the row is judged on the extracted
+mux with those loads, and `signoff run signoff/mux4.toml -j 2` ended SIGNOFF PASS (drc, lvs,
+pex, the row at tt, ss and ff, and the layout fault) before the pads were added. signoff then
+noted the 66 kit devices of the loads, which are in no layout. When the loads were listed as cells with no layout, signoff held the
 row to the schematic and kept it open with the same figures.
 
 In `signoff/inseries.toml` the mux4 has its layout, so every bench that holds it simulates the

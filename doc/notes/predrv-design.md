@@ -25,19 +25,20 @@ the slice gate as 50 ps edges, 30 ps later.
 ## Results
 
 benches/predrv.sp drives am with 128 bits of PRBS7 and ap with the same bits one UI later and
-inverted, both through 100 Ω with 50 ps edges. A main pre-driver and a post pre-driver each
-drive a slice at code 16, and a third drives a half slice. The pads are held at mid-supply.
-Schematic figures, `signoff sim build/work/mux/mux.toml predrv --corner C` from a private
-configuration:
+inverted, both through 100 Ω with 50 ps edges. Both sides of the driver are built at h = 8 as
+in tx_driver, with the P side's main, post and half-slice groups measured, the N side driven by
+the complements, the pad cell on each pad and 50 Ω from each pad to a 1 pF common-mode node
+(`predrv-pad-load.md`). Schematic figures, `signoff sim signoff/inseries.toml predrv --corner
+tt,ss,ff -j 3`, 21 December 2026:
 
 | Figure | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| slice gate edge 20-80 %, worst of main and post (ps) | 39 | 53 | 30 | 60 at ss |
-| am or ap to slice gate, mean (ps) | 214 | 292 | 159 | |
+| slice gate edge 20-80 %, worst of main and post (ps) | 39.2 | 54.0 | 30.8 | 60 at ss |
+| am or ap to slice gate, mean (ps) | 215 | 292 | 160 | |
 | bit errors in 381 bits | 0 | 0 | 0 | 0 |
-| one pre-driver with its slice's gates (mW) | 0.101 | 0.087 | 0.117 | |
-| the same with a half slice (mW) | 0.084 | 0.073 | 0.096 | |
-| 46 whole and 4 half, both sides (mW) | 5.0 | 4.3 | 5.8 | 2.5 at tt |
+| one pre-driver with its slice's gates (mW) | 0.103 | 0.089 | 0.120 | |
+| the same with a half slice (mW) | 0.085 | 0.074 | 0.098 | |
+| 46 whole and 4 half, both sides (mW) | 5.1 | 4.4 | 5.9 | 2.5 at tt |
 
 The energy budget is not met. The slice gates alone take 2.2 mW of it at tt, and the
 predrv-gate-energy note gives the reasons.

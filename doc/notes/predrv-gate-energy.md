@@ -4,7 +4,8 @@
 
 The pre-driver was first sized for about 25 fF of slice gate. With the real slice, the first
 cut (2/4 µm output inverter) gave a 95 ps edge at ss against 60 ps. Sized to meet the edge, the
-50 pre-drivers with their slice gates take 5.0 mW at tt on PRBS7, against the 2.5 mW budget.
+50 pre-drivers with their slice gates take 5.0 mW at tt on PRBS7, against the 2.5 mW budget,
+and 5.1 mW since the bench's pads swing as in the lane (`predrv-pad-load.md`).
 
 ## Cause
 

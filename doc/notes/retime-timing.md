@@ -90,6 +90,11 @@ must be 150 ps or more. Schematic figures, one run per corner:
 On a saved waveform of an earlier version, the same check reported 79 errors with the nibbles
 swapped and 9 with dp_0 taken from the current nibble, so it sees a wrong order.
 
+Every measure of the check starts from a value it cannot return, and each window's three clock
+rises must fall in their own UI. A measure that finds nothing, or an edge out of its slot, adds
+one to retime_bit_errors (and to retime_missed_measures, printed beside it), and the window it
+belongs to is not judged. `retime-missing-edge.md` has the run with one clock pulse removed.
+
 A scratch check on saved waveforms of this bench measured, for each rank, how long the flops'
 data held a rail before and after the 50 % point of their local clock (worst flop, ps):
 
