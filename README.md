@@ -49,7 +49,7 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,15 +60,23 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
 | `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
 | `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
-| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | met |
-| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met |
-| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | missed (stretch) |
-| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met (stretch) |
 | `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
 | `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
 | `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
 | `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
 | `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
+| `preshoot_range` | largest pre-cursor setting at h_post = 0: the bit before a transition over the steady level | at least 3 |  |  |  | schematic | not run, pending |
+| `preshoot_step` | largest step between neighbouring pre-cursor settings at h_post = 0 | at most 1.5 |  |  |  | schematic | not run, pending |
+| `preshoot_zero` | the lowest pre-cursor setting is 0 dB: its pre-shoot, in magnitude | at most 0.25 |  |  |  | schematic | not run, pending |
+| `prbs_errors_precursor` | PRBS7 at 2.5 Gb/s, far-end pad, h_pre = 2 and h_post = 8, codes from the real logic on the model, transistors | at most 0 |  |  |  | schematic | not run, pending |
+| `prbs_bits_precursor` | bits compared at the far-end pad, h_pre = 2 and h_post = 8, transistors | at least 127 |  |  |  | schematic | not run, pending |
+| `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
+| `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
+| `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
@@ -78,15 +86,15 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.0657 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1689 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8723 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1044 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.049 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1749 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.9152 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1031 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.303 | extracted | met |
 <!-- end table -->
 
 The lane figures come from one run a corner of 215 simulated bits, of which 144 are compared.
@@ -111,13 +119,12 @@ Two commands set up a fresh clone and run it:
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
-The CI run of 21 December 2026 on commit 9b0831c, which made the tables above, took 2612 s
-(44 minutes) from a clean clone on 8 cores: about 400 s for the build and `make test`, 1878 s
-for the spec check of `signoff/inseries.toml`, 224 s for its three faults and about 100 s for
-`signoff/mux4.toml`. The spec check's runs add up to about 14,500 s, so CI is over its
-30 minute aim on this machine as it runs now. Runs of the same benches took 1.4 to 1.9 times
-less time on 20 December.
-`doc/notes/bench-cpu.md` gives the CPU seconds of each bench in it.
+The CI run of 21 December 2026 on commit 6a28e40, which made the tables above, took 2644 s
+(44 minutes) from a clean clone with an empty HOME on 8 cores: about 430 s for the build and
+`make test`, 1913 s for the spec check of `signoff/inseries.toml`, 188 s for its three faults
+and about 110 s for `signoff/mux4.toml`. The spec check's runs add up to about 14,700 s, so CI
+is over its 30 minute aim on this machine. `doc/notes/bench-cpu.md` gives the CPU seconds of
+each bench in it.
 
 ## Sign-off
 

@@ -147,6 +147,12 @@ and enters mission on its own. Idle and wake alternate from mission, and a PRBS 
 with CTRL.prbs and CTRL.start together. Every state but HALT has a time-out counted in ck312
 cycles (3.2 ns), and no time-out parks a working lane.
 
+A start is taken in every state but RESET, BIAS and CAL, and it always goes to BIAS with park
+held. A start written during calibration is taken at the end of FFE_LOAD, once the codes are
+loaded, so park does not fall between the two calibrations. A lane whose wake timed out can be
+restarted this way without a reset. A PRBS run takes its length from CTRL.prbs_len when it
+starts, and a write during the run sets the next run.
+
 | Code | State | Waits for | Count (ck312) | Time | At its time-out |
 |---|---|---|---|---|---|
 | 0 | RESET | its count, synchronisers flushed | 16 | 51.2 ns | goes on to BIAS |
@@ -154,7 +160,7 @@ cycles (3.2 ns), and no time-out parks a working lane.
 | 2 | CAL | both valid flags at the end of each frame | 64 a frame, 6 frames | 204.8 ns a frame | STATUS.timeout, park, HALT |
 | 3 | FFE_LOAD | its count, parked, codes loaded | 8 | 25.6 ns | IDLE_ENTRY if CTRL.idle, PRBS if CTRL.prbs, else MISSION |
 | 4 | MISSION | an edge of wclk_ret | 64 since the last edge | 204.8 ns | STATUS.timeout, parked while wclk_ret is stopped |
-| 5 | PRBS | its run length | CTRL.prbs_len × 128 | 409.6 ns a unit | freezes the error count, back to MISSION |
+| 5 | PRBS | its run length | CTRL.prbs_len × 128, as written when the run started | 409.6 ns a unit | freezes the error count, back to MISSION |
 | 6 | IDLE_ENTRY | the monitor stopping after ck_en falls | 64 | 204.8 ns | STATUS.timeout, stays parked, IDLE |
 | 7 | IDLE | a long idle | 2^20 | 3.4 ms | STATUS.codes_stale, stays in IDLE with the codes kept |
 | 8 | WAKE | the monitor running after ck_en rises | 64 | 204.8 ns | STATUS.timeout, stays parked in WAKE |
@@ -168,9 +174,9 @@ replicas in the same frames. From the release of reset the logic reaches mission
 calibrated codes in 723 ck312 cycles (2.31 µs). The model and the transistor trim give the
 calibration time in the results below.
 
-Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en and keeps every code and
-the FFE setting, so wake needs no new calibration. The logic and ck312 keep running, because
-only the four data-path buffers are gated. Wake raises ck_en, waits for the monitor, and releases
+Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en one ck312 cycle later and
+keeps every code and the FFE setting, so wake needs no new calibration. The logic and ck312 keep
+running, because only the four data-path buffers are gated. Wake raises ck_en, waits for the monitor, and releases
 park two ck312 cycles after the monitor reads running.
 
 ## Results
@@ -192,7 +198,7 @@ extracted mux4" means that both mux4 in the lane are the netlist extracted from 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -203,15 +209,23 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
 | `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
 | `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
-| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | met |
-| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met |
-| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 49.20 – 50.74 | 50.27 – 52.14 | 48.00 – 49.72 | schematic | missed (stretch) |
-| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.21 – 50.83 | 50.25 – 51.74 | 48.02 – 49.71 | schematic | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met (stretch) |
 | `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
 | `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
 | `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
 | `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
 | `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
+| `preshoot_range` | largest pre-cursor setting at h_post = 0: the bit before a transition over the steady level | at least 3 |  |  |  | schematic | not run, pending |
+| `preshoot_step` | largest step between neighbouring pre-cursor settings at h_post = 0 | at most 1.5 |  |  |  | schematic | not run, pending |
+| `preshoot_zero` | the lowest pre-cursor setting is 0 dB: its pre-shoot, in magnitude | at most 0.25 |  |  |  | schematic | not run, pending |
+| `prbs_errors_precursor` | PRBS7 at 2.5 Gb/s, far-end pad, h_pre = 2 and h_post = 8, codes from the real logic on the model, transistors | at most 0 |  |  |  | schematic | not run, pending |
+| `prbs_bits_precursor` | bits compared at the far-end pad, h_pre = 2 and h_post = 8, transistors | at least 127 |  |  |  | schematic | not run, pending |
+| `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
+| `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
+| `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
@@ -221,15 +235,15 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.0657 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1689 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8723 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1044 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.049 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1749 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.9152 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1031 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.299 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.303 | extracted | met |
 <!-- end table -->
 
 The lane rows come from one run a corner of 215 simulated bits, of which 144 are compared. Such
@@ -241,7 +255,7 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -254,8 +268,8 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `ckbuf_delay` | clock buffer delay | at most 150 | 104.9 | 143.4 | 80.15 | schematic, extracted mux4 load | met |
 | `ckbuf_phase` | phase error between the four gated buffers | at most 5 | 2.405 | 3.675 | 1.815 | schematic, extracted mux4 load | met |
 | `ckbuf_glitch` | runt pulses on ckq when en stops and restarts it | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
-| `cal_round_pu` | trimmed pull-up replica, half leg on, against 1200 ohm; the search truncates with the replica's half leg off | −0.5 to 0.5 | −0.0499 |  |  | schematic | met |
-| `cal_round_pd` | trimmed pull-down replica, half leg on, against 1200 ohm | −0.5 to 0.5 | −0.0332 |  |  | schematic | met |
+| `cal_round_pu` | trimmed pull-up replica, half leg on, against 1200 ohm; the search truncates with the replica's half leg off | −0.5 to 0.5 | −0.0512 |  |  | schematic | met |
+| `cal_round_pd` | trimmed pull-down replica, half leg on, against 1200 ohm | −0.5 to 0.5 | −0.0345 |  |  | schematic | met |
 | `cal_pass_pu` | pull-up search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
 | `cal_pass_pd` | pull-down search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
 | `cal_timeout` | the logic saw both valid flags in every frame and ended the verify frame, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
@@ -278,22 +292,25 @@ From the CI run of commit 9b0831c, which ended SIGNOFF OPEN for `signoff/inserie
 | `cmp_decision` | StrongARM decision 1 mV past its offset | at most 5 | 1.976 | 2.875 | 1.388 | schematic | met |
 | `cmp_valid` | valid flag after the rising clock, 1 mV past the offset | at most 5 | 2.077 | 3.006 | 1.469 | schematic | met |
 | `cmp_valid_errors` | valid dropped before the next rising clock, not cleared by it, or raised with the input pair cut off | at most 0 | 0 | 0 | 0 | schematic | met |
-| `opamp_gain` | calibration op-amp open-loop DC gain | at least 60 | 64.30 | 61.37 | 66.27 | schematic | met |
-| `opamp_pm_pd` | phase margin in the pull-down replica loop | at least 60 | 72.57 | 77.64 | 60.49 | schematic | met |
-| `opamp_pm_pu` | phase margin in the pull-up replica loop | at least 60 | 79.45 | 82.77 | 67.18 | schematic | met |
-| `opamp_offset` | calibration op-amp input offset, 3 sigma | at most 3 | −1.834 to 1.571 (mean ± 3σ) |  |  | schematic | met |
-| `opamp_settle` | replica loop settles to 0.1 % after a 2 % code step | at most 10 | 9.771 | 17.31 | 6.581 | schematic | missed, pending |
+| `opamp_gain` | calibration op-amp open-loop DC gain in tx_cal at the trimmed code, lowest of the three op-amps | at least 60 | 64.96 | 60.84 | 67.23 | schematic | met |
+| `opamp_pm_pd` | phase margin in tx_cal's pull-down replica loop, probed at the op-amp input, at the trimmed code | at least 60 | 73.21 | 80.06 | 61.22 | schematic | met |
+| `opamp_pm_pu` | phase margin in tx_cal's pull-up replica loop, probed at the op-amp input, at the trimmed code | at least 60 | 74.48 | 81.64 | 62.51 | schematic | met |
+| `opamp_offset` | calibration op-amp input offset, 3 sigma, unity-gain follower at vref | at most 3 | −1.569 to 1.843 (mean ± 3σ) |  |  | schematic | met |
+| `opamp_pm_vs` | phase margin in tx_cal's level-shift loop (vref across R1 of cal_vshift), probed at the op-amp input | at least 60 | 69.00 | 74.84 | 60.96 | schematic | met |
+| `opamp_settle` | tx_cal's replica loops settle to 0.1 % after a code step of at least 2 %, worse of pull-up and pull-down, node and copy current | at most 10 | 13.49 | 26.39 | 7.508 | schematic | missed, pending |
+| `opamp_settle_vs` | tx_cal's level-shift loop settles to 0.1 % after a 2 % step of vref at the bench source, sense node and vdd - vpuref | at most 10 | 14.57 | 24.11 | 9.712 | schematic | missed, pending |
 | `ckdiv_delay` | divider clock-to-out | at most 250 | 148.7 | 204.3 | 107.5 | schematic | met |
 | `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.8 | 12.8 | 12.8 | schematic | met |
 | `ckmon_edges` | monitor edges not four ckq rises after the one before, across two stops and restarts of the gated clock | at most 0 | 0 | 0 | 0 | schematic | met |
 | `ckmon_pin` | monitor clock-pin charge over vdd, within 20 % of a retime ckq pin (6 fF at tt) | 4.8 to 7.2 | 5.938 | 5.667 | 6.172 | schematic | met |
-| `mux4_skew` | y against yb | at most 10 | 3.307 – 7.12 | 6.48 – 8.19 | 2.47 – 5.74 | extracted | met |
-| `mux4_duty` | mux output duty error | at most 10 | 4.937 – 8.166 | 8.977 – 13.58 | 3.935 – 6.589 | extracted | missed, pending |
+| `mux4_skew` | y against yb | at most 10 | 3.307 – 7.11 | 6.48 – 8.2 | 2.47 – 5.74 | extracted | met |
+| `mux4_duty` | mux output duty error | at most 10 | 4.937 – 8.165 | 8.98 – 13.58 | 3.935 – 6.598 | extracted | missed, pending |
 | `mux4_bits` | mux output against the pattern sent, per window | at most 0 | 0 | 0 | 0 | extracted | met |
-| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.25 | 53.2 | 30.04 | schematic | met |
+| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.16 | 54 | 30.79 | schematic | met |
 | `zpu_model` | driver pull-up from the slice tables at the code the logic found on the model | 46 to 54 | 49.97 | 50.95 | 48.84 | model | met |
 | `zpd_model` | driver pull-down from the slice tables at the code the logic found on the model | 46 to 54 | 49.98 | 50.96 | 48.79 | model | met |
 | `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both verifies passed, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
+| `after_mission` | after mission on the model: both PRBS runs start, last their written length and lock, no model assertion, each checker's count equal to its eye's bit errors | at most 0 | 0 | 0 | 0 | model | met |
 <!-- end table -->
 
 ### Lane
@@ -305,7 +322,7 @@ end at 0 V and compares the bits with those sent. The first 71 of the 215 simula
 reset, latency and warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit 9b0831c (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit 6a28e40 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -362,7 +379,7 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit 9b0831c (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit 6a28e40 (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -405,7 +422,7 @@ At ss, h = 12 gave 5.997 dB in the CI run of commit ec460e8, so the 6 dB row res
 above.
 
 <!-- table deemph -->
-From the CI run of commit 9b0831c (schematic).
+From the CI run of commit 6a28e40 (schematic).
 
 | h | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -425,7 +442,7 @@ wake-corners` makes them outside CI. With the same lane before d8's output regis
 supply split, they gave 17.45 ns at tt and 16.93 ns at ff (`doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit 9b0831c (schematic, extracted mux4).
+From the CI run of commit 6a28e40 (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -449,7 +466,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit 9b0831c (model).
+From the CI run of commit 6a28e40 (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -540,23 +557,27 @@ Four planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit 9b0831c.
+From the CI run of commit 6a28e40.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `ckdiv_driver_width` | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | spec:ckdiv_delay: 514.248 ps (at most 250) at ss |
-| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 167 checks (at most 0) at tt |
+| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 180 checks (at most 0) at tt |
 | `replica_copy_1to4` | cal_integ's pull-down copy drawn 1:4 instead of 1:5 | spec:zpd_model: 63.3706 ohm (at least 46, at most 54) at ss |
 | `nor_via` | the via from the mux4's NOR output to its lower row left out of the layout | lvs:mux4: 63 nets in the layout, 61 in the schematic |
 <!-- end table -->
 
 ## Unmet and open items
 
-The rows missed in the run above are the op-amp's settling at ss and the extracted mux4's duty
-error under mismatch at ss, both own block budgets, and the pull-up's ±4 % stretch band. Neither
-block miss stops the lane. The continuous trim simulates the settling after every code change
+The rows missed in the run above are the calibration loops' settling, the extracted mux4's duty
+error under mismatch at ss, and the pull-up's ±4 % stretch band. The settling rows are judged on
+tx_cal's own loops (the `cal_loop` bench): the replica loops take 13.5 ns at tt and 26.4 ns at
+ss and the level-shift loop 14.6 and 24.1 ns, against 10 ns. These are own block budgets, and
+neither miss stops the lane. The continuous trim simulates the settling after every code change
 and still meets zpu and zpd with no calibration failure, and the lane with the extracted mux4
-meets its eye rows at ss. Each miss has at least three recorded attempts in its note.
+meets its eye rows at ss. Each miss has at least three recorded attempts in its note. The
+pre-cursor rows of the specification's later work are not built yet and stand in the list
+below as such.
 
 The table below is `signoff/pending`, every open item with its best figure and reason, as it
 stood when the tables were written, so it can hold figures of benches built after the run. The
@@ -567,12 +588,21 @@ As `signoff/pending` stood when the tables were written.
 
 | Item | Figure and reason |
 |---|---|
-| `inseries:spec:opamp_settle` | 13.7 ns (pull-down) and 17.3 ns (pull-up) at ss against 10 ns; tt 9.8 ns, ff 6.6 ns. With a fixed 10 uA bias the loop crossover moves 3 to 4 times from ss to ff, and ff's phase margin caps the fast end. Attempts: a sizing search of about 360 points, twice the bias current, a MOS nulling resistor, a Widlar tail (doc/notes/cal_opamp-settling-spread.md); next is a constant-gm bias. The calibration still trims: imped's continuous transient, which simulates the settling after every code change, meets zpu and zpd and raises no calibration failure in its 30 mismatch samples at tt, ss and ff |
-| `inseries:spec:mux4_duty` | 13.6 ps at ss (sample 4) against 10 ps on the extracted mux; 9.0 to 13.6 ps over its 5 samples at ss (three over), tt up to 8.2, ff up to 6.6, nominal 4.7, 10.6 and 5.1 at tt, ss and ff (doc/notes/mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
-| `crossed-opamp_pm` | 49.8 deg (pull-down) and 54.3 deg (pull-up) at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd and cmim wcs) against the own 60 deg of opamp_pm_pd and opamp_pm_pu; ff 60.5 and 67.2, every other crossing at least 64.3. The wcs rppd raises the nulling resistor and the plant gain; of the nulling resistor lengths 3.6, 4.0 and 4.4 um none meets 60 deg at both ff and ff_wcs (4.0 um gives 59.2 and 59.1). A res corner apart from the process can't be a row at a locked corner. make crossed, doc/notes/cal_opamp-crossed-corners.md |
-| `crossed-opamp_settle` | the own 10 ns of opamp_settle at the crossed corners: 10.8 ns at ss_cold (ss, 1.14 V, -40 C), 11.7 at ff_hot_low (ff, 1.14 V, 125 C), 11.4 at tt_wcs, 13.1 at ss_bcs (pull-up loop each); same cause and next step as inseries:spec:opamp_settle (17.3 ns at ss). make crossed, doc/notes/cal_opamp-crossed-corners.md |
+| `inseries:spec:opamp_settle` | 26.4 ns (pull-up) and 23.0 ns (pull-down) at ss against 10 ns on tx_cal's own loops (cal_loop, step of one code and the half leg, 2.35 to 2.38 %); tt 13.5 ns, ff 7.5 ns. The 60 deg margin at ff holds the crossover near 60 MHz there and ss crosses over near 20 MHz. Attempts (doc/notes/cal_opamp-settling-spread.md): a sizing search of about 360 points, twice the bias current, a MOS nulling resistor, and a constant-gm op-amp bias in cal_integ (kept: 28.2 against 30.9 ns at equal margin at ff; with the pass cascode gate caps the worst fell from 37.6 ns as drawn). The calibration still trims: imped's continuous transient, which simulates the settling after every code change, meets zpu and zpd and raises no calibration failure or time-out in its 30 mismatch samples at tt, ss and ff (run of 21 December 2026) |
+| `inseries:spec:opamp_settle_vs` | 24.1 ns at ss against 10 ns (cal_loop, 2 % step of vref at the bench source, judged on vsense and vdd - vpuref); tt 14.6 ns, ff 9.7 ns. Same cause as inseries:spec:opamp_settle: the loop crosses over at 22 MHz at ss and its 61.0 deg at ff caps it there. Attempts (doc/notes/cal_opamp-settling-spread.md, doc/notes/cal-loop-margin.md): 4.8 pF on the pass cascode gates (tt 50.7 to 24.5 ns), the constant-gm bias (ss 46.2 to 42.6 ns), the level-shift pass at 24u/1u (ss 42.6 to 24.1 ns); a cap on vpuref slowed it (42 ns at tt). vref is static during a trim, so no trim event makes this step |
+| `inseries:spec:mux4_duty` | 13.58 ps at ss (sample 4) against 10 ps on the extracted mux, with the pads loaded as in the lane; 8.98 to 13.58 ps over its 5 samples at ss (three over), tt up to 8.17, ff up to 6.60, nominal 4.71, 10.61 and 5.15 at tt, ss and ff (doc/notes/mux4-pad-load.md, doc/notes/mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
+| `crossed-opamp_settle` | the own 10 ns of opamp_settle on cal_loop at the crossed corners: 20.3 ns at ss_bcs (ss, 1.14 V, 125 C, bcs), 16.0 at tt_wcs, 15.3 at ss_cold (ss, 1.14 V, -40 C), 14.8 at ff_hot_low (ff, 1.14 V, 125 C), 13.6 at ff_wcs, tt_bcs 9.6 met; the level shift's 10 ns of opamp_settle_vs at every crossing, 13.6 to 26.2 ns (ss_bcs). Same cause and attempts as inseries:spec:opamp_settle (26.4 ns at ss). signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
+| `crossed-opamp_gain` | 58.1 dB (level-shift op-amp) and 59.9 dB (pull-down) at the crossed corner ss_bcs (ss, 1.14 V, 125 C, bcs) against the own 60 dB of opamp_gain; ff_hot_low 60.0, every other crossing 64.6 or more, ss 60.8. At 125 C with bcs passives the constant-gm bias gives 14.2 uA (10.0 at tt) and the gates sit at 0.38 to 0.40 V, near the bottom of the sink cascode's range; tx_cal as drawn had 33.7 dB there. A lower sink cascode bias or a longer driver would widen the range, not tried. signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
-| `crossed-mux4` | mux4_skew and mux4_duty at the crossed corners, 5 mismatch samples: skew up to 9.1 ps at ss_cold (ss, 1.14 V, -40 C) and 13.7 ps at ff_hot_low (ff, 1.14 V, 125 C), duty error up to 14.3 and 12.8 ps, against 10 ps; nominal 5.3/6.0 and 7.7/7.7 ps, on the schematic before the drawn cell. Same cause and next step as inseries:spec:mux4_duty. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5, doc/notes/crossed-corners.md |
+| `crossed-mux4` | mux4_skew and mux4_duty at the crossed corners on the extracted mux, 5 mismatch samples: skew 9.38 to 14.26 ps at ss_cold (ss, 1.14 V, -40 C) and 7.21 to 11.90 ps at ff_hot_low (ff, 1.14 V, 125 C), duty error 13.01 to 16.57 and 9.26 to 12.85 ps, against 10 ps; nominal skew 12.17 and 10.10 ps, nominal duty error 11.86 and 11.57 ps. Same cause and next step as inseries:spec:mux4_duty. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5, doc/notes/mux4-pad-load.md, doc/notes/crossed-corners.md |
+| `inseries:spec:preshoot_range` | not built: the pre-cursor tap (third mux4, pre-driver select, retimer stream, FFE h_pre) comes after these repairs; the deemph bench prints no pre-shoot yet |
+| `inseries:spec:preshoot_step` | not built: as preshoot_range |
+| `inseries:spec:preshoot_zero` | not built: as preshoot_range |
+| `inseries:spec:prbs_errors_precursor` | not built: the three-tap lane bench lane_precursor (h_pre = 2, h_post = 8 at tt) follows the pre-cursor tap in transistors and logic |
+| `inseries:spec:prbs_bits_precursor` | not built: as prbs_errors_precursor |
+| `inseries:spec:eye_height_precursor` | not built: as prbs_errors_precursor |
+| `inseries:spec:model_eye_precursor` | not built: the model's pre-cursor term and the lane_precursor bench are not built yet |
+| `inseries:spec:ami_eye_precursor` | not built: the AMI FFE's h_pre parameter and the lane_precursor bench are not built yet |
 <!-- end table -->
 
 ## Not run

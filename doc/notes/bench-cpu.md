@@ -155,6 +155,34 @@ step), retime (700 s a corner, kept at a 5 ps step, see above), imped (31 runs) 
 | the rest (driver_cap, cal_integ, slice_rv, replica_sweep, pad_cap) | 14 | 47 | 12 | 86 | 25 | 66 | 17 |
 | all | 115, 121, 121 | 8394 | | 16070 | | 14515 | |
 
+The fourth run, of commit 6a28e40 on 21 December 2026, took 2644 s: about 430 s for the build
+and `make test`, 1913 s for the spec check, 188 s for the three faults and about 110 s for
+`signoff/mux4.toml`. Its runs, each from its folder's first file to its log, in seconds:
+
+| Bench | Runs | Seconds, all runs | Longest |
+|---|---|---|---|
+| lane | 3 | 3241 | 1192 |
+| imped | 31 | 2254 | 83 |
+| retime | 3 | 2104 | 724 |
+| mux4 | 18 | 1460 | 88 |
+| cal_cmp | 13 | 1304 | 109 |
+| ckbuf | 3 | 1201 | 430 |
+| wake | 1 | 705 | 705 |
+| deemph | 3 | 580 | 202 |
+| predrv | 3 | 470 | 167 |
+| flow (two threads, wall time) | 1 | 441 | 441 |
+| ckmon | 3 | 348 | 121 |
+| model | 3 | 302 | 107 |
+| logic | 1 | 88 | 88 |
+| ckdiv | 3 | 86 | 31 |
+| cal_loop | 3 | 75 | 27 |
+| the rest (driver_cap, cal_integ, cal_opamp_unity, slice_rv, replica_sweep, pad_cap) | 24 | 78 | 19 |
+| all | 116 | 14736 | |
+
+predrv now loads its pads as the lane does, with KLU and a 3 ps step (`predrv-pad-load.md`),
+and took 470 s against 389 s in the third run; mux4 with its loaded pads took 1460 s against
+1368 s. The other benches that did not change moved by up to 10 % between the two runs.
+
 The stand-in op-amp benches cal_opamp_settle and cal_opamp_loop of these runs were replaced by
 cal_loop, which holds the loops of tx_cal itself, and cal_opamp_unity, which gives the offset.
 Two runs of each through `signoff sim` on 21 December 2026 took 71.3 and 67.4 CPU s for
