@@ -1,6 +1,6 @@
 # inseries build and test entry points
 PYTHON ?= build/venv/bin/python
-VENV_PACKAGES = numpy scikit-rf matplotlib pytest pyibis-ami
+VENV_PACKAGES = numpy scikit-rf matplotlib pytest pytest-xdist pyibis-ami
 export TMPDIR ?= /tmp
 
 .PHONY: all venv build test lane signoff clean
@@ -25,7 +25,7 @@ build/venv/.done:
 build: venv channel rtl driver layout ibis ami
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # lane at tt through the sign-off simulator, with its plots
 LANE_TT = build/signoff/inseries.sim.lane/spec/lane/tt

@@ -14,31 +14,44 @@ rck2 ck_src2 ck_2 100
 vck3 ck_src3 0 pulse(0 {vdd} 1.4n 50p 50p 750p 1.6n)
 rck3 ck_src3 ck_3 100
 
-* enable
-* High from 3 ns to 16 ns for the delay and power figures. Then 20 pulses whose edges step
-* 23 ps against the clocks, and 12 whose edges step 2 ps across the falling edge of ck_0.
-ven en_src 0 pwl(0 0 2.9750n 0 3.0250n {vdd} 15.9750n {vdd} 16.0250n 0 17.9750n 0 18.0250n {vdd}
-+ 21.1860n {vdd} 21.2360n 0 24.3980n 0 24.4480n {vdd} 27.6090n {vdd} 27.6590n 0
-+ 30.8210n 0 30.8710n {vdd} 34.0320n {vdd} 34.0820n 0 37.2440n 0 37.2940n {vdd}
-+ 40.4550n {vdd} 40.5050n 0 43.6670n 0 43.7170n {vdd} 46.8780n {vdd} 46.9280n 0
-+ 50.0900n 0 50.1400n {vdd} 53.3010n {vdd} 53.3510n 0 56.5130n 0 56.5630n {vdd}
-+ 59.7240n {vdd} 59.7740n 0 62.9360n 0 62.9860n {vdd} 66.1470n {vdd} 66.1970n 0
-+ 69.3590n 0 69.4090n {vdd} 72.5700n {vdd} 72.6200n 0 75.7820n 0 75.8320n {vdd}
-+ 78.9930n {vdd} 79.0430n 0 82.2050n 0 82.2550n {vdd} 85.4160n {vdd} 85.4660n 0
-+ 88.6280n 0 88.6780n {vdd} 91.8390n {vdd} 91.8890n 0 95.0510n 0 95.1010n {vdd}
-+ 98.2620n {vdd} 98.3120n 0 101.4740n 0 101.5240n {vdd} 104.6850n {vdd} 104.7350n 0
-+ 107.8970n 0 107.9470n {vdd} 111.1080n {vdd} 111.1580n 0 114.3200n 0 114.3700n {vdd}
-+ 117.5310n {vdd} 117.5810n 0 120.7430n 0 120.7930n {vdd} 123.9540n {vdd} 124.0040n 0
-+ 127.1660n 0 127.2160n {vdd} 130.3770n {vdd} 130.4270n 0 133.5890n 0 133.6390n {vdd}
-+ 136.8000n {vdd} 136.8500n 0 140.0120n 0 140.0620n {vdd} 143.2230n {vdd} 143.2730n 0
-+ 146.5880n 0 146.6380n {vdd} 149.7880n {vdd} 149.8380n 0 152.9900n 0 153.0400n {vdd}
-+ 156.1900n {vdd} 156.2400n 0 159.3920n 0 159.4420n {vdd} 162.5920n {vdd} 162.6420n 0
-+ 165.7940n 0 165.8440n {vdd} 168.9940n {vdd} 169.0440n 0 172.1960n 0 172.2460n {vdd}
-+ 175.3960n {vdd} 175.4460n 0 178.5980n 0 178.6480n {vdd} 181.7980n {vdd} 181.8480n 0
-+ 185.0000n 0 185.0500n {vdd} 188.2000n {vdd} 188.2500n 0 191.4020n 0 191.4520n {vdd}
-+ 194.6020n {vdd} 194.6520n 0 197.8040n 0 197.8540n {vdd} 201.0040n {vdd} 201.0540n 0
-+ 204.2060n 0 204.2560n {vdd} 207.4060n {vdd} 207.4560n 0 210.6080n 0 210.6580n {vdd}
-+ 213.8080n {vdd} 213.8580n 0 217.0100n 0 217.0600n {vdd} 220.2100n {vdd} 220.2600n 0)
+* enable for the restart check
+* 20 pulses whose edges step 23 ps against the clocks, then 12 whose edges step 2 ps across the
+* falling edge of ck_0. Each is one clock period high and one low, enough for one whole ckq
+* pulse, and its edges keep the clock phases of the longer pulses they replace. The second run
+* in the control section holds en high from 3 to 16 ns instead.
+ven en_src 0 pwl(0 0
++ 3.5750n 0 3.6250n {vdd} 5.1860n {vdd} 5.2360n 0
++ 6.7980n 0 6.8480n {vdd} 8.4090n {vdd} 8.4590n 0
++ 10.0210n 0 10.0710n {vdd} 11.6320n {vdd} 11.6820n 0
++ 13.2440n 0 13.2940n {vdd} 14.8550n {vdd} 14.9050n 0
++ 16.4670n 0 16.5170n {vdd} 18.0780n {vdd} 18.1280n 0
++ 19.6900n 0 19.7400n {vdd} 21.3010n {vdd} 21.3510n 0
++ 22.9130n 0 22.9630n {vdd} 24.5240n {vdd} 24.5740n 0
++ 26.1360n 0 26.1860n {vdd} 27.7470n {vdd} 27.7970n 0
++ 29.3590n 0 29.4090n {vdd} 30.9700n {vdd} 31.0200n 0
++ 32.5820n 0 32.6320n {vdd} 34.1930n {vdd} 34.2430n 0
++ 35.8050n 0 35.8550n {vdd} 37.4160n {vdd} 37.4660n 0
++ 39.0280n 0 39.0780n {vdd} 40.6390n {vdd} 40.6890n 0
++ 42.2510n 0 42.3010n {vdd} 43.8620n {vdd} 43.9120n 0
++ 45.4740n 0 45.5240n {vdd} 47.0850n {vdd} 47.1350n 0
++ 48.6970n 0 48.7470n {vdd} 50.3080n {vdd} 50.3580n 0
++ 51.9200n 0 51.9700n {vdd} 53.5310n {vdd} 53.5810n 0
++ 55.1430n 0 55.1930n {vdd} 56.7540n {vdd} 56.8040n 0
++ 58.3660n 0 58.4160n {vdd} 59.9770n {vdd} 60.0270n 0
++ 61.5890n 0 61.6390n {vdd} 63.2000n {vdd} 63.2500n 0
++ 64.8120n 0 64.8620n {vdd} 66.4230n {vdd} 66.4730n 0
++ 68.1880n 0 68.2380n {vdd} 69.7880n {vdd} 69.8380n 0
++ 71.3900n 0 71.4400n {vdd} 72.9900n {vdd} 73.0400n 0
++ 74.5920n 0 74.6420n {vdd} 76.1920n {vdd} 76.2420n 0
++ 77.7940n 0 77.8440n {vdd} 79.3940n {vdd} 79.4440n 0
++ 80.9960n 0 81.0460n {vdd} 82.5960n {vdd} 82.6460n 0
++ 84.1980n 0 84.2480n {vdd} 85.7980n {vdd} 85.8480n 0
++ 87.4000n 0 87.4500n {vdd} 89.0000n {vdd} 89.0500n 0
++ 90.6020n 0 90.6520n {vdd} 92.2020n {vdd} 92.2520n 0
++ 93.8040n 0 93.8540n {vdd} 95.4040n {vdd} 95.4540n 0
++ 97.0060n 0 97.0560n {vdd} 98.6060n {vdd} 98.6560n 0
++ 100.2080n 0 100.2580n {vdd} 101.8080n {vdd} 101.8580n 0
++ 103.4100n 0 103.4600n {vdd} 105.0100n {vdd} 105.0600n 0)
 ren en_src en 100
 
 * divider reset
@@ -88,12 +101,27 @@ cw_ck312 ck312 0 30f
 
 .control
 set num_threads=1
-* A 20 ps largest step moves the delay by 0.5 ps at ss from 5 ps, in a third of the time.
-tran 5p 226n 0 20p
+option klu
+save v(vdd) v(ck_0) v(ck_1) v(ck_2) v(ck_3) v(ckq_0) v(ckq_1) v(ckq_2) v(ckq_3) v(ckq_a) i(vbuf)
+
+* en pulsed
+* The restart check reads pulses near 800 ps wide against 600 ps, so this run takes a 40 ps
+* largest step and a looser truncation error. Scratch runs with en wired straight into the
+* NAND still showed an 81 ps runt at ss in this run (83 ps at 20 ps and the default trtol).
+option trtol=25
+tran 5p 108.1n 0 40p
+set pulsed = $curplot
+
+* en high from 3 ns to 16 ns
+* The delay figures need the finer step: at 40 ps the delay moved by 1.2 ps at ss. A 20 ps
+* largest step moves it by 0.5 ps at ss from 5 ps.
+let level = v(vdd)[0]
+alter @ven[pwl] = [ 0 0 2.975n 0 3.025n $&level 15.975n $&level 16.025n 0 ]
+option trtol=7
+tran 5p 17.9n 0 20p
+set held = $curplot
 
 let vh = 0.5*v(vdd)[0]
-let vlo = 0.1*v(vdd)[0]
-let vhi = 0.9*v(vdd)[0]
 
 * delay, phase error and duty, en high
 let rise = vector(4)
@@ -127,47 +155,63 @@ let ckbuf_always_on_delay_ps = (tout - tin)*1e12
 meas tran ibuf avg i(vbuf) from=8n to=14.4n
 let ckbuf_power_mw = -ibuf*v(vdd)[0]*1e3
 
-* restart: every ckq pulse after 2.5 ns, high and low, must be whole
+* restart: every ckq pulse after 2.5 ns, high and low, must be whole, in both runs
 * A runt shows as a pulse narrower than 600 ps at half swing, or as a crossing of 10 %
 * with no matching crossing of 90 %.
-let high_min = 1
-let low_min = 1
-let pulses = 0
-let runts = 0
-let tail = length(time) - 1
-foreach name 0 1 2 3
-  let wave = v(ckq_$name)
-  let late = time gt 2.5n
-  let over_lo = (wave gt vlo)*late
-  let over_mid = (wave gt vh)*late
-  let over_hi = (wave gt vhi)*late
-  let up_lo = over_lo[1,tail] - over_lo[0,tail - 1]
-  let up_mid = over_mid[1,tail] - over_mid[0,tail - 1]
-  let up_hi = over_hi[1,tail] - over_hi[0,tail - 1]
-  let count_lo = floor(mean(up_lo gt 0.5)*tail + 0.5)
-  let count_mid = floor(mean(up_mid gt 0.5)*tail + 0.5)
-  let count_hi = floor(mean(up_hi gt 0.5)*tail + 0.5)
-  if (count_lo ne count_mid) or (count_hi ne count_mid)
-    let runts = runts + 1
-  end
-  let n = 1
-  while n le count_mid
-    meas tran width trig v(ckq_$name) val=$&vh td=2.5n rise=$&n targ v(ckq_$name) val=$&vh td=2.5n fall=$&n
-    if width lt high_min
-      let high_min = width
+foreach run $pulsed $held
+  setplot $run
+  let vh = 0.5*v(vdd)[0]
+  let vlo = 0.1*v(vdd)[0]
+  let vhi = 0.9*v(vdd)[0]
+  let high_min = 1
+  let low_min = 1
+  let pulses = 0
+  let runts = 0
+  let tail = length(time) - 1
+  foreach name 0 1 2 3
+    let wave = v(ckq_$name)
+    let late = time gt 2.5n
+    let over_lo = (wave gt vlo)*late
+    let over_mid = (wave gt vh)*late
+    let over_hi = (wave gt vhi)*late
+    let up_lo = over_lo[1,tail] - over_lo[0,tail - 1]
+    let up_mid = over_mid[1,tail] - over_mid[0,tail - 1]
+    let up_hi = over_hi[1,tail] - over_hi[0,tail - 1]
+    let count_lo = floor(mean(up_lo gt 0.5)*tail + 0.5)
+    let count_mid = floor(mean(up_mid gt 0.5)*tail + 0.5)
+    let count_hi = floor(mean(up_hi gt 0.5)*tail + 0.5)
+    if (count_lo ne count_mid) or (count_hi ne count_mid)
+      let runts = runts + 1
     end
-    if n lt count_mid
-      let next = n + 1
-      meas tran width trig v(ckq_$name) val=$&vh td=2.5n fall=$&n targ v(ckq_$name) val=$&vh td=2.5n rise=$&next
-      if width lt low_min
-        let low_min = width
+    let n = 1
+    while n le count_mid
+      meas tran width trig v(ckq_$name) val=$&vh td=2.5n rise=$&n targ v(ckq_$name) val=$&vh td=2.5n fall=$&n
+      if width lt high_min
+        let high_min = width
       end
+      if n lt count_mid
+        let next = n + 1
+        meas tran width trig v(ckq_$name) val=$&vh td=2.5n fall=$&n targ v(ckq_$name) val=$&vh td=2.5n rise=$&next
+        if width lt low_min
+          let low_min = width
+        end
+      end
+      let n = n + 1
     end
-    let n = n + 1
+    let pulses = pulses + count_mid
   end
-  let pulses = pulses + count_mid
 end
-let ckbuf_pulses = pulses
+setplot $held
+let other = {$pulsed}.high_min
+if other lt high_min
+  let high_min = other
+end
+let other = {$pulsed}.low_min
+if other lt low_min
+  let low_min = other
+end
+let ckbuf_pulses = pulses + {$pulsed}.pulses
+let runts = runts + {$pulsed}.runts
 let ckbuf_high_min_ps = high_min*1e12
 let ckbuf_low_min_ps = low_min*1e12
 let ckbuf_restart_glitch = 0

@@ -15,16 +15,21 @@ cw_ckb ckb 0 5f
 * reset
 * Released once mid-high and once mid-low, then five times each across the rising and the
 * falling edge of ck in 25 ps steps. Asserted 300 ps after a falling edge of ck0, so a cut
-* ck312 pulse is still about a whole phase wide.
+* ck312 pulse is still about a whole phase wide. Each later release is held for two to three
+* periods of ck, which gives one whole ck312 pulse and, after the releases that catch the rising
+* edge next to them, a second one that the assertion cuts.
 vrst rst_src 0 pwl(0 0 3.8000n 0 3.8500n {vdd} 17.3000n {vdd} 17.3500n 0
-+ 20.6000n 0 20.6500n {vdd} 26.9000n {vdd} 26.9500n 0 29.0400n 0 29.0900n {vdd}
-+ 36.5000n {vdd} 36.5500n 0 38.6650n 0 38.7150n {vdd} 46.1000n {vdd} 46.1500n 0
-+ 48.2900n 0 48.3400n {vdd} 55.7000n {vdd} 55.7500n 0 57.9150n 0 57.9650n {vdd}
-+ 65.3000n {vdd} 65.3500n 0 67.5400n 0 67.5900n {vdd} 74.9000n {vdd} 74.9500n 0
-+ 77.8400n 0 77.8900n {vdd} 84.5000n {vdd} 84.5500n 0 87.4650n 0 87.5150n {vdd}
-+ 94.1000n {vdd} 94.1500n 0 97.0900n 0 97.1400n {vdd} 103.7000n {vdd} 103.7500n 0
-+ 106.7150n 0 106.7650n {vdd} 113.3000n {vdd} 113.3500n 0 116.3400n 0 116.3900n {vdd}
-+ 122.9000n {vdd} 122.9500n 0)
++ 20.6000n 0 20.6500n {vdd} 23.7000n {vdd} 23.7500n 0
++ 25.8400n 0 25.8900n {vdd} 30.1000n {vdd} 30.1500n 0
++ 32.2650n 0 32.3150n {vdd} 36.5000n {vdd} 36.5500n 0
++ 38.6900n 0 38.7400n {vdd} 42.9000n {vdd} 42.9500n 0
++ 45.1150n 0 45.1650n {vdd} 49.3000n {vdd} 49.3500n 0
++ 51.5400n 0 51.5900n {vdd} 55.7000n {vdd} 55.7500n 0
++ 57.0400n 0 57.0900n {vdd} 60.5000n {vdd} 60.5500n 0
++ 61.8650n 0 61.9150n {vdd} 65.3000n {vdd} 65.3500n 0
++ 66.6900n 0 66.7400n {vdd} 70.1000n {vdd} 70.1500n 0
++ 71.5150n 0 71.5650n {vdd} 74.9000n {vdd} 74.9500n 0
++ 76.3400n 0 76.3900n {vdd} 79.7000n {vdd} 79.7500n 0)
 rrst rst_src rstb 100
 
 xdut ck rstb ck312 vdd_div 0 ckdiv
@@ -37,7 +42,8 @@ cw_ck312 ck312 0 30f
 .control
 set num_threads=1
 * A 20 ps largest step moves the delay by 0.13 ps from 5 ps, in a third of the time.
-tran 5p 126n 0 20p
+save v(vdd) v(ck) v(ck312) v(rstb) i(vdiv)
+tran 5p 82.8n 0 20p
 
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]

@@ -14,10 +14,11 @@ cw_ckqb ckqb 0 5f
 cpins ckq 0 36f
 cw_ckq ckq 0 30f
 
-* enable: on at 8 ns, off from 70.3 to 100 ns and from 131.3 to 150 ns
-* The two stops fall at different counts of the divider.
-ven en_src 0 pwl(0 0 7.975n 0 8.025n {vdd} 70.275n {vdd} 70.325n 0 99.975n 0 100.025n {vdd}
-+ 131.275n {vdd} 131.325n 0 149.975n 0 150.025n {vdd})
+* enable: on at 8 ns, off from 44.7 to 55.2 ns and from 73.7 to 82.8 ns
+* The first stop comes 23 rises of ckq after the start and the second 12 after the restart, so
+* the two stops leave the divider at different counts (7 and 3 of 8).
+ven en_src 0 pwl(0 0 7.975n 0 8.025n {vdd} 44.675n {vdd} 44.725n 0 55.175n 0 55.225n {vdd}
++ 73.675n {vdd} 73.725n 0 82.775n 0 82.825n {vdd})
 ren en_src en 100
 
 * reset, released while the clock is still gated
@@ -33,15 +34,29 @@ xsync mon_sync ck312 mon rstb vdd 0 sg13g2_dfrbpq_1
 cw_mon mon 0 30f
 
 * a second ckmon on its own 100 ohm source, for the clock pin's charge
-vprobe probe_src 0 pulse(0 {vdd} 0.5n 50p 50p 750p 1.6n)
+* The probe clock stops after the period whose charge is measured.
+vprobe probe_src 0 pwl(0 0 0.50n 0 0.55n {vdd} 1.30n {vdd} 1.35n 0
++ 2.10n 0 2.15n {vdd} 2.90n {vdd} 2.95n 0
++ 3.70n 0 3.75n {vdd} 4.50n {vdd} 4.55n 0
++ 5.30n 0 5.35n {vdd} 6.10n {vdd} 6.15n 0
++ 6.90n 0 6.95n {vdd} 7.70n {vdd} 7.75n 0
++ 8.50n 0 8.55n {vdd} 9.30n {vdd} 9.35n 0
++ 10.10n 0 10.15n {vdd} 10.90n {vdd} 10.95n 0
++ 11.70n 0 11.75n {vdd} 12.50n {vdd} 12.55n 0
++ 13.30n 0 13.35n {vdd} 14.10n {vdd} 14.15n 0
++ 14.90n 0 14.95n {vdd} 15.70n {vdd} 15.75n 0
++ 16.50n 0 16.55n {vdd} 17.30n {vdd} 17.35n 0
++ 18.10n 0 18.15n {vdd} 18.90n {vdd} 18.95n 0
++ 19.70n 0 19.75n {vdd} 20.50n {vdd} 20.55n 0)
 rprobe probe_src probe 100
 xprobe probe rstb probe_mon vdd 0 ckmon
 cw_probe_mon probe_mon 0 30f
 
 .control
 set num_threads=1
-* A 40 ps largest step gives the same period, edges and pin charge (within 0.1 %) as 10 ps.
-tran 5p 190n 0 40p
+* A 40 ps largest step gives the same period and edges as 10 ps, and the pin charge within 0.2 %.
+save v(vdd) v(ckq) v(mon) i(vprobe)
+tran 5p 104n 0 40p
 
 let vh = 0.5*v(vdd)[0]
 let tail = length(time) - 1
@@ -88,8 +103,8 @@ let ckmon_mon_edges = mon_edges
 let ckmon_ck_rises = ck_rises
 
 * mon must stand still while the clock is gated
-meas tran mon_gap1 pp v(mon) from=72n to=99.9n
-meas tran mon_gap2 pp v(mon) from=133n to=149.9n
+meas tran mon_gap1 pp v(mon) from=46.4n to=55.1n
+meas tran mon_gap2 pp v(mon) from=75.4n to=82.7n
 let ckmon_gated_mv = mon_gap1*1e3
 if mon_gap2 gt mon_gap1
   let ckmon_gated_mv = mon_gap2*1e3

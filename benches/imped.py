@@ -60,8 +60,10 @@ TRIM_STOP = FIRST_EDGE + CLOCK_CYCLES * PERIOD + PERIOD / 4
 SAMPLE_DELAY = 4.5 * PERIOD
 HELD_BEFORE = 1e-9
 
-# largest time step, from doc/notes/imped-step.md
-DEFAULT_STEP = 1e-9
+# largest time step and relative tolerance of the trim, from doc/notes/imped-step.md and
+# doc/notes/imped-cpu.md
+DEFAULT_STEP = 2e-9
+DEFAULT_RELTOL = 1.5e-3
 
 # After the trim the clock stops and the bench takes over the replica lines and cal_en. Each
 # segment holds one replica setting for at least its time, then goes on in chunks until both
@@ -363,7 +365,15 @@ def settle_control(label, vdd):
     return lines
 
 
-def control(vdd, step):
+def saved_vectors():
+    """Every vector the control block reads, and no other."""
+    nodes = ["cal_clk", "qpu", "qpd", "valid_pu", "valid_pd"]
+    nodes += [f"xcal.{name}" for name in ("vpu", "hpu", "vpd", "hpd", "xpu", "xpd")]
+    nodes += [f"{name}_logic" for name in dict.fromkeys(TAKEN_OVER + STATUS + TRACE_LINES)]
+    return [f"v({node})" for node in nodes] + list(REPLICA_CURRENT.values())
+
+
+def control(vdd, step, reltol):
     """The whole .control block: the trim, then the post-trim segments."""
     end = TRIM_STOP + sum(duration for _, duration in SEGMENTS) + len(SEGMENTS) * MAX_CHUNKS * CHUNK
     lines = [
@@ -371,7 +381,8 @@ def control(vdd, step):
         "set num_threads=1",
         # KLU gives the same time points and moves no compare by more than 3 uV, in 12 % less time
         "option klu",
-        "save all " + " ".join(REPLICA_CURRENT.values()),
+        f"option reltol={reltol:g}",
+        "save " + " ".join(saved_vectors()),
         f"stop when time > {TRIM_STOP:.6g}",
         f"tran 0.1n {end:.6g} 0 {step:.6g}",
     ]
@@ -402,7 +413,9 @@ def control(vdd, step):
 def driver_control(vdd, codes):
     """Operating points of the driver at the trimmed codes and at code 16, each side."""
     side = driver_netlist.SIDES["p"]
-    lines = [".control", "set num_threads=1"]
+    # KLU: at tt the default solver fell back to source stepping for every pull-down point, at
+    # three times the CPU, and in one ss sample it left 1.1 uA in an off leg of slice_half
+    lines = [".control", "set num_threads=1", "option klu"]
     for label, conducting in DRIVER_SETTINGS:
         code = codes if label == "trimmed" else {"pu": MID_CODE, "pd": MID_CODE}
         lines += ["", f"* {label} codes, {conducting} conducting"]
@@ -420,7 +433,7 @@ def driver_control(vdd, codes):
     return lines
 
 
-def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP):
+def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP, reltol=DEFAULT_RELTOL):
     """Trim deck: header, cells, tx_cal, the logic and the control block."""
     vdd = float(corner_params["vdd"])
     lines = [
@@ -431,7 +444,7 @@ def build_deck(header, netlist, corner_params, image, step=DEFAULT_STEP):
         "",
         netlist_text(vdd, image),
     ]
-    lines += control(vdd, step)
+    lines += control(vdd, step, reltol)
     lines += [".end", ""]
     return "\n".join(lines)
 
@@ -589,7 +602,7 @@ def parse_run(text, driver_text, vdd):
     return figures({**values, **driver}, vdd), frames
 
 
-def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
+def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP, reltol=DEFAULT_RELTOL):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     vdd = float(corner_params["vdd"])
@@ -599,7 +612,7 @@ def run(header, netlist, workdir, corner_params, step=DEFAULT_STEP):
 
     # ngspice lowercases the model's sim_args, so the image is named relative to the run
     # folder, where ngspice runs, and never by a path that may hold capitals.
-    deck = build_deck(header, netlist, corner_params, Path(image.name), step)
+    deck = build_deck(header, netlist, corner_params, Path(image.name), step, reltol)
     text = calibrate.run_deck(deck, workdir, name="imped")
     _, frames, trim = parse_trim(text, vdd)
     keep_trace(workdir, vdd)
@@ -726,18 +739,21 @@ def frame_report(frames):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--step", type=float, default=DEFAULT_STEP, help="largest time step, seconds")
+    parser.add_argument("--reltol", type=float, default=DEFAULT_RELTOL,
+                        help="relative tolerance of the trim")
     args, rest = parser.parse_known_args(argv)
     bench = calibrate.bench_arguments(__doc__, rest)
     try:
         result, frames, cpu, points = run(bench.header, bench.netlist, bench.workdir,
-                                          calibrate.corner_from_environment(), args.step)
+                                          calibrate.corner_from_environment(), args.step,
+                                          args.reltol)
     except SimulationError as error:
         print(f"imped failed: {error}", file=sys.stderr)
         return 1
     for line in frame_report(frames):
         print(line)
     print(f"note: ngspice took {cpu:.1f} CPU seconds and {points} time points with the largest "
-          f"step at {args.step * 1e9:g} ns")
+          f"step at {args.step * 1e9:g} ns and reltol {args.reltol:g}")
     calibrate.print_figures(result, FIGURES)
     return 0
 

@@ -52,7 +52,20 @@ VECTORS = (["v(far_p)", "v(far_n)", "i(vlane)", "v(xlane.ck312)", "v(wclk)"]
 NAMES = (["far_p", "far_n", "supply_current", "ck312", "wclk"]
          + [f"supply_{group}" for group in SUPPLY_GROUPS])
 
+# Largest time step. At tt, 30 ps took 11 % fewer iterations than 20 ps and moved the eye by
+# 0.9 mV and 0.003 UI.
+STEP = 30e-12
 STANDIN_TMAX = 5e-12
+
+# The far end has settled from the lane's idle level 14 bits after bit 0: from there on, a
+# longer warm-up leaves the eye of one PRBS7 period the same at tt, ss and ff. The 127-bit
+# energy window leaves out one UI of the 8-UI ck312 cycle. Started at bit 14 it left out the
+# UI in which the 16:8 draws most, and the 16:8's figure came out 2 to 3 % low at tt and ff,
+# so the warm-up is one bit longer.
+WARMUP = 15
+
+# Bit 0 reaches the far end 7.7 ns (ff) to 8.1 ns (ss) after its capture edge.
+LATENCY_MAX = 9.2e-9
 
 # The word must stay this far from the capture edge on both sides.
 WORD_MARGIN = 1.0e-9
@@ -225,11 +238,23 @@ def lane_deck(args, timing, words, includes, code_pu, code_pd, stop, datafile):
               # KLU takes the same time points as Sparse and factors the lane's 10k
               # equations about four times faster.
               "option klu",
+              # Ten times the default charge tolerance takes 14 % fewer iterations and moves
+              # the eye and the energy by 0.05 %.
+              "option chgtol=1e-13",
               f"save {' '.join(VECTORS)}",
               f"tran 1p {stop * 1e9:.4f}n 0 {args.tmax * 1e12:.3f}p",
               f"wrdata {datafile} {' '.join(VECTORS)}",
-              "quit", ".endc", "", ".end"]
+              "rusage all", "quit", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_stop(timing, latency_max, warmup, bits):
+    """End of the transient, a UI after the last sample that the bit comparison can take.
+
+    That sample is the last compared bit at the latest latency searched, a UI late at the end
+    of the phase scan.
+    """
+    return timing.bit_zero_capture() + latency_max + (warmup + bits + 1) * stimulus.UI
 
 
 def run_ngspice(deck, workdir):
@@ -300,11 +325,11 @@ def parse_args(argv):
                         help="behavioural cells for the leaves that --cells does not define")
     parser.add_argument("--channel", default=str(CHANNEL), help="channel subcircuit")
     parser.add_argument("--h", type=int, default=MISSION_SETTING, help="FFE setting")
-    parser.add_argument("--warmup", type=int, default=16, help="bits left out at the start")
-    parser.add_argument("--bits", type=int, default=144, help="bits compared")
-    parser.add_argument("--latency-max", type=float, default=12e-9,
+    parser.add_argument("--warmup", type=int, default=WARMUP, help="bits left out at the start")
+    parser.add_argument("--bits", type=int, default=stimulus.PRBS7_PERIOD, help="bits compared")
+    parser.add_argument("--latency-max", type=float, default=LATENCY_MAX,
                         help="longest time from bit 0's capture edge to the far end, seconds")
-    parser.add_argument("--tmax", type=float, default=20e-12, help="largest time step, seconds")
+    parser.add_argument("--tmax", type=float, default=STEP, help="largest time step, seconds")
     args = bench_args(parser, argv)
     if args.bits < stimulus.PRBS7_PERIOD:
         parser.error(f"at least {stimulus.PRBS7_PERIOD} bits must be compared")
@@ -340,11 +365,9 @@ def run(args):
     driver = workdir / "tx_driver.sp"
     write_driver(str(driver), args.h)
 
-    # stream long enough for the latency, the warm-up and the compared bits
     timing = stimulus.LaneTiming()
     first_capture = timing.bit_zero_capture()
-    stop = (first_capture + args.latency_max
-            + (args.warmup + args.bits + 2) * stimulus.UI)
+    stop = run_stop(timing, args.latency_max, args.warmup, args.bits)
     timing.words = int(np.ceil((stop - timing.first_ck312_rise) / timing.word_period)) + 1
     bits, words = stimulus.stream_bits(timing.words * stimulus.WORD_BITS)
 

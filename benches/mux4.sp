@@ -74,7 +74,11 @@ cterm far_cm 0 1p
 
 .control
 set num_threads=1
-tran 5p 33.825n
+option klu
+
+* only the vectors that the measurements read
+save y yb ckq_0 park vdd vmux#branch
+tran 8p 33.825n
 
 * expected bits
 compose bits values 1 1 1 1 0 1 0 1 0 1 1 0 1 0 1 0 1 1 0 1 1 0 1 1 0 0 1 0 0 1 0 0 1 0 0 1 0 0 0 1 1 1 0 0 0 1 1 1 1 0 0 0 1 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1
@@ -202,8 +206,39 @@ end
 
 * park with the clocks and data running
 meas tran park_delay trig v(park) val=$&vh td=29.625n rise=1 targ v(y) val=$&vh td=29.625n fall=1 > /dev/null
-meas tran park_y max v(y) from=31.425n to=33.825n > /dev/null
-meas tran park_yb max v(yb) from=31.425n to=33.825n > /dev/null
+
+* The parked level is the peak of a glitch about 25 ps wide after a clock edge, and its
+* largest sample moves by up to 3 % with the time grid. Each output's peak is taken from a
+* parabola through its largest sample and the samples either side.
+let parked = (time gt 31.425n) and (time lt 33.825n)
+let index = vector(length(time))
+let final = length(time) - 1
+let park_level = -1
+let side = 0
+while side < 2
+  let wave = v(y)*parked - (1 - parked)
+  if side > 0
+    let wave = v(yb)*parked - (1 - parked)
+  end
+  let top = vecmax(wave)
+  let k = vecmax((wave eq top)*index)
+  let peak = top
+  if k gt 0 and k lt final
+    let u0 = time[k-1] - time[k]
+    let u2 = time[k+1] - time[k]
+    let e0 = wave[k-1] - top
+    let e2 = wave[k+1] - top
+    if e0 lt 0 and e2 lt 0
+      let curve = (e0/u0 - e2/u2)/(u0 - u2)
+      let slope = e0/u0 - curve*u0
+      let peak = top - slope*slope/(4*curve)
+    end
+  end
+  if peak > park_level
+    let park_level = peak
+  end
+  let side = side + 1
+end
 
 let mux4_skew_ps = skew*1e12
 let mux4_duty_error_ps = duty*1e12
@@ -215,10 +250,7 @@ let mux4_edge_ps = edge*1e12
 let mux4_edges = n
 let mux4_bits = 2*nbits
 let mux4_park_ps = park_delay*1e12
-let mux4_park_mv = park_y*1e3
-if park_yb > park_y
-  let mux4_park_mv = park_yb*1e3
-end
+let mux4_park_mv = park_level*1e3
 echo "mux4_skew_ps = $&mux4_skew_ps"
 echo "mux4_duty_error_ps = $&mux4_duty_error_ps"
 echo "mux4_delay_ps = $&mux4_delay_ps"

@@ -144,10 +144,11 @@ cterm far_cm 0 1p
 set num_threads=1
 * Sparse spent ten times as long on each time point once the pads were free nodes under the
 * multiplied slices. KLU takes the same time points and gives the same figures.
-* The largest step is 3 ps to hold the run near its cost with one pad. It moved the edge by
-* 0.05 ps at tt and 0.02 ps at ss against 2 ps.
+* A 6 ps largest step takes half the time points of 3 ps and lengthens the worst edge by 0.1 to
+* 0.3 ps, so the row reads it slightly slow.
 option klu
-tran 3p 53n
+save v(vdd) v(am) v(ap) v(gate_main) v(gate_post) v(gate_half) i(vpre_main) i(vpre_post) i(vpre_half)
+tran 6p 53n
 
 * expected bits
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1

@@ -16,9 +16,11 @@ vck3 ck_src3 0 pulse(0 {vdd} 1.4n 50p 50p 750p 1.6n)
 rck3 ck_src3 ck_3 100
 
 * clock enable and divider reset
+* The divider leaves reset between the first two rises of ckq_a, so the first byte is launched
+* at 2 ns and reaches the mux windows by the third rise of ckq_0.
 ven en_src 0 pwl(0 0 1n 0 1.05n {vdd})
 ren en_src en 100
-vrst rst_src 0 pwl(0 0 2n 0 2.05n {vdd})
+vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 rrst rst_src rstb 100
 
 * clock buffers and divider
@@ -36,14 +38,14 @@ cw_ckqb_3 ckqb_3 0 5f
 cw_ckqb_a ckqb_a 0 5f
 
 * PRBS7 words, changed mid-cycle and launched by ck312 flops
-vd0 d_src0 0 pwl(0n {vdd} 5.3n {vdd} 5.35n 0 24.5n 0 24.55n {vdd} 27.7n {vdd} 27.75n 0 43.7n 0 43.75n {vdd})
-vd1 d_src1 0 pwl(0n 0 11.7n 0 11.75n {vdd} 14.9n {vdd} 14.95n 0 18.1n 0 18.15n {vdd} 21.3n {vdd} 21.35n 0 30.9n 0 30.95n {vdd} 43.7n {vdd} 43.75n 0)
-vd2 d_src2 0 pwl(0n 0 11.7n 0 11.75n {vdd} 14.9n {vdd} 14.95n 0 18.1n 0 18.15n {vdd} 24.5n {vdd} 24.55n 0 30.9n 0 30.95n {vdd} 40.5n {vdd} 40.55n 0 43.7n 0 43.75n {vdd})
-vd3 d_src3 0 pwl(0n 0 8.5n 0 8.55n {vdd} 24.5n {vdd} 24.55n 0 27.7n 0 27.75n {vdd} 30.9n {vdd} 30.95n 0 43.7n 0 43.75n {vdd})
-vd4 d_src4 0 pwl(0n 0 11.7n 0 11.75n {vdd} 14.9n {vdd} 14.95n 0 21.3n 0 21.35n {vdd} 24.5n {vdd} 24.55n 0 30.9n 0 30.95n {vdd} 37.3n {vdd} 37.35n 0 40.5n 0 40.55n {vdd})
-vd5 d_src5 0 pwl(0n 0 5.3n 0 5.35n {vdd} 11.7n {vdd} 11.75n 0 14.9n 0 14.95n {vdd} 27.7n {vdd} 27.75n 0 30.9n 0 30.95n {vdd} 37.3n {vdd} 37.35n 0)
-vd6 d_src6 0 pwl(0n 0 5.3n 0 5.35n {vdd} 8.5n {vdd} 8.55n 0 14.9n 0 14.95n {vdd} 18.1n {vdd} 18.15n 0 21.3n 0 21.35n {vdd} 30.9n {vdd} 30.95n 0 34.1n 0 34.15n {vdd} 43.7n {vdd} 43.75n 0)
-vd7 d_src7 0 pwl(0n {vdd} 5.3n {vdd} 5.35n 0 11.7n 0 11.75n {vdd} 14.9n {vdd} 14.95n 0 18.1n 0 18.15n {vdd} 21.3n {vdd} 21.35n 0 24.5n 0 24.55n {vdd} 27.7n {vdd} 27.75n 0 30.9n 0 30.95n {vdd})
+vd0 d_src0 0 pwl(0n {vdd} 3.7n {vdd} 3.75n 0 22.9n 0 22.95n {vdd} 26.1n {vdd} 26.15n 0 42.1n 0 42.15n {vdd})
+vd1 d_src1 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 19.7n {vdd} 19.75n 0 29.3n 0 29.35n {vdd} 42.1n {vdd} 42.15n 0)
+vd2 d_src2 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 22.9n {vdd} 22.95n 0 29.3n 0 29.35n {vdd} 38.9n {vdd} 38.95n 0 42.1n 0 42.15n {vdd})
+vd3 d_src3 0 pwl(0n 0 6.9n 0 6.95n {vdd} 22.9n {vdd} 22.95n 0 26.1n 0 26.15n {vdd} 29.3n {vdd} 29.35n 0 42.1n 0 42.15n {vdd})
+vd4 d_src4 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 19.7n 0 19.75n {vdd} 22.9n {vdd} 22.95n 0 29.3n 0 29.35n {vdd} 35.7n {vdd} 35.75n 0 38.9n 0 38.95n {vdd})
+vd5 d_src5 0 pwl(0n 0 3.7n 0 3.75n {vdd} 10.1n {vdd} 10.15n 0 13.3n 0 13.35n {vdd} 26.1n {vdd} 26.15n 0 29.3n 0 29.35n {vdd} 35.7n {vdd} 35.75n 0)
+vd6 d_src6 0 pwl(0n 0 3.7n 0 3.75n {vdd} 6.9n {vdd} 6.95n 0 13.3n 0 13.35n {vdd} 16.5n {vdd} 16.55n 0 19.7n 0 19.75n {vdd} 29.3n {vdd} 29.35n 0 32.5n 0 32.55n {vdd} 42.1n {vdd} 42.15n 0)
+vd7 d_src7 0 pwl(0n {vdd} 3.7n {vdd} 3.75n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 19.7n {vdd} 19.75n 0 22.9n 0 22.95n {vdd} 26.1n {vdd} 26.15n 0 29.3n 0 29.35n {vdd})
 rd0 d_src0 word_0 100
 rd1 d_src1 word_1 100
 rd2 d_src2 word_2 100
@@ -101,21 +103,29 @@ cload_yb_post yb_post 0 90f
 
 .control
 set num_threads=1
-tran 5p 39n
+save v(vdd) i(vbuf) i(vrt) v(ck312) v(ckq_0) v(ckq_1) v(ckq_2) v(ckq_3)
+save v(d8_0) v(d8_1) v(d8_2) v(d8_3) v(d8_4) v(d8_5) v(d8_6) v(d8_7)
+save v(dm_0) v(dm_1) v(dm_2) v(dm_3) v(dp_0) v(dp_1) v(dp_2) v(dp_3)
+tran 15p 33.6n
 
 * Every measure starts from a value it can't return, and one that doesn't come back with a
 * value, or finds its edge outside the slot where it belongs, is counted as a bit error.
 * A missing clock rise would otherwise pull the window onto the next period's edge.
+* Edges and margins are interpolated crossings. ngspice misplaces or misses a crossing in the
+* step where td or from lies, so each search starts well before the edge it looks for (half a
+* UI for the clock rises).
 let ui = 0.4n
 let vh = 0.5*v(vdd)[0]
 let vlo = 0.1*v(vdd)[0]
 let vhi = 0.9*v(vdd)[0]
+let reach = 950p
 let cycles = 16
 let missing = 0
+let tend = time[length(time) - 1]
 
-* windows from the sixth ckq_0 rise on
+* windows from the third ckq_0 rise on
 let tfirst = -1
-meas tran tfirst when v(ckq_0)=$&vh rise=6 > /dev/null
+meas tran tfirst when v(ckq_0)=$&vh rise=3 > /dev/null
 if tfirst lt 0
   let missing = missing + 1
   let cycles = 0
@@ -131,17 +141,19 @@ let last_dm3 = -1
 
 let m = 0
 while m lt cycles
-  let tzero = tfirst + m*1.6n - 5p
+  let tzero = tfirst + m*1.6n - 0.5*ui
   let topen = -1
   meas tran topen when v(ckq_0)=$&vh rise=1 td=$&tzero > /dev/null
   let level = -1
-  if (topen gt 0) and (topen - tzero lt 0.5*ui)
-    meas tran level find v(ck312) at=$&topen > /dev/null
+  if (topen gt 0) and (topen - tzero lt ui)
+    let tnibble = topen - 0.6n
+    meas tran level find v(ck312) at=$&tnibble > /dev/null
   end
 
   * nibble select
-  * ck312 high as window 0 opens: first nibble of the word on d8 one ck312 cycle earlier.
-  * ck312 low: second nibble of the word on d8 one and a half cycles earlier.
+  * ck312 high: first nibble of the word on d8 one ck312 cycle earlier. ck312 low: second
+  * nibble of the word on d8 one and a half cycles earlier. ck312 is read in the middle of
+  * window 2, 600 ps before window 0 opens and 0.7 ns or more from either of its own edges.
   if level lt -0.5
     let missing = missing + 1
     let period_ok = 0
@@ -176,10 +188,11 @@ while m lt cycles
       meas tran tlate when v(ckq_$&klate)=$&vh rise=1 td=$&te > /dev/null
     end
 
-    * window edges each in their own UI
+    * window edges each in their own UI, and the hold search inside the run
     let inslot = (ts gt 0) and (abs(ts - topen - kk*ui) lt 0.5*ui)
     let inslot = inslot and (te gt 0) and (abs(te - ts - ui) lt 0.5*ui)
     let inslot = inslot and (tlate gt 0) and (abs(tlate - te - ui) lt 0.5*ui)
+    let inslot = inslot and (te + reach + 100p lt tend)
 
     * expected bits
     if inslot
@@ -226,64 +239,83 @@ while m lt cycles
           end
         end
 
-        * setup side: longest time before the window opens over which the output holds a rail
-        let lo = -250p
-        let hi = 950p
-        let n = 0
-        while n lt 12
-          let mid = 0.5*(lo + hi)
-          let tfrom = ts - mid
+        * An output between the 10 % and 90 % levels at the window centre gets -250 ps on both
+        * sides. Otherwise the margins run to the crossings of the level it holds there.
+        let setup = -250p
+        let hold = -250p
+        if (got lt vlo) or (got gt vhi)
+          if have
+            let rail = vhi
+          else
+            let rail = vlo
+          end
+
+          * setup side: last crossing before the centre, within reach of the opening
+          * A crossing is looked for only where the max and min leave the rail's band, because
+          * a when measure that finds none fails.
+          let tfrom = ts - reach
           let vmax = -1
           let vmin = -1
           meas tran vmax max v($out) from=$&tfrom to=$&centre > /dev/null
           meas tran vmin min v($out) from=$&tfrom to=$&centre > /dev/null
           if (vmax lt -0.5) or (vmin lt -0.5)
             let missing = missing + 1
-            let hi = mid
           else
             if (vmax lt vlo) or (vmin gt vhi)
-              let lo = mid
+              let setup = reach
             else
-              let hi = mid
+              let tlook = tfrom - 100p
+              let tcross = -1
+              meas tran tcross when v($out)=$&rail cross=LAST from=$&tlook to=$&centre > /dev/null
+              if tcross gt 0
+                let setup = ts - tcross
+                if setup gt reach
+                  let setup = reach
+                end
+              else
+                let missing = missing + 1
+              end
             end
           end
-          let n = n + 1
-        end
-        if lo lt setup_worst
-          let setup_worst = lo
-        end
-        let x = ts - lo - tearly
-        if x gt end_max
-          let end_max = x
-        end
 
-        * hold side
-        let lo = -250p
-        let hi = 950p
-        let n = 0
-        while n lt 12
-          let mid = 0.5*(lo + hi)
-          let tto = te + mid
+          * hold side: first crossing after the centre, within reach of the closing
+          let tto = te + reach
           let vmax = -1
           let vmin = -1
           meas tran vmax max v($out) from=$&centre to=$&tto > /dev/null
           meas tran vmin min v($out) from=$&centre to=$&tto > /dev/null
           if (vmax lt -0.5) or (vmin lt -0.5)
             let missing = missing + 1
-            let hi = mid
           else
             if (vmax lt vlo) or (vmin gt vhi)
-              let lo = mid
+              let hold = reach
             else
-              let hi = mid
+              let tlook = tto + 100p
+              let tcross = -1
+              meas tran tcross when v($out)=$&rail cross=1 from=$&centre to=$&tlook > /dev/null
+              if tcross gt 0
+                let hold = tcross - te
+                if hold gt reach
+                  let hold = reach
+                end
+              else
+                let missing = missing + 1
+              end
             end
           end
-          let n = n + 1
         end
-        if lo lt hold_worst
-          let hold_worst = lo
+
+        if setup lt setup_worst
+          let setup_worst = setup
         end
-        let x = te + lo - tlate
+        let x = ts - setup - tearly
+        if x gt end_max
+          let end_max = x
+        end
+        if hold lt hold_worst
+          let hold_worst = hold
+        end
+        let x = te + hold - tlate
         if x lt start_min
           let start_min = x
         end
@@ -300,8 +332,8 @@ while m lt cycles
   let m = m + 1
 end
 
-* ck312 lag behind ckq_0
-let tback = tfirst - 5p
+* ck312 lag behind ckq_0, two periods into the windows
+let tback = tfirst + 3.2n - 0.5*ui
 let t312 = -1
 let tq0 = -1
 if tfirst gt 0
@@ -313,10 +345,10 @@ if (t312 lt 0) or (tq0 lt 0)
 end
 let retime_ck312_lag_ps = (t312 - tq0)*1e12
 
-* supply power over four ck312 cycles
+* supply power over four ck312 cycles, two periods into the windows
 * The supplies deliver current, so a positive average is the unmeasured start value.
-let tp0 = tfirst
-let tp1 = tfirst + 12.8n
+let tp0 = tfirst + 3.2n
+let tp1 = tp0 + 12.8n
 let ibuf = 1
 let irt = 1
 if tfirst gt 0

@@ -40,8 +40,11 @@ REQUEST_DELAY = 0.3e-9
 # ck312 rises with the logic in idle on ck312, the last of them taking the wake command
 IDLE_RISES = 2
 
-# bits compared after the command, and the tolerance on each bit's final level
-WINDOW = 36e-9
+# The reference period starts this long after the command, so a wake of up to 21.6 ns, the
+# row's 20 ns and a little more, still leaves a whole settled pattern period before it.
+WINDOW = 28e-9
+
+# tolerance on each bit's final level
 TOLERANCE = 0.05
 
 # a reference level under this share of the largest one is no data level
@@ -350,6 +353,10 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
 
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=8", "option klu",
+              # Three times the default charge tolerance takes a quarter fewer iterations. At
+              # ss the four figures stay within 0.6 ps of a run at a 20 ps step, and 1e-13
+              # moved the monitor's by 1.5 ps.
+              "option chgtol=3e-14",
               f"save {' '.join(VECTORS)}",
               f"tran 1p {stop * 1e9:.4f}n 0 {args.tmax * 1e12:.3f}p",
               f"wrdata {datafile} {' '.join(VECTORS)}",

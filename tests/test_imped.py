@@ -1,5 +1,6 @@
 """imped: deck text, and the reading of the co-simulated trim and the driver measurements."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -172,11 +173,32 @@ def test_deck_runs_the_logic_on_icarus():
     assert "xslice" not in deck and "vpadp" not in deck
 
 
+def test_deck_saves_every_vector_it_reads_and_no_other():
+    deck = imped.build_deck("h", "c", {"vdd": 1.2}, Path("/x.vvp"))
+    control = deck.split(".control")[1]
+    saves = [line for line in control.splitlines() if line.startswith("save ")]
+    assert len(saves) == 1 and "save all" not in control
+    saved = set(saves[0].split()[1:])
+    read = set(re.findall(r"v\([\w.]+\)|@[\w.]+\[ids\]", control.replace(saves[0], "")))
+    assert {"v(cal_clk)", "v(xcal.vpu)", "v(xcal.xpd)", "v(cal_done_logic)"} <= read
+    assert read == saved
+
+
+def test_trim_step_and_tolerance():
+    deck = imped.build_deck("h", "c", {"vdd": 1.2}, Path("/x.vvp"))
+    assert "option reltol=0.0015" in deck
+    assert re.search(r"^tran 0.1n \S+ 0 2e-09$", deck, re.MULTILINE)
+    deck = imped.build_deck("h", "c", {"vdd": 1.2}, Path("/x.vvp"), step=1e-9, reltol=1e-3)
+    assert "option reltol=0.001" in deck and "option reltol=0.0015" not in deck
+    assert re.search(r"^tran 0.1n \S+ 0 1e-09$", deck, re.MULTILINE)
+
+
 def test_driver_deck_sets_the_trimmed_codes_then_16():
     deck = imped.build_driver_deck("header.spice", "cells.spice", {"vdd": 1.2}, {"pu": 22, "pd": 9})
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert "d_cosim" not in deck and "tx_cal" not in deck
     assert "vpadp pad_p 0 0.6" in deck
+    assert deck.index("option klu") < deck.index("\nop\n")
     blocks = deck.split("\nop\n")
     assert len(blocks) == 5
 

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+import tomllib
 from argparse import Namespace
 from pathlib import Path
 
@@ -28,12 +29,12 @@ CK312_FIRST = 1.0e-9
 REQUEST_FALL = 8.0e-9
 COMMAND = 10.6e-9
 CLOCK = 14.0e-9
-RUNNING_EDGE = 29.8e-9
-RUNNING_SHOWN = 30.1e-9
-PARK = 36.6e-9
-HALF_BITS = (36.7e-9, 37.1e-9)
-SETTLED = 37.5e-9
-STOP = 54e-9
+RUNNING_EDGE = 23.4e-9
+RUNNING_SHOWN = 23.7e-9
+PARK = 30.2e-9
+HALF_BITS = (30.3e-9, 30.7e-9)
+SETTLED = 31.1e-9
+STOP = 46e-9
 
 
 def ramps(time, changes, initial, high=VDD, edge=50e-12):
@@ -229,12 +230,12 @@ def test_wake_known_answer():
 def test_slow_final_approach_moves_the_settled_bit():
     def scale(k):
         centre = 0.3e-9 + UI * k
-        return 0.0 if centre < PARK else 1 - np.exp(-(centre - PARK) / 1e-9)
+        return 0.0 if centre < PARK else 1 - np.exp(-(centre - PARK) / 0.5e-9)
 
-    # 1 - exp(-x / 1 ns) reaches 0.95 at x = 3.0 ns, so the first bit within 5 % is the
-    # centre at or after 39.6 ns
+    # 1 - exp(-x / 0.5 ns) reaches 0.95 at x = 1.5 ns, so the first bit within 5 % is the
+    # centre at or after 31.7 ns
     _, settled, _ = wake.measure_wake(run_data(scale), VDD, REQUEST_FALL)
-    assert settled == pytest.approx(39.9e-9, abs=10e-12)
+    assert settled == pytest.approx(31.9e-9, abs=10e-12)
 
 
 def test_bits_never_settled_fail():
@@ -325,6 +326,22 @@ def test_schedule_puts_the_request_inside_the_first_ckmon_high_phase():
     assert first < timing.reset_release + timing.clock_period
     assert first < rise < first + timing.clock_period / 2
     assert fall < stop - wake.WINDOW
+
+
+def test_window_holds_a_wake_at_the_row_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "inseries.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == "wake")
+    assert wake.WINDOW - PERIOD * UI > row["max"] * 1e-9
+
+
+def test_wake_that_leaves_no_settled_period_before_the_reference_fails():
+    last = COMMAND + wake.WINDOW - PERIOD * UI
+    data = run_data(lambda k: 0.0 if 0.3e-9 + UI * k < last - UI else 1.0)
+    _, settled, _ = wake.measure_wake(data, VDD, REQUEST_FALL)
+    assert settled == pytest.approx(last - 0.5 * UI, abs=0.51 * UI)
+    data = run_data(lambda k: 0.0 if 0.3e-9 + UI * k < last + UI else 1.0)
+    with pytest.raises(Error, match="settled"):
+        wake.measure_wake(data, VDD, REQUEST_FALL)
 
 
 # the monitor's flag in the logic

@@ -30,9 +30,10 @@ per-instance dL draws average out (see `ckbuf-phase-mismatch.md`).
 `benches/ckbuf.sp` drives the four gated buffers and the always-on one from 100 Ω sources with
 50 ps edges. Each ckq carries both mux4 cells, 6 fF for the retime pin and 20 fF of wire. The
 always-on buffer drives ckdiv, which drives twenty kit flops and 36 fF. en is high from 3 ns to
-16 ns for the delay and power figures, then pulses 32 times: 20 pulses whose edges step by 23 ps
-against the clocks, so the four phases together cover a whole period, then 12 whose edges step
-by 2 ps across the falling edge of ck0. Every ckq pulse after 2.5 ns is measured at half swing,
+16 ns for the delay and power figures. A separate transient pulses en 32 times, each pulse one
+clock period high and one low: 20 pulses whose edges step by 23 ps against the clocks, so the
+four phases together cover a whole period, then 12 whose edges step by 2 ps across the falling
+edge of ck0 (`clock-benches-cpu.md`). Every ckq pulse after 2.5 ns is measured at half swing,
 and the crossings of 10 %, 50 % and 90 % are counted. A glitch is any pulse or gap narrower than
 600 ps, or a count that differs between the three levels. Schematic figures:
 

@@ -43,8 +43,9 @@ about 240 devices in the lane deck.
 
 `benches/ckmon.sp` drives ck0 through 100 Ω with 50 ps edges into a gated ckbuf, whose ckq also
 carries 36 fF for the retime and mux4 pins and 30 fF of wire. rstb is released at 5 ns while the
-clock is still gated. en rises at 8 ns, falls at 70.3 ns and 131.3 ns and rises again at 100 ns
-and 150 ns, so the divider stops at two different counts. mon drives a kit flop (sg13g2_dfrbpq_1)
+clock is still gated. en rises at 8 ns, falls at 44.7 ns and 73.7 ns and rises again at 55.2 ns
+and 82.8 ns, so the divider stops at two different counts (7 and 3 of 8) and the run ends at
+104 ns (`clock-benches-cpu.md`). mon drives a kit flop (sg13g2_dfrbpq_1)
 on a 312.5 MHz clock and 30 fF. The bench counts the rising edges of ckq before each mon edge:
 one before the first, then exactly four before each of the others, and no more than four after
 the last. A count that differs is a wrong edge. A second ckmon, on its own 100 Ω source, gives the
@@ -54,7 +55,7 @@ pin's charge over one rising and one falling edge, divided by vdd. Schematic fig
 |---|---|---|---|---|
 | mon period (ns) | 12.80 | 12.80 | 12.80 | 12.7 to 12.9 |
 | wrong divider edges | 0 | 0 | 0 | 0 |
-| mon edges, ckq rises counted | 21, 83 | 21, 83 | 21, 83 | |
+| mon edges, ckq rises counted | 12, 47 | 12, 47 | 12, 47 | |
 | mon swing while gated (mV) | 1.6 | 1.4 | 1.9 | |
 | clock-pin charge over vdd (fF) | 5.94 | 5.71 | 6.27 | 4.8 to 7.2 |
 | retime ckq_0 pin, same method (fF) | 5.93 | 5.66 | 6.27 | |

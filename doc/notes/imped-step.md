@@ -62,8 +62,8 @@ decisions and codes (pull-up 24, pull-down 26). The table gives the pull-up comp
 The digital clock at 0.2 ns agrees with the analog clock within 0.03 mV. At 0.5 and 1 ns the
 compares move by up to 0.13 mV, about a fiftieth of a code step (6 mV) and a twentieth of the
 comparator's offset sigma, downward in every compare but the second. The pull-down compares and
-ff sample 5 behave the same way (largest move 0.13 mV). The bench uses 1 ns, at about a quarter
-of the analog clock's time. The CPU seconds were taken with other simulations on the machine.
+ff sample 5 behave the same way (largest move 0.13 mV). The bench used 1 ns, at about a quarter
+of the analog clock's time, and now uses 2 ns with reltol 1.5e-3 (`imped-cpu.md`). The CPU seconds were taken with other simulations on the machine.
 
 The digital clock brings a message from the Icarus shim, "time reversal ... in Icarus Shim
 VPI", a few times a run. It comes when ngspice rejects a time point at a clock edge after the

@@ -71,8 +71,8 @@ and ck312 is low at that edge. In the first window of a byte, dp_0 carries d8_7 
 `benches/retime.sp` runs the whole clock path: four gated ckbuf and the always-on one from the
 bench clocks, ckdiv, twenty kit flops on ck312 (eight of them launch PRBS7 bytes on d8), the
 retimer, and both mux4 cells with 90 fF on each output. It checks dm_k and dp_k at the middle of
-each window against the bit that d8 carried, over 16 ckq periods. For each window it finds by
-bisection how long the output has held within 10 % of a rail when the window opens (setup) and
+each window against the bit that d8 carried, over 16 ckq periods. For each window it finds
+how long the output has held within 10 % of a rail when the window opens (setup) and
 how long it goes on holding after the window closes (hold). The worst over outputs and windows
 must be 150 ps or more. Schematic figures, one run per corner:
 
@@ -94,6 +94,11 @@ Every measure of the check starts from a value it cannot return, and each window
 rises must fall in their own UI. A measure that finds nothing, or an edge out of its slot, adds
 one to retime_bit_errors (and to retime_missed_measures, printed beside it), and the window it
 belongs to is not judged. `retime-missing-edge.md` has the run with one clock pulse removed.
+
+The setup and hold are now taken at the interpolated crossings of the 10 % and 90 % levels,
+and the bench runs 33.6 ns at a 15 ps largest step. The bisection it used before worked on the
+stored points only and read up to 4 ps long at a 5 ps step. The table above is from an earlier
+run. The current figures and the step study are in `retime-cpu.md`.
 
 A scratch check on saved waveforms of this bench measured, for each rank, how long the flops'
 data held a rail before and after the 50 % point of their local clock (worst flop, ps):
