@@ -391,7 +391,7 @@ its CPU budget from the measured runs.
      - A CPU budget for each bench, 9,000 s in all with the later work, no run over 1,000 s, and
        ``.ci/run`` printing the CPU sum beside its wall time.
      - ``.ci/run``'s printed sum and wall time; the table in ``doc/notes/bench-cpu.md``
-     - not yet; built by the CI budget work that comes next
+     - yes; the spec check's runs took 5,320 s in the CI run of 7104580, which took 17 minutes
    * - P1
      - The first CPU budget could not be met with the cuts already made
      - Measured after the earlier cuts, retime, ckbuf, ckdiv, ckmon and predrv took about
@@ -403,7 +403,7 @@ its CPU budget from the measured runs.
        retimer's nibble check read away from a window edge, and the lane's warm-up and compared
        bits cut to what its latency and 127 bits need. Each bench is measured twice.
      - ``.ci/run``'s printed sum; ``doc/notes/bench-cpu.md``
-     - not yet; built by the CI budget work that comes next
+     - yes; each cut and its two measurements are in ``doc/notes/bench-cpu.md``
    * - P2
      - The 900 s cap on one run was already broken
      - The ff lane took 946 and 1,059 s in two runs, and a three-tap lane has about 13 % more
@@ -411,7 +411,7 @@ its CPU budget from the measured runs.
      - raises the floor of the wall time
      - Cap of 1,000 s a run; the three-tap lane is budgeted at 1,000 s.
      - ``doc/notes/bench-cpu.md``
-     - not yet; built by the CI budget work that comes next
+     - yes; the longest run took 507 s (the lane at ff) in the CI run of 7104580
    * - P3
      - The jitter bench could not fit 250 s
      - A bench of the wake bench's size costs 1.5 to 5.5 CPU s a bit, so one PRBS7 period with

@@ -49,17 +49,17 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` | PRBS7 bit errors at the far-end pad, typical corner | at most 0 | 0 |  |  | schematic lane, extracted mux4 | met |
-| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 144 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 127 |  |  | schematic lane, extracted mux4 | met |
 | `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
-| `prbs_bits` | bits compared | at least 127 | 144 | 144 | 144 | schematic lane, extracted mux4 | met |
-| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
-| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
-| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
+| `prbs_bits` | bits compared | at least 127 | 127 | 127 | 127 | schematic lane, extracted mux4 | met |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.1 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.832 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.832 |  | schematic lane, extracted mux4 | met (stretch) |
 | `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
 | `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
 | `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
@@ -79,10 +79,10 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
-| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
-| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 1.77 |  |  | IBIS-AMI against the lane | met |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.53 | 1.07 | model against the lane | met (stretch) |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.488 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.8 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.06 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.8 | 6.63 | 0.96 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
@@ -94,11 +94,11 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.303 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.68 | 6.41 | 4.384 | extracted | met |
 <!-- end table -->
 
-The lane figures come from one run a corner of 215 simulated bits, of which 144 are compared.
-Such a run shows that the lane carries data, and it proves no error rate. The model's eyes are
+The lane figures come from one run a corner of 189 simulated bits, of which 127 (one PRBS7 period)
+are compared. Such a run shows that the lane carries data, and it proves no error rate. The model's eyes are
 taken over 10,240 bits of PRBS7 and of PRBS15 with no noise or jitter modelled, so they estimate
 the opening and give no error rate.
 
@@ -108,23 +108,26 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, see 
 45, Yosys with its built-in read_slang, Icarus Verilog, Magic, netgen, KLayout, g++ (the AMI
 library), Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The flow
 bench also needs OpenROAD on the PATH and its stock flow under `$FLOW_HOME`. Python packages (numpy,
-scikit-rf, matplotlib, pytest, pyibis-ami) are installed into `build/venv` by the Makefile.
+scikit-rf, matplotlib, pytest, pytest-xdist, pyibis-ami) are installed into `build/venv` by the Makefile.
 
 Two commands set up a fresh clone and run it:
 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the channel, the logic, the driver, the mux4 layout and the IBIS-AMI model (the IBIS bench at tt, ss and ff, and the AMI library), runs the model bench for the codes and the whole transistor lane with PRBS7 at tt, then writes `doc/eye_tt.png` and `doc/channel_loss.png` |
-| `make test` | builds the same and runs the tests (`pytest tests`) |
+| `make test` | builds the same and runs the tests (`pytest -n auto tests`) |
 
 `.ci/run` is what continuous integration runs: it installs what it uses, runs `make test`, then
 `signoff run` on every configuration in `signoff/`, whole, and prints `signoff/pending`.
-The CI run of 21 December 2026 on commit 6a28e40, which made the tables above, took 2644 s
-(44 minutes) from a clean clone with an empty HOME on 8 cores: about 430 s for the build and
-`make test`, 1913 s for the spec check of `signoff/inseries.toml`, 188 s for its three faults
-and about 110 s for `signoff/mux4.toml`. The spec check's runs add up to about 14,700 s, so CI
-is over its 30 minute aim on this machine. `doc/notes/bench-cpu.md` gives the CPU seconds of
-each bench in it.
+It also prints the CPU seconds of each `signoff run` (GNU time, every process that signoff
+waited for) and the seconds of every run that signoff made, by bench, from its run folders
+(`benches/run_seconds.py`). The CI budget is 8,600 s for the spec check's runs, with no run over
+1,000 s, and 30 minutes on 8 cores. The CI run of 21 December 2026 on commit 7104580, which made
+the tables above, took 997 s (17 minutes) from a clean clone with an empty HOME on 8 cores:
+about 170 s for the build and `make test`, 825 s for `signoff run signoff/inseries.toml` (5,059
+CPU s, its three faults included), with `signoff/mux4.toml` beside it (102 CPU s). Its 116 spec
+runs took 5,320 s, the longest 507 s (the lane at ff). The machine ran that CI faster than the
+one before, and `doc/notes/bench-cpu.md` gives each bench's seconds before and after its cut.
 
 ## Sign-off
 

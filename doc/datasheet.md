@@ -198,17 +198,17 @@ extracted mux4" means that both mux4 in the lane are the netlist extracted from 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | `prbs_errors_tt` | PRBS7 bit errors at the far-end pad, typical corner | at most 0 | 0 |  |  | schematic lane, extracted mux4 | met |
-| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 144 |  |  | schematic lane, extracted mux4 | met |
+| `prbs_bits_tt` | bits compared, typical corner | at least 127 | 127 |  |  | schematic lane, extracted mux4 | met |
 | `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
-| `prbs_bits` | bits compared | at least 127 | 144 | 144 | 144 | schematic lane, extracted mux4 | met |
-| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.4 |  | schematic lane, extracted mux4 | met |
-| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.833 |  | schematic lane, extracted mux4 | met |
-| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.833 |  | schematic lane, extracted mux4 | met (stretch) |
+| `prbs_bits` | bits compared | at least 127 | 127 | 127 | 127 | schematic lane, extracted mux4 | met |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.1 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.832 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.832 |  | schematic lane, extracted mux4 | met (stretch) |
 | `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
 | `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
 | `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
@@ -228,10 +228,10 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
-| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.46 |  |  | schematic lane, extracted mux4 | met |
-| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.5 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 1.77 |  |  | IBIS-AMI against the lane | met |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.5 | 6.53 | 1.07 | model against the lane | met (stretch) |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.488 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.8 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.06 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.8 | 6.63 | 0.96 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
@@ -243,10 +243,10 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.66 | 6.47 | 4.303 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.68 | 6.41 | 4.384 | extracted | met |
 <!-- end table -->
 
-The lane rows come from one run a corner of 215 simulated bits, of which 144 are compared. Such
+The lane rows come from one run a corner of 189 simulated bits, of which 127 (one PRBS7 period) are compared. Such
 a run shows that the lane carries data, and it proves no error rate. ngspice's devices are
 silent in a transient, so the eye holds no noise.
 
@@ -255,15 +255,15 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | `wake_clock` | wake command to the first gated ckq_0 rise | printed |  | 4.654 |  | schematic, extracted mux4 | printed |
-| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.947 |  | schematic, extracted mux4 | printed |
-| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 8.021 |  | schematic, extracted mux4 | printed |
-| `retime_setup` | worst retime output change before its mux window opens | at least 150 | 413.6 | 250.4 | 519.9 | schematic, extracted mux4 load | met |
-| `retime_hold` | worst retime output change after its mux window closes | at least 150 | 568.3 | 640.6 | 522.9 | schematic, extracted mux4 load | met |
+| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.948 |  | schematic, extracted mux4 | printed |
+| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 8.02 |  | schematic, extracted mux4 | printed |
+| `retime_setup` | worst retime output change before its mux window opens | at least 150 | 409.7 | 249.5 | 517.8 | schematic, extracted mux4 load | met |
+| `retime_hold` | worst retime output change after its mux window closes | at least 150 | 565.2 | 640.0 | 519.1 | schematic, extracted mux4 load | met |
 | `retime_bits` | retime outputs against the pattern sent, per mux window | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
 | `ckbuf_delay` | clock buffer delay | at most 150 | 104.9 | 143.4 | 80.15 | schematic, extracted mux4 load | met |
 | `ckbuf_phase` | phase error between the four gated buffers | at most 5 | 2.405 | 3.675 | 1.815 | schematic, extracted mux4 load | met |
@@ -288,9 +288,9 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `driver_cap` | driver capacitance on one pad at 1.25 GHz, 25 slices, pads left out | printed | 1567 | 1518 | 1627 | schematic | printed |
 | `integ_swing_ss` | integrator swing over one 76.8 ns window | at least 0.5 |  | 0.5239 |  | schematic | met |
 | `integ_swing_ff` | integrator swing over one 76.8 ns window | at most 0.62 |  |  | 0.5540 | schematic | met |
-| `cmp_offset` | StrongARM input offset, 3 sigma | at most 10 | −9.686 to 7.890 (mean ± 3σ) |  |  | schematic | met |
-| `cmp_decision` | StrongARM decision 1 mV past its offset | at most 5 | 1.976 | 2.875 | 1.388 | schematic | met |
-| `cmp_valid` | valid flag after the rising clock, 1 mV past the offset | at most 5 | 2.077 | 3.006 | 1.469 | schematic | met |
+| `cmp_offset` | StrongARM input offset, 3 sigma | at most 10 | −9.652 to 7.929 (mean ± 3σ) |  |  | schematic | met |
+| `cmp_decision` | StrongARM decision 1 mV past its offset | at most 5 | 1.977 | 2.872 | 1.388 | schematic | met |
+| `cmp_valid` | valid flag after the rising clock, 1 mV past the offset | at most 5 | 2.077 | 3.003 | 1.469 | schematic | met |
 | `cmp_valid_errors` | valid dropped before the next rising clock, not cleared by it, or raised with the input pair cut off | at most 0 | 0 | 0 | 0 | schematic | met |
 | `opamp_gain` | calibration op-amp open-loop DC gain in tx_cal at the trimmed code, lowest of the three op-amps | at least 60 | 64.96 | 60.84 | 67.23 | schematic | met |
 | `opamp_pm_pd` | phase margin in tx_cal's pull-down replica loop, probed at the op-amp input, at the trimmed code | at least 60 | 73.21 | 80.06 | 61.22 | schematic | met |
@@ -300,13 +300,13 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 | `opamp_settle` | tx_cal's replica loops settle to 0.1 % after a code step of at least 2 %, worse of pull-up and pull-down, node and copy current | at most 10 | 13.49 | 26.39 | 7.508 | schematic | missed, pending |
 | `opamp_settle_vs` | tx_cal's level-shift loop settles to 0.1 % after a 2 % step of vref at the bench source, sense node and vdd - vpuref | at most 10 | 14.57 | 24.11 | 9.712 | schematic | missed, pending |
 | `ckdiv_delay` | divider clock-to-out | at most 250 | 148.7 | 204.3 | 107.5 | schematic | met |
-| `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.8 | 12.8 | 12.8 | schematic | met |
+| `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.80 | 12.8 | 12.8 | schematic | met |
 | `ckmon_edges` | monitor edges not four ckq rises after the one before, across two stops and restarts of the gated clock | at most 0 | 0 | 0 | 0 | schematic | met |
 | `ckmon_pin` | monitor clock-pin charge over vdd, within 20 % of a retime ckq pin (6 fF at tt) | 4.8 to 7.2 | 5.938 | 5.667 | 6.172 | schematic | met |
-| `mux4_skew` | y against yb | at most 10 | 3.307 – 7.11 | 6.48 – 8.2 | 2.47 – 5.74 | extracted | met |
-| `mux4_duty` | mux output duty error | at most 10 | 4.937 – 8.165 | 8.98 – 13.58 | 3.935 – 6.598 | extracted | missed, pending |
+| `mux4_skew` | y against yb | at most 10 | 3.32 – 7.16 | 6.49 – 8.23 | 2.43 – 5.78 | extracted | met |
+| `mux4_duty` | mux output duty error | at most 10 | 4.957 – 8.188 | 9.003 – 13.63 | 3.874 – 6.67 | extracted | missed, pending |
 | `mux4_bits` | mux output against the pattern sent, per window | at most 0 | 0 | 0 | 0 | extracted | met |
-| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.16 | 54 | 30.79 | schematic | met |
+| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.43 | 54.13 | 31.08 | schematic | met |
 | `zpu_model` | driver pull-up from the slice tables at the code the logic found on the model | 46 to 54 | 49.97 | 50.95 | 48.84 | model | met |
 | `zpd_model` | driver pull-down from the slice tables at the code the logic found on the model | 46 to 54 | 49.98 | 50.96 | 48.79 | model | met |
 | `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both verifies passed, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
@@ -318,23 +318,23 @@ From the CI run of commit 6a28e40, which ended SIGNOFF OPEN for `signoff/inserie
 The lane bench (`benches/lane.py`) first runs the model bench at the same corner and takes the
 codes that the logic found there. It then runs the whole transistor lane at h = 8 (3.5 dB) with
 PRBS7 words through the pads, the channel and a 100 Ω receiver with 200 fF pads, slices the far
-end at 0 V and compares the bits with those sent. The first 71 of the 215 simulated bits cover
-reset, latency and warm-up. The energy is the lane supplies' energy over the compared bits.
+end at 0 V and compares the bits with those sent. The first 62 of the 189 simulated bits cover
+reset, latency and 15 bits of warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit 6a28e40 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit 7104580 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors / bits compared | 0 / 144 | 0 / 144 | 0 / 144 |
-| far-end eye height (mVppd) | 384.1 | 349.4 | 411.3 |
-| far-end eye width (UI) | 0.877 | 0.833 | 0.881 |
-| energy, whole lane (pJ/bit) | 7.460 | 6.577 | 8.555 |
+| bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
+| far-end eye height (mVppd) | 383.0 | 349.1 | 411.8 |
+| far-end eye width (UI) | 0.873 | 0.832 | 0.884 |
+| energy, whole lane (pJ/bit) | 7.488 | 6.593 | 8.589 |
 | codes PU / PD, found by the logic on the model | 16 / 16 | 25 / 25 | 9 / 10 |
 | model eye height (mVppd) | 393.8 | 372.3 | 415.7 |
-| model eye height against the lane's (%) | 2.50 | 6.53 | 1.07 |
+| model eye height against the lane's (%) | 2.80 | 6.63 | 0.96 |
 | IBIS-AMI eye height (mVppd) | 390.9 | 367.6 | 417.0 |
-| IBIS-AMI eye height against the lane's (%) | 1.77 | 5.20 | 1.38 |
+| IBIS-AMI eye height against the lane's (%) | 2.06 | 5.30 | 1.28 |
 | link budget eye height, from the model's tables (mVppd) | 511.3 | 481.4 | 542.5 |
 <!-- end table -->
 
@@ -379,18 +379,18 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit 6a28e40 (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit 7104580 (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clock buffers, four gated and the always-on one | 0.287 | 0.256 | 0.322 |
+| clock buffers, four gated and the always-on one | 0.287 | 0.256 | 0.320 |
 | ckdiv | 0.051 | 0.045 | 0.058 |
 | ckmon with its and2 and dummies | 0.043 | 0.038 | 0.048 |
-| 16:8 standard cells | 0.084 | 0.075 | 0.095 |
-| retime | 0.108 | 0.096 | 0.123 |
-| two mux4 | 0.467 | 0.416 | 0.528 |
-| driver, pre-drivers and slices | 6.419 | 5.651 | 7.379 |
-| lane, all groups | 7.460 | 6.577 | 8.555 |
+| 16:8 standard cells | 0.084 | 0.075 | 0.096 |
+| retime | 0.109 | 0.096 | 0.123 |
+| two mux4 | 0.470 | 0.417 | 0.532 |
+| driver, pre-drivers and slices | 6.445 | 5.666 | 7.411 |
+| lane, all groups | 7.488 | 6.593 | 8.589 |
 <!-- end table -->
 
 ### Impedance after trim
@@ -422,7 +422,7 @@ At ss, h = 12 gave 5.997 dB in the CI run of commit ec460e8, so the 6 dB row res
 above.
 
 <!-- table deemph -->
-From the CI run of commit 6a28e40 (schematic).
+From the CI run of commit 7104580 (schematic).
 
 | h | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -442,7 +442,7 @@ wake-corners` makes them outside CI. With the same lane before d8's output regis
 supply split, they gave 17.45 ns at tt and 16.93 ns at ff (`doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit 6a28e40 (schematic, extracted mux4).
+From the CI run of commit 7104580 (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -466,7 +466,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit 6a28e40 (model).
+From the CI run of commit 7104580 (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -557,7 +557,7 @@ Four planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit 6a28e40.
+From the CI run of commit 7104580.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -590,7 +590,7 @@ As `signoff/pending` stood when the tables were written.
 |---|---|
 | `inseries:spec:opamp_settle` | 26.4 ns (pull-up) and 23.0 ns (pull-down) at ss against 10 ns on tx_cal's own loops (cal_loop, step of one code and the half leg, 2.35 to 2.38 %); tt 13.5 ns, ff 7.5 ns. The 60 deg margin at ff holds the crossover near 60 MHz there and ss crosses over near 20 MHz. Attempts (doc/notes/cal_opamp-settling-spread.md): a sizing search of about 360 points, twice the bias current, a MOS nulling resistor, and a constant-gm op-amp bias in cal_integ (kept: 28.2 against 30.9 ns at equal margin at ff; with the pass cascode gate caps the worst fell from 37.6 ns as drawn). The calibration still trims: imped's continuous transient, which simulates the settling after every code change, meets zpu and zpd and raises no calibration failure or time-out in its 30 mismatch samples at tt, ss and ff (run of 21 December 2026) |
 | `inseries:spec:opamp_settle_vs` | 24.1 ns at ss against 10 ns (cal_loop, 2 % step of vref at the bench source, judged on vsense and vdd - vpuref); tt 14.6 ns, ff 9.7 ns. Same cause as inseries:spec:opamp_settle: the loop crosses over at 22 MHz at ss and its 61.0 deg at ff caps it there. Attempts (doc/notes/cal_opamp-settling-spread.md, doc/notes/cal-loop-margin.md): 4.8 pF on the pass cascode gates (tt 50.7 to 24.5 ns), the constant-gm bias (ss 46.2 to 42.6 ns), the level-shift pass at 24u/1u (ss 42.6 to 24.1 ns); a cap on vpuref slowed it (42 ns at tt). vref is static during a trim, so no trim event makes this step |
-| `inseries:spec:mux4_duty` | 13.58 ps at ss (sample 4) against 10 ps on the extracted mux, with the pads loaded as in the lane; 8.98 to 13.58 ps over its 5 samples at ss (three over), tt up to 8.17, ff up to 6.60, nominal 4.71, 10.61 and 5.15 at tt, ss and ff (doc/notes/mux4-pad-load.md, doc/notes/mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
+| `inseries:spec:mux4_duty` | 13.63 ps at ss (sample 4) against 10 ps on the extracted mux, with the pads loaded as in the lane; 9.00 to 13.63 ps over its 5 samples at ss (three over), tt up to 8.19, ff up to 6.67, nominal 4.74, 10.67 and 5.20 at tt, ss and ff (bench at an 8 ps step, signoff sim of 21 December 2026; 13.58 ps at the former 5 ps step and 13.57 ps at 1 ps; doc/notes/mux4-cal_cmp-cpu.md, mux4-pad-load.md, mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
 | `crossed-opamp_settle` | the own 10 ns of opamp_settle on cal_loop at the crossed corners: 20.3 ns at ss_bcs (ss, 1.14 V, 125 C, bcs), 16.0 at tt_wcs, 15.3 at ss_cold (ss, 1.14 V, -40 C), 14.8 at ff_hot_low (ff, 1.14 V, 125 C), 13.6 at ff_wcs, tt_bcs 9.6 met; the level shift's 10 ns of opamp_settle_vs at every crossing, 13.6 to 26.2 ns (ss_bcs). Same cause and attempts as inseries:spec:opamp_settle (26.4 ns at ss). signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-opamp_gain` | 58.1 dB (level-shift op-amp) and 59.9 dB (pull-down) at the crossed corner ss_bcs (ss, 1.14 V, 125 C, bcs) against the own 60 dB of opamp_gain; ff_hot_low 60.0, every other crossing 64.6 or more, ss 60.8. At 125 C with bcs passives the constant-gm bias gives 14.2 uA (10.0 at tt) and the gates sit at 0.38 to 0.40 V, near the bottom of the sink cascode's range; tx_cal as drawn had 33.7 dB there. A lower sink cascode bias or a longer driver would widen the range, not tried. signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
@@ -609,7 +609,7 @@ As `signoff/pending` stood when the tables were written.
 
 The following were not run, or not in the form that the figures above might suggest:
 
-- No row proves an error rate. Each lane run compares 144 bits. The model's eye assumes no
+- No row proves an error rate. Each lane run compares 127 bits. The model's eye assumes no
   noise or jitter, and its bathtub adds the noise and jitter printed on the plot.
 - The transistor lane runs at the three corners without mismatch. Mismatch samples run on the
   blocks that match (the trim, the op-amp, the comparator and the mux4).

@@ -7,6 +7,60 @@ shared with other jobs while these were taken, and the same run then varies by a
 A mismatch sample costs as much as a nominal run, and a row with `samples = N` adds N runs at
 each of its corners.
 
+## The CI budget
+
+The fifth CI run (commit 7104580, 21 December 2026, a clean clone with an empty HOME on this
+8-core machine) took 997 s in all. Its spec check took 825 s of wall time for 5,059 CPU s of
+`signoff run`, faults included, and its 116 spec runs took 5,320 s, the longest 507 s (the lane
+at ff). `.ci/run` now prints both figures: the CPU of each `signoff run` from GNU time, which
+counts every process signoff waited for, and the seconds of every run from its folder
+(`benches/run_seconds.py`, from the log's creation to its last write, so a run's wait for I/O
+counts and the sum comes out above the CPU). The build and `make test` took about 170 s, of which
+pytest took 48 s on eight workers (pytest-xdist) against 135 to 185 s on one.
+
+Each bench was cut to what its figures need, and each cut was measured before and twice after
+with `/usr/bin/time` around `signoff sim ... -j 1` on this machine while the other benches were
+being cut beside it (load 2 to 12). Runs here vary by up to twice with the load, so the two
+columns "here" were taken close together and the fifth CI run is the one that counts. Seconds,
+all corners and samples:
+
+| Bench | Budget | Fourth CI run | Before, here | After, here | Fifth CI run (longest) | Cut | Study |
+|---|---|---|---|---|---|---|---|
+| lane, 3 | 2,000 | 3,241 | 2,281 | 1,392, 1,132 | 1,387 (507) | 127 bits compared after 15 of warm-up, run ends at 75.45 ns, 30 ps step, `chgtol=1e-13` | `lane-cpu.md` |
+| imped, 31 | 1,700 | 2,254 | 1,466 (33 runs) | 1,030, 864 (33 runs) | 962 (47) | 2 ns step, `reltol=1.5e-3`, only the vectors read, KLU in the driver's DC deck | `imped-cpu.md` |
+| retime, 3 | | 2,104 | 1,477 | 500, 426 | 419 (146) | nibble read mid-window, margins from interpolated crossings, 33.6 ns, 15 ps step | `retime-cpu.md` |
+| ckbuf, 3 | | 1,201 | 896 | 346, 352 | 282 (112) | enable sweep of one-period pulses in its own transient at 40 ps and `trtol=25`, the delay run unchanged, KLU | `clock-benches-cpu.md` |
+| ckmon, 3 | | 348 | 230 | 108, 113 | 98 (34) | 104 ns, stops at the same counts | `clock-benches-cpu.md` |
+| ckdiv, 3 | | 86 | 66 | 39, 36 | 45 (16) | 82.8 ns | `clock-benches-cpu.md` |
+| predrv, 3 | | 470 | 284 | 137, 145 | 146 (51) | 6 ps step | `clock-benches-cpu.md` |
+| the five above | 1,000 | 4,209 | 2,953 | 1,130, 1,072 | 990 | | |
+| mux4, 18 | 650 | 1,460 | 788 | 519, 528 | 624 (40) | 8 ps step, KLU, only the vectors read, parked level from a parabola through its peak | `mux4-cal_cmp-cpu.md` |
+| cal_cmp, 13 | 500 | 1,304 | 766 | 252, 272 | 273 (25) | trip points by bisection from each state of q, one transient for the decision and valid checks | `mux4-cal_cmp-cpu.md` |
+| wake, ss | 550 | 705 | 460 | 260, 240 | 284 | reference period 28 ns after the command, `chgtol=3e-14` | `lane-cpu.md` |
+| deemph, 3 | 700 | 580 | | | 276 (95) | none | |
+| flow (two threads, wall) | 800 | 441 | | | 236 | none | |
+| model and logic, 4 | 400 | 390 | | | 194 | none | |
+| cal_loop, cal_opamp_unity and the rest, 37 | 300 | 153 | | | 95 | none | |
+| **spec check** | **8,600** | **14,736** | | | **5,320** | | |
+| faults | | 188 (wall) | | | 527 | | |
+| `signoff/mux4.toml`, beside the spec check | | 110 (wall) | | | 193 (102 CPU s, 61 s wall) | | |
+
+Every row that was met stays met with the same corners and samples, and the figures that moved
+are listed, with the reason for each, in the study named in the last column. The retimer's
+margins moved by up to 3.8 ps, because the old search ended a margin at the last stored point
+and so read up to one step wide. The cal_cmp hysteresis, which no row judges, changed sign,
+because the ramp read each trip up to one clock late in opposite directions. mux4_duty at ss,
+still pending, reads 13.63 ps against 13.58 ps at the old 5 ps step and 13.57 ps at 1 ps.
+
+The benches that did not change ran 1.5 to 2.1 times faster in the fifth run than in the fourth
+(deemph 276 against 580 s, model 147 against 302 s, logic 47 against 88 s, the flow 236 against
+441 s), so the machine was far less loaded. Scaled to the speed of the fourth run by the ratio
+of each bench's "after" to its "before" here, the spec check would take about 8,100 s. That is
+within 8,600 s, but mux4 (about 960 s against 650) and the five clock benches (about 1,570
+against 1,000) would be over their shares, and with a three-tap lane of 1,000 s the sum would
+pass 8,600 at that speed. The lane's clock sources, which take a breakpoint at every edge corner,
+are the next saving (`lane-cpu.md`).
+
 ## Block benches
 
 | Bench | Version | tt | ss | ff | How the run was made |
@@ -190,3 +244,5 @@ cal_loop's three corners (20 to 26 s a corner) and 9.4 and 9.5 s for cal_opamp_u
 samples at tt (`cal-loop-bench.md`).
 
 The lane and wake runs are the longest paths, and each starts with the model bench.
+
+The fifth run, of commit 7104580, is in the CI budget section at the top of this note.
