@@ -195,7 +195,11 @@ the load had fallen to 1 to 3, which by itself makes a run up to twice as cheap:
 | ff | 790 | 571 | 428 |
 | three corners | 2281 | 1392 | 1132 |
 
-PAIR_PARAGRAPH
+To compare at equal load, the ff decks from before and after were then run by hand side by side
+(`ngspice -b`, 21 December 2026, load rising from 1 to 9). The reference deck took 609 s and
+32133 iterations over 7395 time points (732 rejected), the cut deck 433 s and 21933 iterations
+over 4474 (221 rejected): 29 % less CPU and 32 % fewer iterations. With the model bench added,
+the ff run would have taken about 580 s at the load of its reference run.
 
 Every figure that the bench prints, before (144 bits from bit 16, 20 ps) and after; the two runs
 after the cut gave the same figures at each corner:
