@@ -61,6 +61,10 @@ against 1,000) would be over their shares, and with a three-tap lane of 1,000 s 
 pass 8,600 at that speed. The lane's clock sources, which take a breakpoint at every edge corner,
 are the next saving (`lane-cpu.md`).
 
+On a machine with two cores the spec check's 5,320 s and the faults' 527 s would take about 50
+minutes, and about 80 minutes at the fourth run's speed with the build, within CI's 120-minute
+limit. These are estimates from the run seconds above, not runs.
+
 ## Block benches
 
 | Bench | Version | tt | ss | ff | How the run was made |
