@@ -58,8 +58,9 @@ The benches that did not change ran 1.5 to 2.1 times faster in the fifth run tha
 of each bench's "after" to its "before" here, the spec check would take about 8,100 s. That is
 within 8,600 s, but mux4 (about 960 s against 650) and the five clock benches (about 1,570
 against 1,000) would be over their shares, and with a three-tap lane of 1,000 s the sum would
-pass 8,600 at that speed. The lane's clock sources, which take a breakpoint at every edge corner,
-are the next saving (`lane-cpu.md`).
+pass 8,600 at that speed. Clock sources without corners were tried on the lane and dropped: at
+the 30 ps step they moved the eye by 2.4 mV at ff, and at 20 ps they saved only 8 %
+(`lane-cpu.md`).
 
 On a machine with two cores the spec check's 5,320 s and the faults' 527 s would take about 50
 minutes, and about 80 minutes at the fourth run's speed with the build, within CI's 120-minute

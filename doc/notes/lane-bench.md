@@ -46,12 +46,14 @@ run itself checks the placement. The bench finds each capture edge in the simula
 wclk and fails when a word change comes within 1 ns of one. The margin is printed in a note
 (3.05 ns with the stand-ins, 3.1 ns or more with the transistor clock cells at tt, ss and ff).
 
-The run is long enough for the latency (up to 12 ns from the capture of bit 0 to the far end),
-16 bits of warm-up, and the 144 bits that are compared, about 86 ns or 215 bits in all.
+The run is long enough for the latency (up to 9.2 ns from the capture of bit 0 to the far end),
+15 bits of warm-up, and the 127 bits that are compared (one PRBS7 period), 75.45 ns or about 189
+bits in all (`lane-cpu.md`).
 
 ## Run time
 
-The transient's largest step is 20 ps. A whole transistor lane at tt (215 bits simulated) took
+The transient's largest step is now 30 ps with `chgtol=1e-13` (`lane-cpu.md`). Before that it
+was 20 ps, and a whole transistor lane at tt (215 bits simulated) took
 481 s of CPU with it, 665 s with 10 ps and 1007 s with 5 ps, and the three gave the same
 figures within 0.3 mV, 0.001 UI and 0.011 pJ/bit. A run with any stand-in is held to 5 ps,
 because the XSPICE bridges add up to a time step of jitter. The model bench before the lane,
@@ -97,7 +99,7 @@ closed eye is sampled at the phase with the fewest errors and then the largest i
 and its width is 0. Bit errors are counted at the chosen phase against a 0 V threshold.
 
 The energy per bit is the integral of vdd times the current of `vlane` over the far-end window
-of the compared bits (144 UI, nine word periods), divided by 144. The same integral of each sense source gives the group's share, and the
+of the compared bits (127 UI), divided by 127. The same integral of each sense source gives the group's share, and the
 bench fails if the shares miss the total by more than 0.01 %. The window sits about a
 channel delay after the lane sent those bits, which does not matter in a steady PRBS run.
 

@@ -140,7 +140,7 @@ Bit 0 is sampled 7.849 ns (tt), 8.097 ns (ss) and 7.680 ns (ff) after its captur
 latency search now ends at 9.2 ns instead of 12 ns, and the run ends one UI after the last
 sample that the comparison can take, which is the last compared bit at the latest latency, a
 UI late at the end of the phase scan (`lane.run_stop`, checked in `tests/test_lane_window.py`).
-The old run went on for 4 ns after the far end had received its last compared bit.
+The old run went on for about 5 ns after the far end had received its last compared bit.
 
 ## Step and charge tolerance
 
@@ -164,10 +164,32 @@ moves the eye by −0.9 mV (0.24 %) and −0.003 UI (0.4 %) and the energy by +0
 width moves by 1.7 %, more than a cut may move it. The bench keeps 30 ps and 1e-13, 24 % fewer
 iterations than the default at 20 ps over the same run.
 
-In the ff run of the cut deck, 28 % of the accepted time points lie within 10 ps after a corner
-of one of the bench's PWL sources (the clock phases and the words, 50 ps edges), where ngspice
-restarts its step small. Clock sources without corners would save part of that, but they change
-the stimulus, and this was not tried.
+## Clock sources without corners
+
+In the ff run of the cut deck, 28 % of the accepted time points lay within 10 ps after a corner
+of one of the bench's PWL sources, where ngspice takes a breakpoint and restarts its step small.
+Most of those corners are the clock phases', two for each edge. We tried the four phases as
+behavioural sources without corners: tanh(k sin) of the phase angle with k = 14, which crosses
+10 % and 90 % 40 ps apart as the 50 ps linear edge does, gated low until each phase's first
+rise. At ff (75.45 ns, 15 bits of warm-up, 21 December 2026; hand copies with `ngspice -b`,
+except the smooth row at 30 ps and 1e-13, which is a `signoff sim` run):
+
+| Clock sources | Largest step, chgtol | Iterations | Eye height (mV) | Eye width (UI) | Energy (pJ/bit) | ckbuf (pJ/bit) |
+|---|---|---|---|---|---|---|
+| PWL | 15 ps, default | 30131 | 411.61 | 0.8832 | 8.5748 | 0.3218 |
+| smooth | 15 ps, default | 26374 | 411.57 | 0.8828 | 8.5808 | 0.3226 |
+| PWL, the cut | 30 ps, 1e-13 | 21933 | 411.76 | 0.8835 | 8.5890 | 0.3198 |
+| smooth | 30 ps, 1e-13 | 17941 | 409.24 | 0.8784 | 8.6247 | 0.3252 |
+| smooth | 20 ps, 1e-13 | 20245 | 411.46 | 0.8822 | 8.5922 | 0.3235 |
+| smooth | 30 ps, default | 22850 | 409.89 | 0.8769 | 8.6021 | 0.3229 |
+
+At 15 ps the two kinds of source give the same figures within 0.1 % (0.25 % for the clock
+buffers), so the stimulus itself would have done. But the PWL corners also make ngspice resolve
+every clock edge finely. Without them, 30 ps and 1e-13 move the eye by −2.4 mV and the energy
+by +0.5 % against the 15 ps run, where the cut with PWL clocks stays within 0.2 % of it. At
+20 ps the smooth sources hold their figures but save only 8 % of the cut's iterations, so the
+bench keeps its PWL clocks. At tt and ss the smooth sources at 30 ps and 1e-13 took 19 % and
+22 % fewer iterations than the cut.
 
 A stream started after the run of six zeros (PRBS7 from state 0x40, so bit 0 is a one) needs
 only 8 bits of warm-up for the same settling and saves 6 bits. At tt, with 1e-13 and 20 ps, it
@@ -225,11 +247,13 @@ after the cut gave the same figures at each corner:
 | budget_eye_mv | 511.3 | 511.3 | 481.4 | 481.4 | 542.5 | 542.5 |
 
 Every row the bench feeds is still met. The eye moves by 0.3 % or less in height and 0.5 % or
-less in width, most of it from the 30 ps step. The energies move by up to 0.8 % (mux4 at ff),
-from the one-period window and the step together. The two error figures are differences of two
-eyes, so they follow the lane's eye one for one: a 0.29 % lower eye at tt makes
-model_eye_error_pct 0.30 points and ami_eye_error_pct 0.29 points larger, within a tenth of the
-17.2 points of margin to the rows' 20 %.
+less in width, most of it from the 30 ps step. The printed energies move by up to 0.8 % (mux4 at
+ff), from the one-period window and the step together. Unrounded, the clock monitor's figure at
+tt moves by 1.6 % (0.0426 to 0.0433 pJ/bit). The 30 ps step and the charge tolerance make that
+move, and the printed 0.043 does not show it. The two error figures are differences of two eyes,
+so they follow the lane's eye one for one: a 0.29 % lower eye at tt makes model_eye_error_pct
+0.30 points and ami_eye_error_pct 0.29 points larger, within a tenth of the 17.2 points of
+margin to the rows' 20 %.
 
 ## Wake bench
 

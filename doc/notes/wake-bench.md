@@ -73,7 +73,7 @@ released two ck312 cycles later.
 tx_digital sends one 16-bit window of PRBS7 (bits 24 to 39 from the all-ones state,
 1111001000101100, runs of one to four bits of either level) in every word, so the pads carry a
 pattern of 16 bits repeated. The final level of a bit is the differential pad voltage of the
-same pattern bit in the last pattern period of the run, which starts 36 ns after the command.
+same pattern bit in the last pattern period of the run, which starts 28 ns after the command.
 Each bit is sampled at its centre: the phase of the zero crossings in that last period, folded
 into one UI, plus half a UI. A bit is settled when it lies within 5 % of the magnitude of its own
 final level. The settled moment is the centre of the first bit after the last unsettled one,
@@ -127,10 +127,11 @@ The largest step is 40 ps. At tt, with codes 16 and 16 and the schematic mux4, a
 and took 608 and 580 s of ngspice CPU. The clock and data edges set most steps, and about a
 quarter of the time points are rejected, so a larger step saves little.
 
-A run simulates 55.4 ns and costs 470 to 760 CPU seconds of ngspice, plus 70 to 90 s for the
+A run simulated 55.4 ns and cost 470 to 760 CPU seconds of ngspice, plus 70 to 90 s for the
 model bench that finds the codes (`doc/notes/bench-cpu.md`), two to three times the 5 minutes
 aimed for. Leaving the 16:8 to the logic took a third of the MOSFETs out of the transient. The first version
 of the bench, with the transistor 16:8 and a 10 ps co-simulation delay that made d_cosim cut back
 steps ngspice had taken, needed 1092 s for 58 ns at tt. The run ends one pattern period after the
-36 ns window, so that a wake of up to about 29 ns still leaves a whole settled pattern period to
-check.
+28 ns window, at 47.45 ns, so that a wake of up to 21.6 ns, beyond the row's 20 ns, still leaves a
+whole settled pattern period to check. With `chgtol=3e-14` a run at ss took 240 to 260 CPU s here
+and 284 s in CI (`lane-cpu.md`, `bench-cpu.md`).
