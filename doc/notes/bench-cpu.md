@@ -17,6 +17,9 @@ counts every process signoff waited for, and the seconds of every run from its f
 (`benches/run_seconds.py`, from the log's creation to its last write, so a run's wait for I/O
 counts and the sum comes out above the CPU). The build and `make test` took about 170 s, of which
 pytest took 48 s on eight workers (pytest-xdist) against 135 to 185 s on one.
+A second CI run, of commit 0d3c512 (documents only on top of 7104580), took 1009 s: 802 s and
+5,426 CPU s for `signoff run`, 5,172 s for the 116 spec runs, the longest 513 s (the lane at ff),
+and each bench within 10 % of the first.
 
 Each bench was cut to what its figures need, and each cut was measured before and twice after
 with `/usr/bin/time` around `signoff sim ... -j 1` on this machine while the other benches were
