@@ -70,13 +70,13 @@ cw_ckqb_2 ckqb_2 0 5f
 cw_ckqb_3 ckqb_3 0 5f
 cw_ckqb_a ckqb_a 0 5f
 
-* ckq loads: main and post mux4, the retime clock pin and wire
-* With the same data and loads the two muxes are identical, so they are one instance with m=2.
+* ckq loads: pre, main and post mux4, the retime clock pin and wire
+* With the same data and loads the three muxes are identical, so they are one instance with m=3.
 vpark park 0 0
 vdata data 0 0
-xmux data data data data ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd 0 mux4 m=2
-cload_y y 0 180f
-cload_yb yb 0 180f
+xmux data data data data ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd 0 mux4 m=3
+cload_y y 0 270f
+cload_yb yb 0 270f
 * retime clock pin, 6 fF from the charge of its input inverter at tt
 cpin_0 ckq_0 0 6f
 cpin_1 ckq_1 0 6f
@@ -87,10 +87,11 @@ cmon_0 ckq_0 0 6f
 cmon_1 ckq_1 0 6f
 cmon_2 ckq_2 0 6f
 cmon_3 ckq_3 0 6f
-cw_ckq_0 ckq_0 0 20f
-cw_ckq_1 ckq_1 0 20f
-cw_ckq_2 ckq_2 0 20f
-cw_ckq_3 ckq_3 0 20f
+* wire, as tx_lane estimates it
+cw_ckq_0 ckq_0 0 40f
+cw_ckq_1 ckq_1 0 40f
+cw_ckq_2 ckq_2 0 40f
+cw_ckq_3 ckq_3 0 40f
 
 * always-on buffer into the divider and its ck312 load
 xdiv ckq_a rstb ck312 vdd 0 ckdiv

@@ -10,9 +10,9 @@ rck0 ck_src0 ck_0 100
 xbuf ck_0 en ckq ckqb vdd_buf 0 ckbuf
 cw_ckqb ckqb 0 5f
 
-* the rest of a ckq phase in the lane: retime pin 6 fF, two mux4 pins 15 fF each, wire
-cpins ckq 0 36f
-cw_ckq ckq 0 30f
+* the rest of ckq_0 in the lane: retime pin 6 fF, three mux4 pins of 25 fF as drawn, wire
+cpins ckq 0 81f
+cw_ckq ckq 0 40f
 
 * enable: on at 8 ns, off from 44.7 to 55.2 ns and from 73.7 to 82.8 ns
 * The first stop comes 23 rises of ckq after the start and the second 12 after the restart, so

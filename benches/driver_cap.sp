@@ -3,7 +3,7 @@
 * Make writes this netlist with circuits/driver_netlist.py --h 8.
 .include $ROOT/build/driver/tx_driver_h8.sp
 
-xdriver ym ymb yp ypb pad_p pad_n pub_0 pub_1 pub_2 pub_3 pub_4 pd_0 pd_1 pd_2 pd_3 pd_4 vdd vss tx_driver
+xdriver ym ymb yp ypb yr yrb pad_p pad_n pub_0 pub_1 pub_2 pub_3 pub_4 pd_0 pd_1 pd_2 pd_3 pd_4 vdd vss tx_driver
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -17,6 +17,10 @@ vymb ymb_source 0 0
 rymb ymb_source ymb 100
 vyp yp_source 0 0
 ryp yp_source yp 100
+vyrb yrb_source 0 {vdd}
+ryrb yrb_source yrb 100
+vyr yr_source 0 0
+ryr yr_source yr 100
 
 * code 16 on both banks
 vpub0 pub0_source 0 {vdd}

@@ -144,12 +144,14 @@ def driver_lines(h):
     banks = " ".join(f"drv_pub_{k}" for k in range(BITS)) + " " + " ".join(
         f"drv_pd_{k}" for k in range(BITS))
     lines = []
+    # no pre-cursor groups at h_pre = 0, so every pre-driver's pre input is tied off
     for (cell, cursor), m in driver_netlist.multipliers(h).items():
         group = f"{cursor}" if cell == "slice" else f"half_{cursor}"
         gate = f"drv_in_{group}"
-        sel = "vss" if cursor == "main" else "vdd"
+        sel_post, sel_pre = driver_netlist.SELECTS[cursor]
         lines += [
-            f"xpredrv_{group} drv_{side['main']} drv_{side['post']} {sel} {gate} vdd vss predrv m={m}",
+            f"xpredrv_{group} drv_{side['main']} drv_{side['post']} vss {sel_post} {sel_pre} "
+            f"{gate} vdd vss predrv m={m}",
             f"xslice_{group} {gate} pad_p {banks} vdd vss {cell} m={m}",
             f"cw_{group} {gate} vss {driver_netlist.GATE_WIRE_FF * m:g}f",
         ]

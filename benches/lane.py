@@ -59,12 +59,14 @@ STANDIN_TMAX = 5e-12
 
 # The far end has settled from the lane's idle level 14 bits after bit 0: from there on, a
 # longer warm-up leaves the eye of one PRBS7 period the same at tt, ss and ff. The 127-bit
-# energy window leaves out one UI of the 8-UI ck312 cycle. Started at bit 14 it left out the
-# UI in which the 16:8 draws most, and the 16:8's figure came out 2 to 3 % low at tt and ff,
-# so the warm-up is one bit longer.
+# energy window leaves out one UI of the 8-UI ck312 cycle. On the two-tap lane, started at bit
+# 14, it left out the UI in which the 16:8 draws most, and the 16:8's figure came out 2 to 3 %
+# low at tt and ff. The pre-cursor stage delays every bit by a UI against ck312, so bit 15 now
+# starts the window where bit 16 did there, which gave the 16:8 within 0.4 % of bit 15.
 WARMUP = 15
 
-# Bit 0 reaches the far end 7.7 ns (ff) to 8.1 ns (ss) after its capture edge.
+# Bit 0 reaches the far end about 8.1 ns (ff) to 8.5 ns (ss) after its capture edge: the
+# two-tap lane's 7.7 to 8.1 ns and one UI for the pre-cursor stage.
 LATENCY_MAX = 9.2e-9
 
 # The word must stay this far from the capture edge on both sides.

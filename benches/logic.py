@@ -33,6 +33,7 @@ CASES = (
     "prbs_length_shorter", "prbs_length_longer", "start_during_cal", "idle_park_lead",
     "restart_after_wake",
     "reset_states", "idle_during_cal", "wake", "ffe", "registers",
+    "ffe_pairs", "ffe_invalid", "ffe_mission",
     "prbs7_inject", "prbs15_inject", "prbs7_clean", "prbs15_clean", "prbs_saturate",
 )
 FLAG_CASES = ("flag_pu_high", "flag_pu_low", "flag_pd_high", "flag_pd_low")

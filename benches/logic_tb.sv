@@ -61,7 +61,14 @@ module logic_tb;
     localparam logic [15:0] LONG    = 16'h0008;
     localparam logic [15:0] OVERRIDE = 16'h0010;
 
-    localparam int OUTPUT_BITS = 62;
+    localparam int OUTPUT_BITS = 67;
+
+    // FFE settings and the slice row, one side
+    localparam int PRE_MAX      = 8;
+    localparam int TAP_SUM_MAX  = 20;
+    localparam int WHOLE_SLICES = 23;
+    localparam int VALID_PAIRS  = 6 * 16 + 15 + 14 + 13;
+    localparam int INVALID_PAIRS = 7 * 16 + 1 + 2 + 3;
 
     // lane
     logic        ck312 = 1'b0;
@@ -78,6 +85,7 @@ module logic_tb;
     logic [4:0]  rep_pub, rep_pd, pub, pd;
     logic        rep_halfb, rep_half;
     logic [7:0]  post_sel;
+    logic [4:0]  pre_sel;
     logic        park, ck_en;
     logic        ckmon = 1'b0;
 
@@ -98,7 +106,8 @@ module logic_tb;
         .cal_rst(cal_rst),
         .cmp_pu(cmp_pu), .cmp_pd(cmp_pd), .cmp_valid_pu(valid_pu), .cmp_valid_pd(valid_pd),
         .rep_pub(rep_pub), .rep_pd(rep_pd), .rep_halfb(rep_halfb), .rep_half(rep_half),
-        .pub(pub), .pd(pd), .post_sel(post_sel), .park(park), .ck_en(ck_en), .ckmon(ckmon)
+        .pub(pub), .pd(pd), .post_sel(post_sel), .pre_sel(pre_sel), .park(park), .ck_en(ck_en),
+        .ckmon(ckmon)
     );
 
     cal_model cal (
@@ -289,17 +298,17 @@ module logic_tb;
 
     wire [OUTPUT_BITS-1:0] outputs = {
         wclk, d8, reg_rdata, cal_en, cal_win1, cal_win2, cal_clk, cal_rst, rep_pub, rep_pd,
-        rep_halfb, rep_half, pub, pd, post_sel, park, ck_en
+        rep_halfb, rep_half, pub, pd, post_sel, pre_sel, park, ck_en
     };
 
     // name of a bit of outputs, bit 0 being ck_en
     function automatic string output_name(input int index);
-        string names [17] = '{"ck_en", "park", "post_sel", "pd", "pub", "rep_half", "rep_halfb",
-                              "rep_pd", "rep_pub", "cal_rst", "cal_clk", "cal_win2", "cal_win1",
-                              "cal_en", "reg_rdata", "d8", "wclk"};
-        int    widths [17] = '{1, 1, 8, 5, 5, 1, 1, 5, 5, 1, 1, 1, 1, 1, 16, 8, 1};
+        string names [18] = '{"ck_en", "park", "pre_sel", "post_sel", "pd", "pub", "rep_half",
+                              "rep_halfb", "rep_pd", "rep_pub", "cal_rst", "cal_clk", "cal_win2",
+                              "cal_win1", "cal_en", "reg_rdata", "d8", "wclk"};
+        int    widths [18] = '{1, 1, 5, 8, 5, 5, 1, 1, 5, 5, 1, 1, 1, 1, 1, 16, 8, 1};
         int    low = 0;
-        for (int f = 0; f < 17; f++) begin
+        for (int f = 0; f < 18; f++) begin
             if (index < low + widths[f])
                 return widths[f] == 1 ? names[f] : $sformatf("%s[%0d]", names[f], index - low);
             low += widths[f];
@@ -448,6 +457,63 @@ module logic_tb;
         for (int i = 0; i < 7; i++) select[i] = i < h / 2;
         select[7] = h % 2;
         return select;
+    endfunction
+
+    function automatic logic [4:0] pre_select(input int h);
+        logic [4:0] select;
+        for (int i = 0; i < 4; i++) select[i] = i < h / 2;
+        select[4] = h % 2;
+        return select;
+    endfunction
+
+    function automatic logic [15:0] ffe_word(input int h_pre, input int h_post);
+        return 16'(16 * h_pre + h_post);
+    endfunction
+
+    function automatic bit ffe_valid(input int h_pre, input int h_post);
+        return h_pre <= PRE_MAX && h_pre + h_post <= TAP_SUM_MAX;
+    endfunction
+
+    // The selects placed on one side's slice row, whole post slices from slice 0 up, whole pre
+    // slices from slice 22 down, half A post and half B pre. Returns the first fault against
+    // the setting, or an empty string.
+    function automatic string row_fault(input logic [7:0] post, input logic [4:0] pre,
+                                        input int h_pre, input int h_post);
+        int tap [WHOLE_SLICES];
+        int post_count = 0, pre_count = 0, main_count = 0, both = 0;
+        int half_post, half_pre, half_main;
+        if ((^post) === 1'bx || (^pre) === 1'bx)
+            return $sformatf("unknown select bits, post_sel %b pre_sel %b", post, pre);
+
+        // taps of the whole slices: bit 0 post, bit 1 pre
+        foreach (tap[i]) tap[i] = 0;
+        for (int i = 0; i < 7; i++) if (post[i]) tap[i] |= 1;
+        for (int i = 0; i < 4; i++) if (pre[i]) tap[WHOLE_SLICES - 1 - i] |= 2;
+        foreach (tap[i]) begin
+            if (tap[i] == 3) both++;
+            else if (tap[i] == 1) post_count++;
+            else if (tap[i] == 2) pre_count++;
+            else main_count++;
+        end
+        if (both > 0) return $sformatf("%0d slices on both post and pre", both);
+        for (int i = 0; i < WHOLE_SLICES; i++)
+            if ((tap[i] == 1) != (i < post_count)
+                || (tap[i] == 2) != (i >= WHOLE_SLICES - pre_count))
+                return $sformatf("slice %0d out of thermometer order, post_sel %b pre_sel %b", i,
+                                 post, pre);
+        if (post_count != h_post / 2 || pre_count != h_pre / 2
+            || main_count != WHOLE_SLICES - h_pre / 2 - h_post / 2)
+            return $sformatf("whole slices post %0d, pre %0d, main %0d", post_count, pre_count,
+                             main_count);
+
+        half_post = post[7];
+        half_pre = pre[4];
+        half_main = 2 - half_post - half_pre;
+        if (half_post != h_post % 2 || half_pre != h_pre % 2
+            || half_main != 2 - h_post % 2 - h_pre % 2)
+            return $sformatf("half slices post %0d, pre %0d, main %0d", half_post, half_pre,
+                             half_main);
+        return "";
     endfunction
 
     // Reset is driven from x after time 0, so every flop sees a falling edge.
@@ -618,6 +684,7 @@ module logic_tb;
         read_register(PRBS_ERR, data);
         check(data === 16'd0, $sformatf("PRBS_ERR %h after reset", data));
         check(post_sel === post_select(8), $sformatf("post_sel %b after reset", post_sel));
+        check(pre_sel === pre_select(0), $sformatf("pre_sel %b after reset", pre_sel));
         check(park === 1'b1, "park low after reset");
     endtask
 
@@ -1226,7 +1293,10 @@ module logic_tb;
         check(state_of(status) == wanted, $sformatf("%s: in state %0d", when, state_of(status)));
 
         // a changed FFE setting must go back to its reset value
-        write_register(FFE, 16'd13);
+        write_register(FFE, ffe_word(4, 13));
+        check(post_sel === post_select(13) && pre_sel === pre_select(4),
+              $sformatf("%s: post_sel %b pre_sel %b after writing h_pre 4, h_post 13", when,
+                        post_sel, pre_sel));
         #(CK312_NS / 4);
         rstb = 1'b0;
         #0.2;
@@ -1240,14 +1310,17 @@ module logic_tb;
               && rep_halfb === 1'b1 && rep_half === 1'b0,
               $sformatf("%s: codes pub %b pd %b rep %b %b half %b %b", when, pub, pd, rep_pub,
                         rep_pd, rep_halfb, rep_half));
-        check(post_sel === post_select(8) && d8 === 8'h00 && wclk === 1'b0,
-              $sformatf("%s: post_sel %b d8 %h wclk %b", when, post_sel, d8, wclk));
+        check(post_sel === post_select(8) && pre_sel === pre_select(0) && d8 === 8'h00
+              && wclk === 1'b0,
+              $sformatf("%s: post_sel %b pre_sel %b d8 %h wclk %b", when, post_sel, pre_sel, d8,
+                        wclk));
         repeat (3) @(negedge ck312);
         rstb = 1'b1;
         reach_mission({when, ", after release"}, code_pu, code_pd);
         judge_search({when, ", after release"}, 1'b1, 1.0, code_pu, reg_flag(5), 1'b0);
         judge_search({when, ", after release"}, 1'b0, 1.0, code_pd, reg_flag(6), 1'b0);
-        check(post_sel === post_select(8), $sformatf("%s: post_sel %b after release", when, post_sel));
+        check(post_sel === post_select(8) && pre_sel === pre_select(0),
+              $sformatf("%s: post_sel %b pre_sel %b after release", when, post_sel, pre_sel));
     endtask
 
     task automatic case_reset_states();
@@ -1345,6 +1418,7 @@ module logic_tb;
             reg_addr = STATUS;
             check(post_sel === post_select(h),
                   $sformatf("h %0d: post_sel %b, expected %b", h, post_sel, post_select(h)));
+            check(pre_sel === pre_select(0), $sformatf("h %0d: pre_sel %b", h, pre_sel));
             read_register(FFE, data);
             check(data === 16'(h), $sformatf("h %0d: FFE reads %h", h, data));
         end
@@ -1365,9 +1439,10 @@ module logic_tb;
         write_register(FFE, 16'd3);
 
         // a bit outside the fields: ignored
-        write_register(FFE, 16'h0013);
+        write_register(FFE, 16'h0103);
         read_register(FFE, data);
-        check(data === 16'd3 && post_sel === post_select(3), $sformatf("FFE %h after an out-of-range write", data));
+        check(data === 16'd3 && post_sel === post_select(3) && pre_sel === pre_select(0),
+              $sformatf("FFE %h after an out-of-range write", data));
         write_register(FFE, 16'h8000);
         read_register(FFE, data);
         check(data === 16'd3, $sformatf("FFE %h after a write of bit 15", data));
@@ -1429,6 +1504,124 @@ module logic_tb;
         read_register(CTRL, data);
         check(data[0] === 1'b0, "CTRL.start still set after it was taken");
         reach_mission("after start", code_pu, code_pd);
+    endtask
+
+    // one FFE write in mission; moved is set when a select changed before the clock edge
+    task automatic write_ffe_at_edge(input logic [15:0] data, output bit moved);
+        logic [7:0] post_before = post_sel;
+        logic [4:0] pre_before = pre_sel;
+        @(negedge ck312);
+        reg_addr = FFE;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(posedge ck312);
+        moved = post_sel !== post_before || pre_sel !== pre_before;
+        @(negedge ck312);
+        reg_we = 1'b0;
+        reg_wdata = 16'd0;
+        reg_addr = STATUS;
+    endtask
+
+    // every valid (h_pre, h_post) in mission, the selects placed on the slice row
+    task automatic case_ffe_pairs();
+        int          code_pu, code_pd, pairs = 0, faults = 0;
+        bit          moved;
+        logic [15:0] data;
+        string       fault;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        for (int h_pre = 0; h_pre < 16; h_pre++) begin
+            for (int h_post = 0; h_post < 16; h_post++) begin
+                if (!ffe_valid(h_pre, h_post)) continue;
+                pairs++;
+                write_ffe_at_edge(ffe_word(h_pre, h_post), moved);
+                read_register(FFE, data);
+                fault = row_fault(post_sel, pre_sel, h_pre, h_post);
+                if (fault == "" && moved) fault = "a select moved before the clock edge";
+                if (fault == "" && (post_sel !== post_select(h_post) || pre_sel !== pre_select(h_pre)))
+                    fault = $sformatf("post_sel %b pre_sel %b, expected %b %b", post_sel, pre_sel,
+                                      post_select(h_post), pre_select(h_pre));
+                if (fault == "" && data !== ffe_word(h_pre, h_post))
+                    fault = $sformatf("FFE reads %h", data);
+                if (fault != "") faults++;
+                check(fault == "", $sformatf("h_pre %0d h_post %0d: %s", h_pre, h_post, fault));
+            end
+        end
+        result("valid_pairs", pairs);
+        result("row_faults", faults);
+        check(pairs == VALID_PAIRS, $sformatf("%0d valid settings written, %0d expected", pairs,
+                                              VALID_PAIRS));
+    endtask
+
+    // every invalid (h_pre, h_post) from the reset setting and from h_pre 8, h_post 12:
+    // both fields and both selects held
+    task automatic case_ffe_invalid();
+        int          code_pu, code_pd, tried = 0;
+        int          base_pre [2] = '{0, 8};
+        int          base_post [2] = '{8, 12};
+        logic [15:0] data;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        for (int base = 0; base < 2; base++) begin
+            if (base > 0) write_register(FFE, ffe_word(base_pre[base], base_post[base]));
+            read_register(FFE, data);
+            check(data === ffe_word(base_pre[base], base_post[base]),
+                  $sformatf("FFE %h before the invalid writes", data));
+            for (int h_pre = 0; h_pre < 16; h_pre++) begin
+                for (int h_post = 0; h_post < 16; h_post++) begin
+                    if (ffe_valid(h_pre, h_post)) continue;
+                    tried++;
+                    write_register(FFE, ffe_word(h_pre, h_post));
+                    read_register(FFE, data);
+                    check(data === ffe_word(base_pre[base], base_post[base])
+                          && post_sel === post_select(base_post[base])
+                          && pre_sel === pre_select(base_pre[base]),
+                          $sformatf("h_pre %0d h_post %0d written over %0d, %0d: FFE %h, post_sel %b, pre_sel %b",
+                                    h_pre, h_post, base_pre[base], base_post[base], data,
+                                    post_sel, pre_sel));
+                end
+            end
+        end
+        result("invalid_writes", tried);
+        check(tried == 2 * INVALID_PAIRS, $sformatf("%0d invalid writes, %0d expected", tried,
+                                                    2 * INVALID_PAIRS));
+    endtask
+
+    // FFE writes in mission: the selects follow at the next edge, and for longer than the
+    // watchdog after each write the lane stays in MISSION, unparked, with no time-out
+    task automatic case_ffe_mission();
+        int          code_pu, code_pd, bad;
+        int          setting_pre [5] = '{2, 8, 0, 5, 0};
+        int          setting_post [5] = '{8, 12, 0, 15, 8};
+        bit          moved;
+        logic [15:0] status;
+        logic [4:0]  first_pub, first_pd;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        first_pub = pub;
+        first_pd = pd;
+        for (int k = 0; k < 5; k++) begin
+            string when = $sformatf("h_pre %0d h_post %0d", setting_pre[k], setting_post[k]);
+            write_ffe_at_edge(ffe_word(setting_pre[k], setting_post[k]), moved);
+            check(!moved, {when, ": a select moved before the clock edge"});
+            check(post_sel === post_select(setting_post[k]) && pre_sel === pre_select(setting_pre[k]),
+                  $sformatf("%s: post_sel %b pre_sel %b at the next edge", when, post_sel, pre_sel));
+            bad = 0;
+            for (int cycles = 0; cycles < MISSION_TIMEOUT + 8; cycles++) begin
+                poll(status);
+                if (state_of(status) != MISSION || status[8:7] !== 2'b00 || park !== 1'b0
+                    || ck_en !== 1'b1 || pub !== first_pub || pd !== first_pd
+                    || post_sel !== post_select(setting_post[k])
+                    || pre_sel !== pre_select(setting_pre[k])) begin
+                    if (bad == 0)
+                        check(1'b0, $sformatf("%s: cycle %0d state %0d timeout %b codes_stale %b park %b ck_en %b selects %b %b",
+                                              when, cycles, state_of(status), status[7],
+                                              status[8], park, ck_en, post_sel, pre_sel));
+                    bad++;
+                end
+            end
+            if (bad == 0) check(1'b1, when);
+        end
     endtask
 
     // d8 against the PRBS polynomial, bit by bit: bit n = bit n-a ^ bit n-b
@@ -1570,6 +1763,9 @@ module logic_tb;
         else if (name == "wake") case_wake();
         else if (name == "ffe") case_ffe();
         else if (name == "registers") case_registers();
+        else if (name == "ffe_pairs") case_ffe_pairs();
+        else if (name == "ffe_invalid") case_ffe_invalid();
+        else if (name == "ffe_mission") case_ffe_mission();
         else if (name == "prbs7_inject") case_prbs(1'b0, 1'b1);
         else if (name == "prbs15_inject") case_prbs(1'b1, 1'b1);
         else if (name == "prbs7_clean") case_prbs(1'b0, 1'b0);

@@ -50,6 +50,7 @@ rpark park_src park 100
 xdut d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd_mux 0 mux4
 
 * 25 pre-drivers and their slices on each output: y drives the P side, yb the N side
+* Each pre-driver is on its main input, with the post and pre inputs and both selects low.
 * The loads come in as schematics, so the mux's own configuration, whose one cell is the
 * drawn mux, simulates them too. Where they are cells, signoff supplies them instead.
 .include $ROOT/circuits/predrv.sp
@@ -57,8 +58,8 @@ xdut d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y yb vdd_mux 0 mux4
 .include $ROOT/circuits/pad.sp
 cw_y y 0 50f
 cw_yb yb 0 50f
-xload_y y 0 0 gate_y vdd_load 0 predrv m=25
-xload_yb yb 0 0 gate_yb vdd_load 0 predrv m=25
+xload_y y 0 0 0 0 gate_y vdd_load 0 predrv m=25
+xload_yb yb 0 0 0 0 gate_yb vdd_load 0 predrv m=25
 cw_gate_y gate_y 0 100f
 cw_gate_yb gate_yb 0 100f
 vpub pub 0 {vdd}

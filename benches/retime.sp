@@ -6,13 +6,17 @@ vrt vdd_rt 0 {vdd}
 vdd vdd 0 {vdd}
 
 * quarter-rate clocks, 100 ohm and 50 ps edges
-vck0 ck_src0 0 pulse(0 {vdd} 0.2n 50p 50p 750p 1.6n)
+* The clocks and the words come from B sources because these set no breakpoints. A pulse or
+* pwl source cuts the step to a tenth at every corner, which cost nearly a fifth of the points.
+.func phase(t, td) {t - td - 1.6n*floor((t - td)/1.6n)}
+.func clock(t, td) {vdd*u(t - td)*max(0, min(1, min(phase(t, td), 850p - phase(t, td))/50p))}
+bck0 ck_src0 0 v = clock(time, 0.2n)
 rck0 ck_src0 ck_0 100
-vck1 ck_src1 0 pulse(0 {vdd} 0.6n 50p 50p 750p 1.6n)
+bck1 ck_src1 0 v = clock(time, 0.6n)
 rck1 ck_src1 ck_1 100
-vck2 ck_src2 0 pulse(0 {vdd} 1n 50p 50p 750p 1.6n)
+bck2 ck_src2 0 v = clock(time, 1n)
 rck2 ck_src2 ck_2 100
-vck3 ck_src3 0 pulse(0 {vdd} 1.4n 50p 50p 750p 1.6n)
+bck3 ck_src3 0 v = clock(time, 1.4n)
 rck3 ck_src3 ck_3 100
 
 * clock enable and divider reset
@@ -38,14 +42,26 @@ cw_ckqb_3 ckqb_3 0 5f
 cw_ckqb_a ckqb_a 0 5f
 
 * PRBS7 words, changed mid-cycle and launched by ck312 flops
-vd0 d_src0 0 pwl(0n {vdd} 3.7n {vdd} 3.75n 0 22.9n 0 22.95n {vdd} 26.1n {vdd} 26.15n 0 42.1n 0 42.15n {vdd})
-vd1 d_src1 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 19.7n {vdd} 19.75n 0 29.3n 0 29.35n {vdd} 42.1n {vdd} 42.15n 0)
-vd2 d_src2 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 22.9n {vdd} 22.95n 0 29.3n 0 29.35n {vdd} 38.9n {vdd} 38.95n 0 42.1n 0 42.15n {vdd})
-vd3 d_src3 0 pwl(0n 0 6.9n 0 6.95n {vdd} 22.9n {vdd} 22.95n 0 26.1n 0 26.15n {vdd} 29.3n {vdd} 29.35n 0 42.1n 0 42.15n {vdd})
-vd4 d_src4 0 pwl(0n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 19.7n 0 19.75n {vdd} 22.9n {vdd} 22.95n 0 29.3n 0 29.35n {vdd} 35.7n {vdd} 35.75n 0 38.9n 0 38.95n {vdd})
-vd5 d_src5 0 pwl(0n 0 3.7n 0 3.75n {vdd} 10.1n {vdd} 10.15n 0 13.3n 0 13.35n {vdd} 26.1n {vdd} 26.15n 0 29.3n 0 29.35n {vdd} 35.7n {vdd} 35.75n 0)
-vd6 d_src6 0 pwl(0n 0 3.7n 0 3.75n {vdd} 6.9n {vdd} 6.95n 0 13.3n 0 13.35n {vdd} 16.5n {vdd} 16.55n 0 19.7n 0 19.75n {vdd} 29.3n {vdd} 29.35n 0 32.5n 0 32.55n {vdd} 42.1n {vdd} 42.15n 0)
-vd7 d_src7 0 pwl(0n {vdd} 3.7n {vdd} 3.75n 0 10.1n 0 10.15n {vdd} 13.3n {vdd} 13.35n 0 16.5n 0 16.55n {vdd} 19.7n {vdd} 19.75n 0 22.9n 0 22.95n {vdd} 26.1n {vdd} 26.15n 0 29.3n 0 29.35n {vdd})
+bd0 d_src0 0 v = pwl(time, 0, {vdd}, 3.7n, {vdd}, 3.75n, 0, 22.9n, 0, 22.95n, {vdd},
++ 26.1n, {vdd}, 26.15n, 0, 42.1n, 0, 42.15n, {vdd})
+bd1 d_src1 0 v = pwl(time, 0, 0, 10.1n, 0, 10.15n, {vdd}, 13.3n, {vdd}, 13.35n, 0, 16.5n, 0,
++ 16.55n, {vdd}, 19.7n, {vdd}, 19.75n, 0, 29.3n, 0, 29.35n, {vdd}, 42.1n, {vdd}, 42.15n, 0)
+bd2 d_src2 0 v = pwl(time, 0, 0, 10.1n, 0, 10.15n, {vdd}, 13.3n, {vdd}, 13.35n, 0, 16.5n, 0,
++ 16.55n, {vdd}, 22.9n, {vdd}, 22.95n, 0, 29.3n, 0, 29.35n, {vdd}, 38.9n, {vdd}, 38.95n, 0,
++ 42.1n, 0, 42.15n, {vdd})
+bd3 d_src3 0 v = pwl(time, 0, 0, 6.9n, 0, 6.95n, {vdd}, 22.9n, {vdd}, 22.95n, 0, 26.1n, 0,
++ 26.15n, {vdd}, 29.3n, {vdd}, 29.35n, 0, 42.1n, 0, 42.15n, {vdd})
+bd4 d_src4 0 v = pwl(time, 0, 0, 10.1n, 0, 10.15n, {vdd}, 13.3n, {vdd}, 13.35n, 0, 19.7n, 0,
++ 19.75n, {vdd}, 22.9n, {vdd}, 22.95n, 0, 29.3n, 0, 29.35n, {vdd}, 35.7n, {vdd}, 35.75n, 0,
++ 38.9n, 0, 38.95n, {vdd})
+bd5 d_src5 0 v = pwl(time, 0, 0, 3.7n, 0, 3.75n, {vdd}, 10.1n, {vdd}, 10.15n, 0, 13.3n, 0,
++ 13.35n, {vdd}, 26.1n, {vdd}, 26.15n, 0, 29.3n, 0, 29.35n, {vdd}, 35.7n, {vdd}, 35.75n, 0)
+bd6 d_src6 0 v = pwl(time, 0, 0, 3.7n, 0, 3.75n, {vdd}, 6.9n, {vdd}, 6.95n, 0, 13.3n, 0,
++ 13.35n, {vdd}, 16.5n, {vdd}, 16.55n, 0, 19.7n, 0, 19.75n, {vdd}, 29.3n, {vdd}, 29.35n, 0,
++ 32.5n, 0, 32.55n, {vdd}, 42.1n, {vdd}, 42.15n, 0)
+bd7 d_src7 0 v = pwl(time, 0, {vdd}, 3.7n, {vdd}, 3.75n, 0, 10.1n, 0, 10.15n, {vdd},
++ 13.3n, {vdd}, 13.35n, 0, 16.5n, 0, 16.55n, {vdd}, 19.7n, {vdd}, 19.75n, 0, 22.9n, 0,
++ 22.95n, {vdd}, 26.1n, {vdd}, 26.15n, 0, 29.3n, 0, 29.35n, {vdd})
 rd0 d_src0 word_0 100
 rd1 d_src1 word_1 100
 rd2 d_src2 word_2 100
@@ -76,12 +92,17 @@ xrest0 qr_0 qrn_0 ck312 0 vdd vdd 0 sg13g2_dfrbp_1 m=12
 cw_ck312 ck312 0 30f
 
 xdut d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckq_0 ckq_1 ckq_2 ckq_3 ck312
-+ dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd_rt 0 retime
++ dr_0 dr_1 dr_2 dr_3 dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd_rt 0 retime
 
-* main and post mux4
+* pre, main and post mux4
 vpark park 0 0
+xpre dr_0 dr_1 dr_2 dr_3 ckq_0 ckq_1 ckq_2 ckq_3 park y_pre yb_pre vdd 0 mux4
 xmain dm_0 dm_1 dm_2 dm_3 ckq_0 ckq_1 ckq_2 ckq_3 park y_main yb_main vdd 0 mux4
 xpost dp_0 dp_1 dp_2 dp_3 ckq_0 ckq_1 ckq_2 ckq_3 park y_post yb_post vdd 0 mux4
+cw_dr_0 dr_0 0 10f
+cw_dr_1 dr_1 0 10f
+cw_dr_2 dr_2 0 10f
+cw_dr_3 dr_3 0 10f
 cw_dm_0 dm_0 0 10f
 cw_dm_1 dm_1 0 10f
 cw_dm_2 dm_2 0 10f
@@ -90,12 +111,20 @@ cw_dp_0 dp_0 0 10f
 cw_dp_1 dp_1 0 10f
 cw_dp_2 dp_2 0 10f
 cw_dp_3 dp_3 0 10f
-cw_ckq_0 ckq_0 0 20f
-cw_ckq_1 ckq_1 0 20f
-cw_ckq_2 ckq_2 0 20f
-cw_ckq_3 ckq_3 0 20f
+
+* ckmon pin and wire on each phase, as in the lane
+cmon_0 ckq_0 0 6f
+cmon_1 ckq_1 0 6f
+cmon_2 ckq_2 0 6f
+cmon_3 ckq_3 0 6f
+cw_ckq_0 ckq_0 0 40f
+cw_ckq_1 ckq_1 0 40f
+cw_ckq_2 ckq_2 0 40f
+cw_ckq_3 ckq_3 0 40f
 
 * 25 pre-driver inputs and wire on each mux output
+cload_y_pre y_pre 0 90f
+cload_yb_pre yb_pre 0 90f
 cload_y_main y_main 0 90f
 cload_yb_main yb_main 0 90f
 cload_y_post y_post 0 90f
@@ -105,8 +134,9 @@ cload_yb_post yb_post 0 90f
 set num_threads=1
 save v(vdd) i(vbuf) i(vrt) v(ck312) v(ckq_0) v(ckq_1) v(ckq_2) v(ckq_3)
 save v(d8_0) v(d8_1) v(d8_2) v(d8_3) v(d8_4) v(d8_5) v(d8_6) v(d8_7)
-save v(dm_0) v(dm_1) v(dm_2) v(dm_3) v(dp_0) v(dp_1) v(dp_2) v(dp_3)
-tran 15p 33.6n
+save v(dr_0) v(dr_1) v(dr_2) v(dr_3) v(dm_0) v(dm_1) v(dm_2) v(dm_3)
+save v(dp_0) v(dp_1) v(dp_2) v(dp_3)
+tran 20p 33.6n
 
 * Every measure starts from a value it can't return, and one that doesn't come back with a
 * value, or finds its edge outside the slot where it belongs, is counted as a bit error.
@@ -137,7 +167,8 @@ let start_min = 1
 let end_max = -1
 let bits_checked = 0
 let bit_errors = 0
-let last_dm3 = -1
+let last_dr2 = -1
+let last_dr3 = -1
 
 let m = 0
 while m lt cycles
@@ -172,12 +203,13 @@ while m lt cycles
     let kk = $k
     let knext = kk + 1 - 4*floor((kk + 1)/4)
     let klate = kk + 2 - 4*floor((kk + 2)/4)
-    let bitm = base + kk
+    let bitr = base + kk
     let ts = -1
     let te = -1
     let tlate = -1
     let dword = -1
     let dprev = -1
+    let dprev2 = -1
     if period_ok gt 0
       meas tran ts when v(ckq_$k)=$&vh rise=1 td=$&tzero > /dev/null
     end
@@ -195,14 +227,23 @@ while m lt cycles
     let inslot = inslot and (te + reach + 100p lt tend)
 
     * expected bits
+    * Window k sends bit x[n] of the main stream, and the pre and post streams carry x[n+1]
+    * and x[n-1]. The pre stream takes the d8 bit of the window, the other two the bits one
+    * and two before it, from the nibble before where the word runs out.
     if inslot
-      meas tran dword find v(d8_$&bitm) at=$&tword > /dev/null
+      meas tran dword find v(d8_$&bitr) at=$&tword > /dev/null
       if kk gt 0
-        let bitp = bitm - 1
-        meas tran dprev find v(d8_$&bitp) at=$&tword > /dev/null
+        let bitm = bitr - 1
+        meas tran dprev find v(d8_$&bitm) at=$&tword > /dev/null
+      end
+      if kk gt 1
+        let bitp = bitr - 2
+        meas tran dprev2 find v(d8_$&bitp) at=$&tword > /dev/null
       end
     end
-    if (inslot eq 0) or (dword lt -0.5) or ((kk gt 0) and (dprev lt -0.5))
+    let lost = (dword lt -0.5) or ((kk gt 0) and (dprev lt -0.5))
+    let lost = lost or ((kk gt 1) and (dprev2 lt -0.5))
+    if (inslot eq 0) or lost
       let missing = missing + 1
       let inslot = 0
     end
@@ -210,21 +251,34 @@ while m lt cycles
     if inslot
       let centre = 0.5*(ts + te)
       let tearly = tlate - 1.6n
-      let want_m = dword gt vh
+      let want_r = dword gt vh
       if kk gt 0
-        let want_p = dprev gt vh
+        let want_m = dprev gt vh
       else
-        let want_p = last_dm3
+        let want_m = last_dr3
+      end
+      if kk gt 1
+        let want_p = dprev2 gt vh
+      else
+        if kk eq 1
+          let want_p = last_dr3
+        else
+          let want_p = last_dr2
+        end
       end
 
       let side = 0
-      foreach out dm_$k dp_$k
+      foreach out dr_$k dm_$k dp_$k
         let got = -1
         meas tran got find v($out) at=$&centre > /dev/null
         let have = got gt vh
         if side eq 0
+          let want = want_r
+        end
+        if side eq 1
           let want = want_m
-        else
+        end
+        if side eq 2
           let want = want_p
         end
         let side = side + 1
@@ -320,12 +374,18 @@ while m lt cycles
           let start_min = x
         end
       end
+      if kk eq 2
+        let last_dr2 = want_r
+      end
       if kk eq 3
-        let last_dm3 = want_m
+        let last_dr3 = want_r
       end
     else
+      if kk eq 2
+        let last_dr2 = -1
+      end
       if kk eq 3
-        let last_dm3 = -1
+        let last_dr3 = -1
       end
     end
   end

@@ -74,7 +74,7 @@ module wake_cosim #(
         .cal_en(), .cal_win1(), .cal_win2(), .cal_clk(), .cal_rst(),
         .cmp_pu(1'b0), .cmp_pd(1'b0), .cmp_valid_pu(1'b1), .cmp_valid_pd(1'b1),
         .rep_pub(), .rep_pd(), .rep_halfb(), .rep_half(),
-        .pub(), .pd(), .post_sel(), .park(park), .ck_en(ck_en), .ckmon(mon)
+        .pub(), .pd(), .post_sel(), .pre_sel(), .park(park), .ck_en(ck_en), .ckmon(mon)
     );
 
     // ticks toggles on every ck312 rise that the logic takes, for the bench to count

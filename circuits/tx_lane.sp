@@ -35,16 +35,17 @@ xser ck312 rstb word_0 word_1 word_2 word_3 word_4 word_5 word_6 word_7
 + word_8 word_9 word_10 word_11 word_12 word_13 word_14 word_15
 + wclk d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 vdd_ser16to8 vss ser16to8
 
-* 8:4 retiming
+* 8:4 retiming, three nibble streams
 xretime d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckq_0 ckq_1 ckq_2 ckq_3 ck312
-+ dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd_retime vss retime
++ dr_0 dr_1 dr_2 dr_3 dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd_retime vss retime
 
-* main and post-cursor muxes
+* pre-cursor, main and post-cursor muxes
+xmux_pre dr_0 dr_1 dr_2 dr_3 ckq_0 ckq_1 ckq_2 ckq_3 park yr yrb vdd_mux4 vss mux4
 xmux_main dm_0 dm_1 dm_2 dm_3 ckq_0 ckq_1 ckq_2 ckq_3 park ym ymb vdd_mux4 vss mux4
 xmux_post dp_0 dp_1 dp_2 dp_3 ckq_0 ckq_1 ckq_2 ckq_3 park yp ypb vdd_mux4 vss mux4
 
 * pre-drivers and slices
-xdriver ym ymb yp ypb pad_p pad_n pub_0 pub_1 pub_2 pub_3 pub_4
+xdriver ym ymb yp ypb yr yrb pad_p pad_n pub_0 pub_1 pub_2 pub_3 pub_4
 + pd_0 pd_1 pd_2 pd_3 pd_4 vdd_driver vss tx_driver
 
 * pads
@@ -57,11 +58,11 @@ cw_ck90 ck90 vss 10f
 cw_ck180 ck180 vss 10f
 cw_ck270 ck270 vss 10f
 
-* Each phase runs past the retimer, both muxes and its ckmon.
-cw_ckq_0 ckq_0 vss 30f
-cw_ckq_1 ckq_1 vss 30f
-cw_ckq_2 ckq_2 vss 30f
-cw_ckq_3 ckq_3 vss 30f
+* Each phase runs past the retimer, the three muxes and its ckmon.
+cw_ckq_0 ckq_0 vss 40f
+cw_ckq_1 ckq_1 vss 40f
+cw_ckq_2 ckq_2 vss 40f
+cw_ckq_3 ckq_3 vss 40f
 cw_ckdiv_in ckdiv_in vss 5f
 
 * mon back to the logic, and the dummies' unused outputs
@@ -84,6 +85,10 @@ cw_d8_6 d8_6 vss 8f
 cw_d8_7 d8_7 vss 8f
 
 * retimer to muxes
+cw_dr_0 dr_0 vss 5f
+cw_dr_1 dr_1 vss 5f
+cw_dr_2 dr_2 vss 5f
+cw_dr_3 dr_3 vss 5f
 cw_dm_0 dm_0 vss 5f
 cw_dm_1 dm_1 vss 5f
 cw_dm_2 dm_2 vss 5f
@@ -98,5 +103,7 @@ cw_ym ym vss 15f
 cw_ymb ymb vss 15f
 cw_yp yp vss 15f
 cw_ypb ypb vss 15f
+cw_yr yr vss 15f
+cw_yrb yrb vss 15f
 
 .ends tx_lane

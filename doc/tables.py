@@ -19,6 +19,9 @@ CONFIGS = {
 PENDING = ROOT / "signoff" / "pending"
 CORNERS = ("tt", "ss", "ff")
 
+# (h_pre, h_post) settings with both taps on, as the deemph bench prints them
+MIXED_PAIRS = ((2, 8), (8, 12), (5, 15))
+
 BEGIN = re.compile(r"^<!-- table (\w+) -->$")
 END = "<!-- end table -->"
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -61,6 +64,9 @@ LABELS = {
     "deemph_range": "largest de-emphasis setting (dB)",
     "deemph_step": "largest de-emphasis step (dB)",
     "deemph_zero": "de-emphasis at h = 0 (dB)",
+    "preshoot_range": "largest pre-shoot setting, h_pre = 8 (dB)",
+    "preshoot_step": "largest pre-shoot step (dB)",
+    "preshoot_zero": "pre-shoot at h_pre = 0 (dB)",
     "wake": "wake from idle to within 5 % (ns)",
     "reset_cal": "reset to calibrated codes (µs)",
     "energy": "energy per bit at 3.5 dB, clock buffers included (pJ/bit)",
@@ -85,7 +91,8 @@ FAULT_SLIPS = {
     "replica_copy_1to4": "cal_integ's pull-down copy drawn 1:4 instead of 1:5",
     "search_wrong_sense": "the calibration search reads the comparator the wrong way round",
     "ckdiv_driver_width": "ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm",
-    "nor_via": "the via from the mux4's NOR output to its lower row left out of the layout",
+    "precursor_uninverted": "the P side's pre-cursor pre-drivers wired to the pre mux's true output",
+    "nor_via": "the via up from the mux4's NOR output to its split-stage row left out of the layout",
 }
 
 # energy groups printed by the lane as energy_<group>_pj_bit
@@ -482,6 +489,46 @@ def deemph_table(run):
         ["h", *(str(h) for h in range(16))], lines)
 
 
+def preshoot_table(run):
+    figures = run.figures("deemph")
+    lines = []
+    for corner in CORNERS:
+        if corner not in figures:
+            lines.append([f"{corner} (dB)"] + ["not run"] * 9)
+            continue
+        cells = []
+        for h_pre in range(9):
+            value = figures[corner].get(f"preshoot_pre{h_pre:02d}_db")
+            if value is None:
+                raise TableError(f"the deemph bench printed no setting h_pre = {h_pre} at {corner}")
+            cells.append(fixed(value, 2))
+        lines.append([f"{corner} (dB)", *cells])
+    return [f"From the {run.name} (schematic), at h_post = 0."] + [""] + markdown(
+        ["h_pre", *(str(h) for h in range(9))], lines)
+
+
+def ffe_pairs_table(run):
+    figures = run.figures("deemph")
+    lines = []
+    for h_pre, h_post in MIXED_PAIRS:
+        cells = [f"{h_pre}, {h_post}"]
+        for corner in CORNERS:
+            if corner not in figures:
+                cells += ["not run", "not run"]
+                continue
+            for name in ("deemph", "preshoot"):
+                value = figures[corner].get(f"{name}_pre{h_pre:02d}_h{h_post:02d}_db")
+                if value is None:
+                    raise TableError(f"the deemph bench printed no {name} for h_pre = {h_pre}, "
+                                     f"h_post = {h_post} at {corner}")
+                cells.append(fixed(value, 2))
+        lines.append(cells)
+    header = ["h_pre, h_post"]
+    for corner in CORNERS:
+        header += [f"de-emphasis at {corner} (dB)", f"pre-shoot at {corner} (dB)"]
+    return [f"From the {run.name} (schematic)."] + [""] + markdown(header, lines)
+
+
 def faults_table(run):
     lines = []
     for key in ("inseries", "mux4"):
@@ -511,6 +558,8 @@ TABLES = {
     "model": model_table,
     "wake": wake_table,
     "deemph": deemph_table,
+    "preshoot": preshoot_table,
+    "ffe_pairs": ffe_pairs_table,
     "faults": faults_table,
     "pending": pending_table,
 }

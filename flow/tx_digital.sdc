@@ -28,7 +28,7 @@ set_output_delay {*}$outside -min 0.0 [get_ports {reg_rdata[*]}]
 
 # codes, phases and enables to the analog blocks
 set analog_outputs [get_ports {cal_en cal_win1 cal_win2 cal_rst rep_pub[*] rep_pd[*] rep_halfb
-    rep_half pub[*] pd[*] post_sel[*] park ck_en}]
+    rep_half pub[*] pd[*] post_sel[*] pre_sel[*] park ck_en}]
 set_output_delay {*}$outside -max 1.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
 

@@ -81,7 +81,7 @@ def code_lines(code_pu, code_pd):
 
 
 def driver_lines(names):
-    return ["xdriver ym ymb yp ypb pad_p pad_n",
+    return ["xdriver ym ymb yp ypb yr yrb pad_p pad_n",
             f"+ {' '.join(names)} vdd 0 tx_driver",
             "xpad_p pad_p vdd 0 pad",
             "xpad_n pad_n vdd 0 pad"]
@@ -94,8 +94,8 @@ def dc_deck(header, cells, driver, code_pu, code_pd, vdd):
              f".include {header}", f".include {cells}", f".include {driver}", "",
              "vdriver vdd 0 {vdd}", ""]
 
-    lines.append("* mux outputs, steady: main and post bit equal")
-    for net in ("ym", "ymb", "yp", "ypb"):
+    lines.append("* mux outputs, steady: pre, main and post bit equal")
+    for net in ("ym", "ymb", "yp", "ypb", "yr", "yrb"):
         lines += driven(net, 0)
     lines.append("")
     lines.append("* codes from the logic")
@@ -112,6 +112,7 @@ def dc_deck(header, cells, driver, code_pu, code_pd, vdd):
         lines += ["", f"* output {state}",
                   f"alter vym dc = {vdd * level:g}", f"alter vymb dc = {vdd * (1 - level):g}",
                   f"alter vyp dc = {vdd * level:g}", f"alter vypb dc = {vdd * (1 - level):g}",
+                  f"alter vyr dc = {vdd * level:g}", f"alter vyrb dc = {vdd * (1 - level):g}",
                   f"dc vpin {sweep}",
                   f"wrdata vi_{state}.data i(vpin)",
                   f"alter vpin dc = {vdd / 2:g}",
@@ -154,16 +155,24 @@ def wave_deck(header, cells, driver, code_pu, code_pd, fixture):
              f".include {header}", f".include {cells}", f".include {driver}", "",
              "vdriver vdd 0 {vdd}", f"vfixture fixture 0 {rail}", ""]
 
-    # The main mux output carries the edge, and the post mux the same bit one UI later, as in
-    # the lane. At h = 0 every slice is on the main cursor.
+    # The main mux output carries the edge, the post mux the same bit one UI later and the pre
+    # mux one UI earlier, as in the lane. At h = 0 every slice is on the main cursor. The pre
+    # mux's first edge falls before the deck starts, so its output starts at the new level.
     lines.append("* mux outputs, 50 ps edges through the source resistance")
     main = [(RISE_AT, 1), (FALL_AT, 0)]
     post = [(time + stimulus.UI, level) for time, level in main]
+    pre = [(time - stimulus.UI, level) for time, level in main]
     for net, edges, inverted in (("ym", main, False), ("ymb", main, True),
-                                 ("yp", post, False), ("ypb", post, True)):
+                                 ("yp", post, False), ("ypb", post, True),
+                                 ("yr", pre, False), ("yrb", pre, True)):
+        start = 0
+        while edges and edges[0][0] - stimulus.EDGE / 2 <= 0:
+            start = edges[0][1]
+            edges = edges[1:]
         if inverted:
+            start = 1 - start
             edges = [(time, 1 - level) for time, level in edges]
-        lines += stimulus.source(net, net, edge_points(1 if inverted else 0, edges))
+        lines += stimulus.source(net, net, edge_points(start, edges))
     lines.append("")
     lines.append("* codes from the logic")
     lines += codes

@@ -1,47 +1,67 @@
-# mux4 layout: the y and yb halves mirrored about the data inverters
+# mux4 layout: one window and merge chain for both outputs, parted into y and yb at the ends
 
 # Every device is a kit generator cell. The NMOS hang from a line above the vss rail and the
 # PMOS stand on one below the vdd rail. Between the vss rail and the NMOS a channel of Metal2
 # rows holds the clocks, data and park; between the NMOS and the PMOS a short one holds the
-# window, merge and NOR nets, whose capacitance sets the delay. The window gates, data
-# inverters and park pull-downs take their inputs from the bottom channel and pass them on
-# poly across the centre one to their PMOS. A gate reaches its row on a Metal1 stub, a source
-# or drain on a Metal3 stub over a stacked via. The NOR stack nodes, the outputs and the park
-# switch's supply run on Metal2 inside the PMOS row.
+# window, merge, NOR and split nets, whose capacitance sets the delay. The window gates and the
+# park inverters take their inputs from the bottom channel and pass them on poly across the
+# centre one to their PMOS. A gate reaches its row on a Metal1 stub, a source or drain on a
+# Metal3 stub over a stacked via. The NOR stack nodes and the outputs run on Metal2 inside the
+# PMOS row.
+#
+# The NOR sits on the axis. Each side has a group of two windows around their pair gate, the
+# right group the mirror image of the left, and at its end the split stage and output inverter
+# of y (left) or yb (right).
 
 set pitch 0.51
 set rail 0.5
 set ynmos 10.8
 set ypmos 13.5
 set yvdd 16.8
-set start 7
-set halfwidth [expr {($start + 68) * $pitch + 0.5}]
 set y0 [dict create B 1.0 C 11.25 L [expr {$ypmos + 0.22}] S [expr {$ypmos + 0.95}]]
 set rowpitch 0.48
 set yjog 12.25
 
+# device sizes, as in circuits/mux4.sp
+set w_win_n 2
+set w_win_p 0.4
+set w_pair_n 3.2
+set w_pair_p 1
+set n_pair_p 6
+set w_nor_n 3.6
+set w_nor_p 1.33
+set n_nor_p 6
+set w_tg_n 0.33
+set w_tg_p 0.59
+set n_tg 6
+set w_nand_n 0.92
+set n_nand_n 8
+set w_nand_p 0.47
+set n_nand_p 8
+set w_out_n 1.75
+set w_out_p 0.74
+set n_out_n 4
+set n_out_p 12
+
 # Rows
 # A row holds more than one net where their spans do not meet. The clock rows have empty rows
-# between them, so the four phases see the same load. Each merge row runs between the two
-# window rows it reads, and leaves it past the other window on a row one further out (~), so
-# that it runs beside neither window's row there; it is back on its own row at the NOR (+).
-# The NOR output leaves the same way (~) across the second group to the output inverter.
-# L is a row at the PMOS inner contacts, S one across their diffusions.
+# between them and run the whole width, so the four phases see the same load. Each pair row
+# runs between the two window rows it reads and leaves past the inner window on a row one
+# further out (~), so that it runs beside neither window's row there. At the NOR (+) the two
+# pair rows lie either side of the NOR output, with empty rows outside them. The NOR output
+# reaches the split stages at the two ends on the top row (~ and +), beside no other net.
+# L is a row at the PMOS inner contacts.
 set rows [dict create]
-foreach k {0 1 2 3} {
-    dict set rows B,ckq_$k [expr {2 * $k}]
-    dict set rows B,d_$k [expr {8 + $k}]
-    dict set rows B,db_$k [expr {8 + $k}]
+foreach k {0 1 2 3} {dict set rows B,ckq_$k [expr {2 * $k}]}
+foreach {net row} {d_0 8 d_1 8 d_2 10 d_3 10 park 12} {dict set rows B,$net $row}
+foreach {net row} {win_0 0 win_1 0 pair_0 1 pair_1 1 win_2 2 win_3 2 pair_0~ 0 pair_1~ 0 \
+        nor~ 4 nor+ 4 pair_0+ 1 nor 2 pair_1+ 3 park_t 0 park_u 0 t 2 u 2} {
+    dict set rows C,$net $row
 }
-dict set rows B,park 12
-foreach o {y yb} {
-    foreach {net row} [list win_${o}_0 0 pair_${o}_0 1 win_${o}_1 2 win_${o}_3 2 pair_${o}_1 3 \
-            win_${o}_2 4 nor_$o 2 pair_${o}_0+ 1 pair_${o}_1+ 3 pair_${o}_0~ 0 pair_${o}_1~ 4 \
-            nor_${o}~ 0] {
-        dict set rows C,$net $row
-    }
-    foreach net [list $o nor_${o}_s1 nor_${o}_s2] {dict set rows L,$net 0}
-    dict set rows S,supply_$o 0
+foreach net {y yb} {dict set rows L,$net 0}
+for {set i 0} {$i < $n_nor_p / 2} {incr i} {
+    dict set rows L,nor_s1_$i 0
+    dict set rows L,nor_s2_$i 0
 }
 
 set stubs {}
@@ -258,114 +278,95 @@ proc bridge {s un ups yj} {
     }
 }
 
-# Window gate k, its NMOS output facing outward ("right") or inward, PMOS from step g
-# The opening clock sits next to the output on the NMOS stack. The PMOS take their gates in the
-# NMOS order, so the poly runs do not cross.
-proc window {s g k o d facing} {
-    global yjog
+# Window gate k: a NAND3 of its opening clock, its closing clock and its data
+# The NMOS are two stacks in one diffusion around the shared output, the opening clock next to
+# it. The PMOS row holds the closing devices in eight fingers, split so that each draws its own
+# length error, and two holding fingers each for the opening clock and the data. The PMOS take
+# their gates on poly in the NMOS order, so the runs do not cross, and the window is its own
+# mirror image.
+proc window {s q k} {
+    global yjog w_win_n w_win_p
     set open ckq_$k
     set close ckq_[expr {($k + 3) % 4}]
-    set data ${d}_$k
-    set win win_${o}_$k
-    mos p 1.4 1 0 none $s $g [list vdd $win] [list -]
-    mos p 0.8 2 0 none $s [expr {$g + 2}] [list vdd $win vdd] [list - -]
-    mos p 1.4 1 0 none $s [expr {$g + 5}] [list $win vdd] [list -]
-    set close2 [list [expr {$g + 2.5}] [expr {$g + 3.5}]]
-    if {$facing eq "right"} {
-        mos n 2 3 0 out $s [expr {$g + 1}] [list vss . . $win] [list $data $close $open]
-        bridge $s [expr {$g + 1.5}] [expr {$g + 0.5}] $yjog
-        bridge $s [expr {$g + 2.5}] $close2 $yjog
-        bridge $s [expr {$g + 3.5}] [expr {$g + 5.5}] $yjog
-    } else {
-        mos n 2 3 0 out $s [expr {$g + 2}] [list $win . . vss] [list $open $close $data]
-        bridge $s [expr {$g + 2.5}] [expr {$g + 0.5}] $yjog
-        bridge $s [expr {$g + 3.5}] [lreverse $close2] $yjog
-        bridge $s [expr {$g + 4.5}] [expr {$g + 5.5}] $yjog
+    set data d_$k
+    set win win_$k
+    set gates [list $data $close $close $close $close $open $open $close $close $close $close $data]
+    set strips [list vdd]
+    foreach g $gates {lappend strips [expr {[llength $strips] % 2 ? $win : "vdd"}]}
+    mos p $w_win_p 12 0 none $s $q $strips $gates
+    mos n $w_win_n 6 0 out $s [expr {$q + 3}] [list vss . . $win . . vss] \
+        [list $data $close $open $open $close $data]
+    foreach {un ups} {3.5 {0.5} 4.5 {4.5 1.5 2.5 3.5} 5.5 {5.5} 6.5 {6.5} 7.5 {7.5 8.5 9.5 10.5} \
+            8.5 {11.5}} {
+        set steps {}
+        foreach u $ups {lappend steps [expr {$q + $u}]}
+        bridge $s [expr {$q + $un}] $steps $yjog
     }
 }
 
-# Two windows around their pair gate, the window nearer the NOR on the pair's exit side
-# The second group is the mirror image of the first about the NOR, so each pair's inputs and
-# output see the same wiring. Each NMOS stack of two is drawn twice with its inputs swapped in
-# one diffusion.
-proc group {s g j o d} {
-    set x [expr {$j ? 3 : 0}]
-    set y [expr {$j ? 2 : 1}]
-    set wx win_${o}_$x
-    set wy win_${o}_$y
-    set pair pair_${o}_$j
-    set exit [list $pair ${pair}~]
-    window $s $g $x $o $d right
-    mos n 1.6 4 0 in $s [expr {$g + 8}] [list $pair . vss . $pair] [list $wy $wx $wy $wx]
-    mos p 1 6 0 in $s [expr {$g + 7}] \
-        [list [expr {$j ? $exit : $pair}] supply_$o $pair supply_$o $pair supply_$o \
-            [expr {$j ? $pair : $exit}]] \
-        [list $wx $wy $wx $wy $wx $wy]
-    window $s [expr {$g + 14}] $y $o $d left
-}
-
-# One half: two groups with the NOR and the park switch between them, the output inverter
-# beyond them
-proc half {s} {
-    global start yjog
-    set o [expr {$s < 0 ? "y" : "yb"}]
-    set d [expr {$s < 0 ? "d" : "db"}]
-    set p0 pair_${o}_0+
-    set p1 pair_${o}_1+
-    set n [expr {$start + 22}]
-
-    group $s $start 0 $o $d
-
-    # park switch in two fingers at the ends of the NOR, each over a pair's park pull-down
-    mos p 3 1 0 none $s $n [list supply_$o vdd] [list -]
-    mos n 0.3 1 0 out $s $n [list [list $p0 pair_${o}_0~] vss] [list park]
-    bridge $s [expr {$n + 0.5}] [expr {$n + 0.5}] $yjog
-    mos p 3 1 0 none $s [expr {$n + 12}] [list vdd supply_$o] [list -]
-    mos n 0.3 1 0 out $s [expr {$n + 12}] [list vss [list $p1 pair_${o}_1~]] [list park]
-    bridge $s [expr {$n + 12.5}] [expr {$n + 12.5}] $yjog
-
-    # pair NOR, mirror symmetric but for its NMOS
-    mos p 1.5 4 0 in $s [expr {$n + 2}] [list nor_$o nor_${o}_s1 vdd nor_${o}_s1 nor_$o] \
-        [list $p0 $p1 $p1 $p0]
-    mos n 3.6 2 0 in $s [expr {$n + 4}] [list vss nor_$o vss] [list $p1 $p0]
-    mos p 1.5 4 0 in $s [expr {$n + 7}] \
-        [list nor_$o nor_${o}_s2 vdd nor_${o}_s2 [list nor_$o nor_${o}~]] [list $p1 $p0 $p0 $p1]
-
-    group $s [expr {$n + 15}] 1 $o $d
-
-    # output inverter
-    mos p 1.16 8 1 in $s [expr {$n + 37}] [list $o vdd $o vdd $o vdd $o vdd $o] \
-        [list - - - nor_${o}~ nor_${o}~ - - -]
-    mos n 3.5 2 1 in $s [expr {$n + 40}] [list vss $o vss] [list nor_${o}~ nor_${o}~]
-    balance $s [expr {$n + 15}] [expr {$n + 41}]
-}
-
-# Balancing load on the NOR output: a Metal3 line over the PMOS row between two vdd lines
-# The window and merge wiring slows the opening path (a window falling through its stack of
-# three) more than the closing one, by 11 ps at ss with the extracted wiring; loading the NOR,
-# whose rise is the slow step of the closing path, balances them at every corner.
-proc balance {s u0 u1} {
-    global pitch ypmos
-    set o [expr {$s < 0 ? "y" : "yb"}]
-    set y [expr {$ypmos + 1.8}]
-    set x0 [expr {$s * $u0 * $pitch}]
-    set x1 [expr {$s * $u1 * $pitch}]
-    set xj [expr {$s * ($u1 + 1) * $pitch}]
-    foreach dy {-0.5 0.5} {
-        rect m3 $x0 [expr {$y + $dy - 0.145}] $x1 [expr {$y + $dy + 0.145}]
-        foreach u [list [expr {$u1 - 3}] [expr {$u1 - 1}]] {
-            set x [expr {$s * $u * $pitch}]
-            railvia $x [expr {$y + $dy}]
-        }
+# Pair merge j: a NAND2 of windows a and b, its PMOS fingers taking the two in turn
+# Both NMOS stacks share one diffusion with their inputs swapped, so each window sees both stack
+# positions. The pair output leaves towards the NOR from the finger nearest the axis.
+proc pair {s p j a b} {
+    global w_pair_n w_pair_p n_pair_p
+    set q pair_$j
+    set wa win_$a
+    set wb win_$b
+    set strips [list [list $q ${q}~]]
+    set gates {}
+    for {set i 0} {$i < $n_pair_p} {incr i} {
+        lappend strips vdd $q
+        lappend gates $wa $wb
     }
-    rect m3 $x0 [expr {$y - 0.145}] [expr {$xj + 0.145}] [expr {$y + 0.145}]
-    set yr [rowy C nor_${o}~]
-    rect m3 [expr {$xj - 0.145}] [expr {$yr - 0.1}] [expr {$xj + 0.145}] [expr {$y + 0.145}]
-    rect via2 [expr {$xj - 0.1}] [expr {$yr - 0.1}] [expr {$xj + 0.1}] [expr {$yr + 0.1}]
-    stub m3 $xj [expr {$yr - 0.1}] [expr {$y + 0.145}] nor_$o
-    pin C nor_${o}~ $xj
+    mos p $w_pair_p [expr {2 * $n_pair_p}] 0 in $s $p $strips $gates
+    set n0 [expr {$p + $n_pair_p - 2}]
+    if {$n_pair_p % 2} {set first $wb; set second $wa} else {set first $wa; set second $wb}
+    mos n $w_pair_n 4 0 in $s $n0 [list $q . vss . $q] [list $first $second $first $second]
 }
 
+# Two windows around their pair gate
+# The pair's first gate, next to its exit, reads the inner window, so the outer window's row
+# stops short of the exit row.
+proc group {s g j inner outer} {
+    global n_pair_p
+    window $s $g $inner
+    set p [expr {$g + 13}]
+    pair $s $p $j $inner $outer
+    window $s [expr {$p + 2 * $n_pair_p + 1}] $outer
+}
+
+# Output inverter, from t or u
+proc output {s g o in} {
+    global w_out_n w_out_p n_out_n n_out_p
+    set strips [list $o]
+    for {set i 0} {$i < $n_out_p} {incr i} {lappend strips [expr {$i % 2 ? $o : "vdd"}]}
+    set gates [lrepeat $n_out_p -]
+    set mid [expr {$n_out_p / 2}]
+    lset gates [expr {$mid - 1}] $in
+    lset gates $mid $in
+    mos p $w_out_p $n_out_p 1 in $s $g $strips $gates
+    set strips [list vss]
+    for {set i 0} {$i < $n_out_n} {incr i} {lappend strips [expr {$i % 2 ? "vss" : $o}]}
+    mos n $w_out_n $n_out_n 1 in $s [expr {$g + $mid - $n_out_n / 2}] $strips [lrepeat $n_out_n $in]
+    return [expr {$g + $n_out_p + 1}]
+}
+
+# A jog between two rows of one net on a Metal3 stub
+proc jog {s u ch nets} {
+    global pitch
+    set x [expr {$s * $u * $pitch}]
+    set ys {}
+    foreach net $nets {
+        set y [rowy $ch $net]
+        lappend ys $y
+        rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        pin $ch $net $x
+    }
+    set ya [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]
+    set yb [expr {[tcl::mathfunc::max {*}$ys] + 0.1}]
+    rect m3 [expr {$x - 0.145}] $ya [expr {$x + 0.145}] $yb
+    stub m3 $x $ya $yb [lindex [split [lindex $nets 0] "+~"] 0]
+}
 # rows, after checking that no two nets meet
 proc channel {} {
     global pins stubs
@@ -398,22 +399,91 @@ proc channel {} {
     return $spans
 }
 
+# NOR half at the centre, reading its own pair on the NMOS and both pairs on the PMOS stacks
+# Each NMOS stands under a PMOS gate of its own input, so their gate stubs meet. The left
+# stacks have pair_0 next to the output and the right ones pair_1, so the halves mirror.
+proc nor_half {s own other node} {
+    global n_nor_p w_nor_n w_nor_p
+    mos n $w_nor_n 1 0 in $s 1 [list vss nor] [list $own]
+    mos n $w_nor_n 1 0 in $s 4 [list nor vss] [list $own]
+    set strips [list nor]
+    set gates {}
+    for {set i 0} {$i < $n_nor_p / 2} {incr i} {
+        lappend strips ${node}_$i vdd ${node}_$i nor
+        lappend gates $own $other $other $own
+    }
+    mos p $w_nor_p [expr {2 * $n_nor_p}] 0 in $s 1 $strips $gates
+    return [expr {2 + 2 * $n_nor_p}]
+}
+
+# Park inverter at step b, its PMOS gates and those listed after it joined on poly
+proc park_inverter {s b out ups} {
+    global yjog
+    mos n 0.5 1 0 out $s $b [list vss $out] [list park]
+    mos p 1 1 0 none $s $b [list vdd $out] [list -]
+    bridge $s [expr {$b + 0.5}] [linsert $ups 0 [expr {$b + 0.5}]] $yjog
+}
+
+# Left end: the pass gate from the NOR to t, its park inverter and pull-up, the y output
+# The pass gate stands in for an inverter so that y, like yb, is two stages from the NOR. Park
+# turns it off and pulls t high.
+proc end_left {e} {
+    global n_tg w_tg_n w_tg_p
+    set s -1
+    set strips [list t]
+    set ups {}
+    for {set i 0} {$i < $n_tg} {incr i} {
+        lappend strips [expr {$i % 2 ? "t" : "nor~"}]
+        lappend ups [expr {$e + $i + 0.5}]
+    }
+    mos n $w_tg_n $n_tg 0 in $s $e $strips [lrepeat $n_tg park_t]
+    mos p $w_tg_p $n_tg 0 none $s $e $strips [lrepeat $n_tg -]
+    set b [expr {$e + $n_tg + 1}]
+    park_inverter $s $b park_t $ups
+    mos p 1 1 0 in $s [expr {$b + 2}] [list vdd t] [list park_t]
+    return [output $s [expr {$b + 4}] y t]
+}
+
+# Right end: the NAND from the NOR and park to u, its park inverter, the yb output
+proc end_right {e} {
+    global n_nand_n w_nand_n n_nand_p w_nand_p
+    set s 1
+    for {set i 0} {$i < $n_nand_n / 2} {incr i} {
+        mos n $w_nand_n 4 0 in $s [expr {$e + 5 * $i}] [list u . vss . u] \
+            [list nor+ park_u park_u nor+]
+    }
+    set strips [list u]
+    for {set i 0} {$i < $n_nand_p} {incr i} {lappend strips [expr {$i % 2 ? "u" : "vdd"}]}
+    mos p $w_nand_p $n_nand_p 0 in $s $e $strips [lrepeat $n_nand_p nor+]
+    set b [expr {$e + max(5 * ($n_nand_n / 2), $n_nand_p + 1)}]
+    park_inverter $s $b park_u {}
+    mos p 1 1 0 in $s [expr {$b + 2}] [list vdd u] [list park_u]
+    return [output $s [expr {$b + 4}] yb u]
+}
+
 cellname create mux4
 load mux4
 box values 0 0 0 0
 
-# data inverters for the yb side
-foreach k {0 1 2 3} {
-    set c [expr {-6 + 3 * $k}]
-    mos n 0.5 1 0 out 1 $c [list vss db_$k] [list d_$k] {1 1}
-    mos p 1 1 0 none 1 $c [list vdd db_$k] [list -] {1 1}
-    bridge 1 [expr {$c + 0.5}] [expr {$c + 0.5}] $yjog
+set left [nor_half -1 pair_0+ pair_1+ nor_s1]
+set right [nor_half 1 pair_1+ pair_0+ nor_s2]
+set g0 [expr {max($left, $right) + 2}]
+foreach s {-1 1} j {0 1} tail {~ +} {
+    jog $s [expr {$g0 - 1.5}] C [list nor nor$tail]
+    jog $s [expr {$g0 - 0.5}] C [list pair_${j}~ pair_${j}+]
 }
-half -1
-half 1
+group -1 $g0 0 2 0
+group 1 $g0 1 3 1
+set wend [expr {$g0 + 26 + 2 * $n_pair_p}]
+set lend [end_left [expr {$wend + 2}]]
+set rend [end_right [expr {$wend + 2}]]
+foreach k {0 1 2 3} {
+    foreach s {-1 1} {pin B ckq_$k [expr {$s * $wend * $pitch}]}
+}
 set spans [channel]
 
 # rails with substrate and well taps
+set halfwidth [expr {max($lend, $rend) * $pitch + 0.5}]
 set xl [expr {-$halfwidth}]
 set xr $halfwidth
 rect m1 $xl 0 $xr $rail
@@ -424,29 +494,26 @@ rect m1 $xl $yvdd $xr [expr {$yvdd + $rail}]
 rect ntap [expr {$xl + 0.3}] [expr {$yvdd + 0.1}] [expr {$xr - 0.3}] [expr {$yvdd + 0.4}]
 rect ntapc [expr {$xl + 0.4}] [expr {$yvdd + 0.17}] [expr {$xr - 0.4}] [expr {$yvdd + 0.33}]
 
-# ports, in the schematic's order, on the bottom rows by the axis and the outputs at the ends
+# ports, in the schematic's order, at the left end of their rows
 proc port_label {name layer x0 y0 x1 y1 index} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
-}
-proc row_label {ch net u index} {
-    global pitch
-    set x [expr {$u * $pitch}]
-    set y [rowy $ch $net]
-    port_label $net m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] \
-        $index
 }
 proc span_of {net} {
     global spans
     foreach sp $spans {if {[lindex $sp 1] eq $net} {return $sp}}
     error "no row for $net"
 }
-foreach k {0 1 2 3} {row_label B d_$k -6.5 [expr {$k + 1}]}
-foreach k {0 1 2 3} {row_label B ckq_$k 0 [expr {$k + 5}]}
-row_label B park 0 9
-lassign [span_of y] ch net y x0 x1
-port_label y m2 $x0 [expr {$y - 0.1}] [expr {$x0 + 0.2}] [expr {$y + 0.1}] 10
+proc span_label {net index} {
+    lassign [span_of $net] ch net y x0 x1
+    port_label $net m2 $x0 [expr {$y - 0.1}] [expr {$x0 + 0.2}] [expr {$y + 0.1}] $index
+}
+set index 1
+foreach net {d_0 d_1 d_2 d_3 ckq_0 ckq_1 ckq_2 ckq_3 park y} {
+    span_label $net $index
+    incr index
+}
 lassign [span_of yb] ch net y x0 x1
 port_label yb m2 [expr {$x1 - 0.2}] [expr {$y - 0.1}] $x1 [expr {$y + 0.1}] 11
 port_label vdd m1 -0.1 [expr {$yvdd + 0.1}] 0.1 [expr {$yvdd + 0.4}] 12

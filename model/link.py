@@ -138,6 +138,12 @@ def includes(title, header, netlist, extra=()):
 
 # decks
 
+# The driver's operating point goes straight to source stepping. Since the pre-drivers have
+# three inputs, both kinds of gmin stepping fail on it first, which took the admittance deck
+# from 2 s to 9 s of CPU at tt.
+SOURCE_STEPPING = ["option noopiter", "option gminsteps=0"]
+
+
 def conductance_deck(header, netlist):
     """Slice and half-slice against code, pad at 0.6 V, pull-up then pull-down."""
     lines = includes("link model: slice and half-slice conductance against code, pad at 0.6 V",
@@ -205,7 +211,7 @@ def admittance_deck(header, netlist, driver):
     lines = includes("link model: driver and pad admittance, h = 8, code 16, pads at 0.6 V",
                      header, netlist, [driver])
     lines += [
-        f"xdriver ym ymb yp ypb pad_p pad_n {banks()} vdd vss tx_driver",
+        f"xdriver ym ymb yp ypb yr yrb pad_p pad_n {banks()} vdd vss tx_driver",
         "xpad pad_cell vdd vss pad",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -213,8 +219,10 @@ def admittance_deck(header, netlist, driver):
         "* mux outputs held so that every P slice pulls up and every N slice pulls down",
         *static("ym", "ym", "{vdd}"),
         *static("ypb", "ypb", "{vdd}"),
+        *static("yrb", "yrb", "{vdd}"),
         *static("ymb", "ymb", "0"),
         *static("yp", "yp", "0"),
+        *static("yr", "yr", "0"),
         *code_sources(NOMINAL_CODE, NOMINAL_CODE),
         "",
         f"vpadp pad_p 0 dc {PAD_VOLTS} ac 1",
@@ -226,6 +234,7 @@ def admittance_deck(header, netlist, driver):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",
+        *SOURCE_STEPPING,
         f"ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}",
         "wrdata admittance_pu.data i(vpadp) i(vpadcell)",
         "alter vpadp acmag = 0",
@@ -246,7 +255,7 @@ def launch_deck(header, netlist, driver):
     main = stimulus.pwl_points([(RISE_AT, True), (FALL_AT, False)], False)
     main_bar = stimulus.pwl_points([(RISE_AT, False), (FALL_AT, True)], True)
     lines += [
-        f"xdriver ym ymb yp ypb pad_p pad_n {banks()} vdd vss tx_driver",
+        f"xdriver ym ymb yp ypb yr yrb pad_p pad_n {banks()} vdd vss tx_driver",
         "xpad_p pad_p vdd vss pad",
         "xpad_n pad_n vdd vss pad",
         f"rload_p pad_p load_cm {LOAD_OHMS:g}",
@@ -255,17 +264,20 @@ def launch_deck(header, netlist, driver):
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "",
-        "* main mux outputs switch once each way, post mux outputs held",
+        "* main mux outputs switch once each way, post and pre mux outputs held",
         *stimulus.source("ym", "ym", main),
         *stimulus.source("ymb", "ymb", main_bar),
         *static("ypb", "ypb", "{vdd}"),
         *static("yp", "yp", "0"),
+        *static("yrb", "yrb", "{vdd}"),
+        *static("yr", "yr", "0"),
         *code_sources(NOMINAL_CODE, NOMINAL_CODE),
         "",
         ".control",
         "set num_threads=1",
         "* KLU factors this deck seven times faster than Sparse, with the same edges",
         "option klu",
+        *SOURCE_STEPPING,
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=8",

@@ -44,7 +44,7 @@ module model_top #(
         .cmp_pu(cmp_pu), .cmp_pd(cmp_pd), .cmp_valid_pu(cmp_valid_pu),
         .cmp_valid_pd(cmp_valid_pd),
         .rep_pub(rep_pub), .rep_pd(rep_pd), .rep_halfb(rep_halfb), .rep_half(rep_half),
-        .pub(pub), .pd(pd), .post_sel(post_sel), .park(park), .ck_en(ck_en), .ckmon(ckmon)
+        .pub(pub), .pd(pd), .post_sel(post_sel), .pre_sel(), .park(park), .ck_en(ck_en), .ckmon(ckmon)
     );
 
     cal_model cal (

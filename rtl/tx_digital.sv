@@ -50,6 +50,7 @@ module tx_digital #(
     output logic [4:0]  pub,
     output logic [4:0]  pd,
     output logic [7:0]  post_sel,
+    output logic [4:0]  pre_sel,
     output logic        park,
     output logic        ck_en,
     input  logic        ckmon
@@ -170,7 +171,7 @@ module tx_digital #(
         .timeout(timeout), .codes_stale(codes_stale),
         .prbs_locked(prbs_locked), .prbs_errors(prbs_errors),
         .start(start), .idle(idle), .prbs(prbs), .prbs15(prbs15), .prbs_len(prbs_len),
-        .pub(pub), .pd(pd), .post_sel(post_sel)
+        .pub(pub), .pd(pd), .post_sel(post_sel), .pre_sel(pre_sel)
     );
 
 endmodule

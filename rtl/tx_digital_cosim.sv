@@ -22,7 +22,7 @@ module tx_digital_cosim (
         .cal_rst(cal_rst),
         .cmp_pu(in[5]), .cmp_pd(in[4]), .cmp_valid_pu(in[3]), .cmp_valid_pd(in[2]),
         .rep_pub(rep_pub), .rep_pd(rep_pd), .rep_halfb(rep_halfb), .rep_half(rep_half),
-        .pub(pub), .pd(pd), .post_sel(), .park(park), .ck_en(), .ckmon(in[1])
+        .pub(pub), .pd(pd), .post_sel(), .pre_sel(), .park(park), .ck_en(), .ckmon(in[1])
     );
 
     // Codes go bit 0 first. ck_en is left out because an Icarus port carries at most 32 bits,

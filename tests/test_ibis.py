@@ -404,7 +404,7 @@ def test_decks_drive_the_driver_through_the_source_resistance(tmp_path):
     for deck in (ibis_bench.dc_deck("h.sp", "c.sp", driver, 16, 16, 1.2),
                  ibis_bench.wave_deck("h.sp", "c.sp", driver, 16, 16, "vdd")):
         assert deck.startswith("* ibis_")
-        assert "xdriver ym ymb yp ypb pad_p pad_n" in deck
+        assert "xdriver ym ymb yp ypb yr yrb pad_p pad_n" in deck
         for name, (node, _) in sources(deck).items():
             if name in ("vdriver", "vpin", "vfixture"):
                 continue
@@ -422,6 +422,25 @@ def test_wave_deck_edges_are_fifty_picoseconds_and_run_past_the_window(tmp_path)
     stop = float(re.search(r"^tran \S+ ([\d.]+)n", deck, re.MULTILINE).group(1)) * 1e-9
     assert stop > ibis_bench.STOP
     assert "vfixture fixture 0 0" in deck and "rfixture_p pad_p fixture 50" in deck
+
+
+def test_pre_mux_leads_the_main_mux_by_one_ui(tmp_path):
+    deck = ibis_bench.wave_deck("h.sp", "c.sp", tmp_path / "d.sp", 16, 16, "gnd")
+
+    def edges(name):
+        words = sources(deck)[name][1].split()
+        return [float(words[k][:-1]) * 1e-12 for k in range(2, len(words), 2)], words
+
+    pre, words = edges("vyr")
+    main, _ = edges("vym")
+    # the pre bit rose before the deck starts, so yr starts high and yrb low, and falls one UI early
+    assert words[1] == "{vdd}" and sources(deck)["vyrb"][1].split()[1] == "0"
+    assert pre == pytest.approx([time - ibis_bench.stimulus.UI for time in main[2:]])
+
+    dc = ibis_bench.dc_deck("h.sp", "c.sp", tmp_path / "d.sp", 16, 16, 1.2)
+    high = dc.split("* output high")[1].split("* output low")[0]
+    assert "alter vyr dc = 1.2" in high and "alter vyrb dc = 0" in high
+    assert "alter vym dc = 1.2" in high
 
 
 def test_codes_set_each_bank_bit():

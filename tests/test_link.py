@@ -129,6 +129,25 @@ def test_missing_tables_file_fails(tmp_path):
         link.load_tables(tmp_path / "link_tables.json")
 
 
+def deck_sources(deck):
+    """Bench voltage sources of a deck: name to its value text."""
+    return {line.split()[0]: " ".join(line.split()[3:]) for line in deck.splitlines()
+            if line.startswith("v")}
+
+
+def test_driver_decks_hold_the_pre_mux_with_the_post_mux():
+    # every P slice pulls up and every N slice pulls down, whatever its cursor
+    admittance = link.admittance_deck("h.sp", "c.sp", "d.sp")
+    launch = link.launch_deck("h.sp", "c.sp", "d.sp")
+    for deck in (admittance, launch):
+        assert "xdriver ym ymb yp ypb yr yrb pad_p pad_n " in deck
+        values = deck_sources(deck)
+        assert values["vyrb"] == values["vypb"] == "{vdd}"
+        assert values["vyr"] == values["vyp"] == "0"
+        assert "ryr yr_src yr 100" in deck and "ryrb yrb_src yrb 100" in deck
+    assert deck_sources(admittance)["vym"] == "{vdd}"
+
+
 # launched edge
 
 @pytest.mark.parametrize("rise, fall", [(60e-12, 90e-12), (90e-12, 60e-12)])

@@ -88,3 +88,7 @@ def test_every_case_has_its_branch_in_the_testbench():
     testbench = logic.TESTBENCH.read_text()
     for name in logic.CASES:
         assert f'name == "{name}"' in testbench
+
+
+def test_ffe_cases_run():
+    assert {"ffe", "registers", "ffe_pairs", "ffe_invalid", "ffe_mission"} <= set(logic.CASES)

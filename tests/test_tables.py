@@ -191,6 +191,31 @@ def test_corners_not_run_are_named():
     assert deemph["ss (dB)"][1:] == ["not run"] * 16
 
 
+def test_preshoot_tables_read_each_setting_and_pair():
+    preshoot = table_lines(tables.preshoot_table(make_run()))
+    assert preshoot["tt (dB)"][1] == "0.00"
+    assert preshoot["tt (dB)"][3] == "0.75"
+    assert preshoot["tt (dB)"][9] == "3.51"
+    assert preshoot["ss (dB)"][1:] == ["not run"] * 9
+    pairs = table_lines(tables.ffe_pairs_table(make_run()))
+    assert pairs["2, 8"][1:3] == ["3.92", "1.16"]
+    assert pairs["8, 12"][1:3] == ["12.04", "9.54"]
+    assert pairs["5, 15"][1:3] == ["13.53", "7.04"]
+    assert pairs["5, 15"][3:] == ["not run"] * 4
+
+
+@pytest.mark.parametrize("line, table", [
+    ("preshoot_pre04_db = 1.5819\n", tables.preshoot_table),
+    ("preshoot_pre08_h12_db = 9.5416\n", tables.ffe_pairs_table),
+])
+def test_missing_preshoot_figure_fails(tmp_path, line, table):
+    folder = copy_run(tmp_path)
+    log = folder / "spec" / "deemph" / "tt" / "command.log"
+    log.write_text(log.read_text().replace(line, ""))
+    with pytest.raises(tables.TableError, match="no"):
+        table(make_run(inseries=folder))
+
+
 def test_missing_required_figure_fails(tmp_path):
     folder = copy_run(tmp_path)
     log = folder / "spec" / "lane" / "ss" / "command.log"

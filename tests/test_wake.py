@@ -273,6 +273,11 @@ def test_lane_loses_its_serializer_and_brings_out_the_logic_nets():
     assert len(ports) == len(set(ports))
     kept = [line for line in LANE.splitlines() if line.startswith(("x", "c")) and "xser" not in line]
     assert all(line in text for line in kept)
+    # the retimer's three streams, each into its own mux
+    assert [line.split()[0] for line in text.splitlines() if line.endswith(" mux4")] == \
+        ["xmux_pre", "xmux_main", "xmux_post"]
+    assert "+ dr_0 dr_1 dr_2 dr_3 dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd_retime vss retime" \
+        in text
 
 
 def test_lane_without_one_serializer_fails():

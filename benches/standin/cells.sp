@@ -130,9 +130,11 @@ xd8_7 c7 d8_7 vdd vss standin_drive gon=5m
 
 * retime: d8 taken on the fall of ck312, the high nibble held on ckq_3, and each output
 * flop clocked two phases after the start of its window. The nibble select is ck312 taken
-* on ckq_2 and passed along the phases so that each output flop sees it settled.
-.subckt retime d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckq_0 ckq_1 ckq_2 ckq_3 ck312 dm_0
-+ dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd vss
+* on ckq_2 and passed along the phases so that each output flop sees it settled. The main
+* flop of window k takes the bit before its own from the same bytes, and the post flop takes
+* the main flop of window k-1.
+.subckt retime d8_0 d8_1 d8_2 d8_3 d8_4 d8_5 d8_6 d8_7 ckq_0 ckq_1 ckq_2 ckq_3 ck312
++ dr_0 dr_1 dr_2 dr_3 dm_0 dm_1 dm_2 dm_3 dp_0 dp_1 dp_2 dp_3 vdd vss
 cin_d8_0 d8_0 vss 2f
 cin_d8_1 d8_1 vss 2f
 cin_d8_2 d8_2 vss 2f
@@ -198,15 +200,24 @@ aplo3 [sd r2] pa3 standin_and
 aphi3 [sdb b2] pb3 standin_and
 apsel3 [pa3 pb3] pd3 standin_or
 apflop3 pd3 k1 null null p3 null standin_flop
-aout [m0 m1 m2 m3 p0 p1 p2 p3] [cm0 cm1 cm2 cm3 cp0 cp1 cp2 cp3] standin_dac
-xdm_0 cm0 dm_0 vdd vss standin_drive gon=5m
-xdm_1 cm1 dm_1 vdd vss standin_drive gon=5m
-xdm_2 cm2 dm_2 vdd vss standin_drive gon=5m
-xdm_3 cm3 dm_3 vdd vss standin_drive gon=5m
-xdp_0 cp0 dp_0 vdd vss standin_drive gon=5m
-xdp_1 cp1 dp_1 vdd vss standin_drive gon=5m
-xdp_2 cp2 dp_2 vdd vss standin_drive gon=5m
-xdp_3 cp3 dp_3 vdd vss standin_drive gon=5m
+aqflop0 p3 k2 null null q0 null standin_flop
+aqflop1 p0 k3 null null q1 null standin_flop
+aqflop2 p1 k0 null null q2 null standin_flop
+aqflop3 p2 k1 null null q3 null standin_flop
+aout [m0 m1 m2 m3 p0 p1 p2 p3 q0 q1 q2 q3] [cm0 cm1 cm2 cm3 cp0 cp1 cp2 cp3 cq0 cq1 cq2 cq3]
++ standin_dac
+xdr_0 cm0 dr_0 vdd vss standin_drive gon=5m
+xdr_1 cm1 dr_1 vdd vss standin_drive gon=5m
+xdr_2 cm2 dr_2 vdd vss standin_drive gon=5m
+xdr_3 cm3 dr_3 vdd vss standin_drive gon=5m
+xdm_0 cp0 dm_0 vdd vss standin_drive gon=5m
+xdm_1 cp1 dm_1 vdd vss standin_drive gon=5m
+xdm_2 cp2 dm_2 vdd vss standin_drive gon=5m
+xdm_3 cp3 dm_3 vdd vss standin_drive gon=5m
+xdp_0 cq0 dp_0 vdd vss standin_drive gon=5m
+xdp_1 cq1 dp_1 vdd vss standin_drive gon=5m
+xdp_2 cq2 dp_2 vdd vss standin_drive gon=5m
+xdp_3 cq3 dp_3 vdd vss standin_drive gon=5m
 .ends retime
 
 * mux4: window k is ckq_k and ckq_(k+3); park forces y = yb = 0
@@ -242,13 +253,17 @@ xyb cyb yb vdd vss standin_drive gon=50m
 .ends mux4
 
 * predrv: analog, so that a multiplier scales its drive and its load together
-.subckt predrv am ap sel in vdd vss
+* Both selects low is the main cursor, and sel_post wins if both are ever high.
+.subckt predrv am ap ar sel_post sel_pre in vdd vss
 cin_am am vss 3f
 cin_ap ap vss 3f
-cin_sel sel vss 1f
+cin_ar ar vss 3f
+cin_sel_post sel_post vss 1f
+cin_sel_pre sel_pre vss 1f
 bup vdd in i = 50m*v(vdd,in)/(1+exp((v(x)-0.5*v(vdd,vss))/0.04))
 bdn in vss i = 50m*v(in,vss)/(1+exp((0.5*v(vdd,vss)-v(x))/0.04))
-bx x 0 v = v(sel,vss) > 0.5*v(vdd,vss) ? v(ap,vss) : v(am,vss)
+bx x 0 v = v(sel_post,vss) > 0.5*v(vdd,vss) ? v(ap,vss)
++ : (v(sel_pre,vss) > 0.5*v(vdd,vss) ? v(ar,vss) : v(am,vss))
 .ends predrv
 
 * slice: 1200 ohm each way at code 16, 1.5 % of that a code step

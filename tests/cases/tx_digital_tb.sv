@@ -19,6 +19,7 @@ module tx_digital_tb;
     logic [4:0]  rep_pub, rep_pd, pub, pd;
     logic        rep_halfb, rep_half;
     logic [7:0]  post_sel;
+    logic [4:0]  pre_sel;
     logic        park, ck_en;
     logic        ckmon = 1'b0;
 
@@ -29,7 +30,7 @@ module tx_digital_tb;
         .cal_clk(cal_clk), .cal_rst(cal_rst), .cmp_pu(cmp_pu), .cmp_pd(cmp_pd),
         .cmp_valid_pu(cmp_valid_pu), .cmp_valid_pd(cmp_valid_pd), .rep_pub(rep_pub),
         .rep_pd(rep_pd), .rep_halfb(rep_halfb), .rep_half(rep_half), .pub(pub), .pd(pd),
-        .post_sel(post_sel), .park(park), .ck_en(ck_en), .ckmon(ckmon)
+        .post_sel(post_sel), .pre_sel(pre_sel), .park(park), .ck_en(ck_en), .ckmon(ckmon)
     );
 
     always #(CLK_PERIOD / 2) ck312 = ~ck312;
@@ -370,11 +371,31 @@ module tx_digital_tb;
         snapshot();
         expect_equal("FFE h", regs[1], 5);
         expect_equal("post_sel for h = 5", post_sel, 8'b1000_0011);
-        write_register(1, 16'h0010);
+        expect_equal("pre_sel for h_pre = 0", pre_sel, 5'b0_0000);
+        write_register(1, 16'h0100);
         snapshot();
         expect_equal("FFE out of range", regs[1], 5);
+        write_register(1, 16'h0035);
+        snapshot();
+        expect_equal("FFE h_pre 3, h_post 5", regs[1], 16'h0035);
+        expect_equal("pre_sel for h_pre = 3", pre_sel, 5'b1_0001);
+        expect_equal("post_sel beside h_pre = 3", post_sel, 8'b1000_0011);
+        write_register(1, 16'h008C);
+        snapshot();
+        expect_equal("FFE h_pre 8, h_post 12", regs[1], 16'h008C);
+        expect_equal("pre_sel for h_pre = 8", pre_sel, 5'b0_1111);
+        expect_equal("post_sel for h_post = 12", post_sel, 8'b0011_1111);
+        write_register(1, 16'h0090);
+        snapshot();
+        expect_equal("FFE h_pre 9 ignored", regs[1], 16'h008C);
+        write_register(1, 16'h008D);
+        snapshot();
+        expect_equal("FFE sum 21 ignored", regs[1], 16'h008C);
+        expect_equal("pre_sel kept", pre_sel, 5'b0_1111);
+        expect_equal("post_sel kept", post_sel, 8'b0011_1111);
         write_register(1, 15);
         expect_equal("post_sel for h = 15", post_sel, 8'b1111_1111);
+        expect_equal("pre_sel back to 0", pre_sel, 5'b0_0000);
         write_register(3, 21);
         write_register(4, 7);
         snapshot();

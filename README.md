@@ -2,7 +2,8 @@
 
 inseries is one transmit lane of a package-level chiplet link in IHP SG13G2 1.2 V CMOS. It takes
 16-bit words at 156.25 MHz and sends them as 2.5 Gb/s NRZ from a differential
-source-series-terminated (SST) driver with a two-tap FFE (main and post cursor, 0 to 8.5 dB).
+source-series-terminated (SST) driver with a three-tap FFE (pre, main and post cursor, 0 to
+3.5 dB of pre-shoot and 0 to 8.5 dB of de-emphasis).
 The driver's 50 Ω is trimmed on chip by an integrating calibration against a 0.6 V and a 100 µA
 reference, so no external resistor is needed. Idle gates the data-path clocks and parks the
 driver with every code kept, so wake needs no new calibration. The circuits are hand-written
@@ -21,15 +22,15 @@ values, the IBIS-AMI FFE is C++, and the benches and measurements are Python.
  | cal search       |                           |
  +----+--------+----+   d8[7:0] +--------+      |
       |        +--------------->| retime |<-----+
-      | codes, h, park, ck_en   +--+--+--+      |
-      |                    dm[3:0]  dp[3:0]     |
-      |                      +------+  +------+ |
-      |                      | mux4 |  | mux4 |<+
-      |                      | main |  | post |
-      |                      +--+---+  +---+--+
-      |                         y yb       y yb
-      |                    +----v--v-------v--v---------+
-      +------------------->| predrv + slice, 25 a side  |  main or post by h
+      | codes, selects,         +--+--+--+      |
+      | park, ck_en        dr[3:0] dm[3:0] dp[3:0]
+      |                   +------+ +------+ +------+
+      |                   | mux4 | | mux4 | | mux4 |<- ckq[3:0]
+      |                   | pre  | | main | | post |
+      |                   +--+---+ +--+---+ +--+---+
+      |                      y yb     y yb     y yb
+      |                    +-v--v-----v--v-----v--v-----+
+      +------------------->| predrv + slice, 25 a side  |  main, post or pre by selects
       |                    +------+--------------+------+
       |                         pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
       |   +-----------------------------------------------------+
@@ -45,7 +46,7 @@ and every row that the run did not meet stands in `signoff/pending` with its rea
 `doc/tables.py` writes this table and the datasheet's from a run's output folders, and
 `doc/datasheet.md` has the own block rows, each bench's figures at every corner, the ports,
 registers and modes. In the From column,
-"schematic lane, extracted mux4" means that both mux4 in the lane are the netlist extracted from
+"schematic lane, extracted mux4" means that the three mux4 in the lane are the netlist extracted from
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
@@ -101,6 +102,36 @@ The lane figures come from one run a corner of 189 simulated bits, of which 127 
 are compared. Such a run shows that the lane carries data, and it proves no error rate. The model's eyes are
 taken over 10,240 bits of PRBS7 and of PRBS15 with no noise or jitter modelled, so they estimate
 the opening and give no error rate.
+
+## FFE
+
+Each of the 48 half-slice units of a side takes the main bit, the inverted previous bit (post
+cursor) or the inverted next bit (pre cursor). Register FFE holds h_post in bits 3:0 (reset 8)
+and h_pre in bits 7:4 (reset 0). A write with h_pre above 8 or h_pre + h_post above 20 is
+ignored. tx_digital drives post_sel[7:0], which fills the slice row from slice 0 up, and
+pre_sel[4:0], which fills it from slice 22 down, so no slice is on both taps.
+
+| Select | Slice | High when |
+|---|---|---|
+| post_sel[i], i = 0 to 6 | whole slice i | i < floor(h_post / 2) |
+| post_sel[7] | half-slice A | h_post is odd |
+| pre_sel[i], i = 0 to 3 | whole slice 22 − i | i < floor(h_pre / 2) |
+| pre_sel[4] | half-slice B | h_pre is odd |
+
+The retimer makes three nibble streams from one chain of flops clocked a phase apart: dr for the
+pre-cursor mux, dm for the main mux one phase later, and dp for the post mux one phase after
+that. In each mux window the pre mux sends the next bit, the main mux the bit itself and the
+post mux the bit before. The lane here runs h_post = 8, h_pre = 0; the three-tap lane run is
+not built yet. The `deemph` bench gives the driver's DC levels at each setting:
+
+<!-- table deemph -->
+<!-- end table -->
+
+<!-- table preshoot -->
+<!-- end table -->
+
+<!-- table ffe_pairs -->
+<!-- end table -->
 
 ## Getting started
 

@@ -3,11 +3,13 @@
 inseries is one transmit lane of a package-level chiplet link in IHP SG13G2 1.2 V CMOS. It takes
 16-bit words at 156.25 MHz and sends them as 2.5 Gb/s NRZ from a differential
 source-series-terminated (SST) driver into a 100 Ω channel on the package substrate. A 16:8
-stage in standard cells, a static-flop 8:4 retimer and two quarter-rate 4:1 muxes feed 25
+stage in standard cells, a static-flop 8:4 retimer and three quarter-rate 4:1 muxes feed 25
 pre-drivers and SST slices a side (23 whole slices and two half-slices). Each slice's pull-up and
 pull-down carry 5-bit rppd trim banks, which an on-chip calibration sets by integration against
-a 0.6 V and a 100 µA reference, so no external resistor is needed. A two-tap FFE puts h of the
-48 half-slices on the inverted previous bit, from 0 to 8.5 dB of de-emphasis. The logic,
+a 0.6 V and a 100 µA reference, so no external resistor is needed. A three-tap FFE puts h_post
+of the 48 half-slices on the inverted previous bit (0 to 8.5 dB of de-emphasis) and h_pre on the
+inverted next bit (0 to 3.5 dB of pre-shoot). The lane as simulated here runs the two-tap
+setting h_post = 8, h_pre = 0; the three-tap lane run is not built yet. The logic,
 tx_digital, runs the calibration search, the sequencer, a PRBS7/15 generator and checker and
 the register block on ck312. The lane ships with a real-number model and an IBIS-AMI model.
 
@@ -29,15 +31,15 @@ every sign-off bench that holds it simulates its extracted netlist.
  | cal search       |                           |
  +----+--------+----+   d8[7:0] +--------+      |
       |        +--------------->| retime |<-----+
-      | codes, h, park, ck_en   +--+--+--+      |
-      |                    dm[3:0]  dp[3:0]     |
-      |                      +------+  +------+ |
-      |                      | mux4 |  | mux4 |<+
-      |                      | main |  | post |
-      |                      +--+---+  +---+--+
-      |                         y yb       y yb
-      |                    +----v--v-------v--v---------+
-      +------------------->| predrv + slice, 25 a side  |  main or post by h
+      | codes, selects,         +--+--+--+      |
+      | park, ck_en        dr[3:0] dm[3:0] dp[3:0]
+      |                   +------+ +------+ +------+
+      |                   | mux4 | | mux4 | | mux4 |<- ckq[3:0]
+      |                   | pre  | | main | | post |
+      |                   +--+---+ +--+---+ +--+---+
+      |                      y yb     y yb     y yb
+      |                    +-v--v-----v--v-----v--v-----+
+      +------------------->| predrv + slice, 25 a side  |  main, post or pre by selects
       |                    +------+--------------+------+
       |                         pad_p          pad_n ---> pad/ESD --> channel --> 200 fF, 100 Ω
       |   +-----------------------------------------------------+
@@ -58,9 +60,9 @@ register after the 16:8 and the PRBS select holds d8, which the lane netlist lea
 
 tx_lane (`circuits/tx_lane.sp`) is the subcircuit that the lane and wake benches simulate. In
 it the FFE setting is fixed when the driver netlist is written (`circuits/driver_netlist.py`,
-h = 8 in the lane), and ck312 stays inside, between ckdiv, the 16:8 and the retimer. In the IP,
-ck312 also leaves ckdiv for tx_digital, and the eight post_sel outputs of tx_digital drive the
-select pins of the pre-drivers, which the netlist ties.
+h_post = 8 and h_pre = 0 in the lane), and ck312 stays inside, between ckdiv, the 16:8 and the
+retimer. In the IP, ck312 also leaves ckdiv for tx_digital, and the post_sel and pre_sel outputs
+of tx_digital drive the select pins of the pre-drivers, which the netlist ties.
 
 | Port | Direction | Domain | Connects to | Function |
 |---|---|---|---|---|
@@ -69,7 +71,7 @@ select pins of the pre-drivers, which the netlist ties.
 | ck0, ck90, ck180, ck270 | in | 625 MHz | clock source | quarter-rate phases, one UI (400 ps) apart |
 | rstb | in | asynchronous, active low | core | resets ckdiv, the 16:8 and ckmon |
 | ck_en | in | ck312 | tx_digital | runs the four gated clock buffers |
-| park | in | ck312 | tx_digital | forces both mux4 outputs low, so every slice pulls down |
+| park | in | ck312 | tx_digital | forces the outputs of all three mux4 low, so every slice pulls down |
 | pub[4:0] | in | ck312 | tx_digital | driver pull-up code, active low |
 | pd[4:0] | in | ck312 | tx_digital | driver pull-down code |
 | pad_p, pad_n | out | 2.5 Gb/s NRZ | package channel | differential output, 50 Ω each side after trim |
@@ -79,7 +81,7 @@ select pins of the pre-drivers, which the netlist ties.
 | vdd_ckmon | supply | 1.2 V | | ckmon, its reset gate and its three dummies |
 | vdd_ser16to8 | supply | 1.2 V | | the 16:8 standard cells |
 | vdd_retime | supply | 1.2 V | | retime |
-| vdd_mux4 | supply | 1.2 V | | both mux4 |
+| vdd_mux4 | supply | 1.2 V | | the three mux4 |
 | vdd_driver | supply | 1.2 V | | pre-drivers, slices and the pads' ESD diodes |
 | vss | supply | 0 V | | ground of every cell |
 
@@ -121,19 +123,22 @@ further.
 | cmp_pu, cmp_pd, cmp_valid_pu, cmp_valid_pd | in | asynchronous | tx_cal | decisions and valid flags |
 | rep_pub[4:0], rep_pd[4:0], rep_halfb, rep_half | out | ck312 | tx_cal | replica codes and half legs |
 | pub[4:0], pd[4:0] | out | ck312 | tx_lane | driver codes |
-| post_sel[7:0] | out | ck312 | tx_lane pre-drivers | bits 0 to 6 put whole slices 0 to 6 on the post-cursor (h / 2 of them), bit 7 half-slice 0 (h odd) |
+| post_sel[7:0] | out | ck312 | tx_lane pre-drivers | bits 0 to 6 put whole slices 0 to 6 on the post-cursor (h_post / 2 of them), bit 7 half-slice A (h_post odd) |
+| pre_sel[4:0] | out | ck312 | tx_lane pre-drivers | bits 0 to 3 put whole slices 22 down to 19 on the pre-cursor (h_pre / 2 of them), bit 4 half-slice B (h_pre odd) |
 | park, ck_en | out | ck312 | tx_lane | park and clock enable |
 | ckmon | in | asynchronous | tx_lane mon | gated-clock monitor |
 
 ## Registers
 
 The register block is on ck312. A write with a bit set outside its register's fields is ignored,
-so 0x0010 written to FFE leaves h as it was. Writes to the read-only addresses are ignored too.
+so 0x0100 written to FFE leaves both taps as they were. FFE also ignores a write of h_pre above 8
+or of h_pre + h_post above 20, which keeps the steady level at 8/48 of the full swing or more.
+Writes to the read-only addresses are ignored too.
 
 | Address | Name | Fields | Reset | Access | Function |
 |---|---|---|---|---|---|
 | 0 | CTRL | 0 start, 1 idle, 2 prbs, 3 prbs15, 4 override, 15:8 prbs_len | 0x0000 | read/write | start clears when the sequencer takes it |
-| 1 | FFE | 3:0 h | 8 | read/write | de-emphasis setting, applied on the edge that takes the write |
+| 1 | FFE | 3:0 h_post, 7:4 h_pre | 0x0008 | read/write | post-cursor and pre-cursor settings, applied on the edge that takes the write |
 | 2 | STATUS | 3:0 state, 4 cal_done, 5 cal_fail_pu, 6 cal_fail_pd, 7 timeout, 8 codes_stale, 9 prbs_locked | 0x0000 | read only | bits 4 to 8 clear when a start is taken |
 | 3 | PU_CODE | 4:0 | 16 | read/write | pull-up code in use; a written code is used while CTRL.override is set |
 | 4 | PD_CODE | 4:0 | 16 | read/write | as PU_CODE, for the pull-down |
@@ -413,13 +418,19 @@ schematic) are plotted below, and the plot names its run.
 
 ### De-emphasis
 
-The `deemph` bench builds the driver of both sides at every setting h from 0 to 15, drives its
-pre-drivers from static sources behind 100 Ω at the codes that the logic finds on the model, and
-takes the DC level pad_p − pad_n into the 100 Ω far-end load with both pads' ESD. The
-de-emphasis of a setting is 20·log10 of its transition swing over its steady swing. The ideal
-setting is 20·log10(24/(24 − h)), and the triode switches take a few hundredths of a dB off it.
-At ss, h = 12 gave 5.997 dB in the CI run of commit ec460e8, so the 6 dB row rests on h = 13 and
-above.
+The `deemph` bench builds the driver of both sides at every h_post from 0 to 15 with h_pre = 0,
+at every h_pre from 0 to 8 with h_post = 0, and at three settings with both taps on. It drives
+the pre-drivers from static sources behind 100 Ω at the codes that the logic finds on the model,
+and takes the DC level pad_p − pad_n into the 100 Ω far-end load with both pads' ESD. With a
+half-slices on the pre-cursor, c on the post-cursor and b = 48 − a − c on the main cursor, the
+launch level of bit n is proportional to b·x[n] − c·x[n−1] − a·x[n+1]. The de-emphasis is
+20·log10 of the bit after a transition over the steady level, (b + c − a)/(b − a − c), and the
+pre-shoot is 20·log10 of the bit before a transition over the steady level,
+(b + a − c)/(b − a − c). The ideal de-emphasis at h_pre = 0 is 20·log10(24/(24 − h_post)), and
+the triode switches take a few hundredths of a dB off it. At ss, h = 12 gave 5.997 dB in the CI
+run of commit ec460e8, so the 6 dB row rests on h = 13 and above. The pre-cursor slices are the
+same cells as the post-cursor ones, so at h_post = 0 each h_pre gives the pre-shoot that the same
+h_post gives as de-emphasis, and the 3 dB row rests on h_pre = 8 (3.52 dB ideal).
 
 <!-- table deemph -->
 From the CI run of commit 7104580 (schematic).
@@ -429,6 +440,16 @@ From the CI run of commit 7104580 (schematic).
 | tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 | 4.07 | 4.67 | 5.32 | 6.01 | 6.77 | 7.59 | 8.51 |
 | ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 | 4.06 | 4.66 | 5.30 | 6.00 | 6.75 | 7.58 | 8.49 |
 | ff (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.03 | 2.50 | 2.99 | 3.52 | 4.08 | 4.68 | 5.32 | 6.02 | 6.77 | 7.60 | 8.51 |
+<!-- end table -->
+
+Pre-shoot at each h_pre:
+
+<!-- table preshoot -->
+<!-- end table -->
+
+Both taps on, (h_pre, h_post):
+
+<!-- table ffe_pairs -->
 <!-- end table -->
 
 ### Wake
@@ -553,7 +574,7 @@ capacitance. Its row mux4_skew_extracted is in the specification table above.
 
 ## Verification faults
 
-Four planted slips, each a patch applied to a copy of the project, must each fail a row or a
+Five planted slips, each a patch applied to a copy of the project, must each fail a row or a
 check that passes without them.
 
 <!-- table faults -->

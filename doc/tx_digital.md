@@ -40,15 +40,16 @@ are parameters only so that each value is written once, and no bench overrides t
 | rep_half | out | 1 | pull-down replica half leg, on while high |
 | pub | out | 5 | driver pull-up code, active low |
 | pd | out | 5 | driver pull-down code |
-| post_sel | out | 8 | post-cursor selects: bits 0 to 6 the whole slices 0 to 6 (thermometer of h / 2), bit 7 half-slice 0 (h odd) |
-| park | out | 1 | forces both muxes low, every slice pulls down |
+| post_sel | out | 8 | post-cursor selects from FFE.h_post, placed on the slice row as in the FFE section |
+| pre_sel | out | 5 | pre-cursor selects from FFE.h_pre, placed on the slice row as in the FFE section |
+| park | out | 1 | forces the muxes low, every slice pulls down |
 | ck_en | out | 1 | runs the four gated clock buffers, low only in IDLE_ENTRY (from its second cycle) and IDLE |
 | ckmon | in | 1 | gated-clock monitor from the ckmon cell, asynchronous, toggles while the gated phases run |
 
 cmp_pu, cmp_pd, both valid flags, ckmon and wclk_ret pass through two synchroniser flops before any
 logic uses them. Every output except reg_rdata comes straight from a flop, so the phases and codes
-never glitch. In reset park and ck_en are high, cal_en is low, and the replica and driver codes are
-16 with the replica half legs off.
+never glitch. In reset park and ck_en are high, cal_en is low, the replica and driver codes are
+16 with the replica half legs off, and the selects carry h_post = 8 and h_pre = 0.
 
 ## Data path
 
@@ -180,7 +181,7 @@ never carries the pattern leaves prbs_locked low and the count at 0, so a run is
 | Address | Name | Bits | Reset | Access | Function |
 |---|---|---|---|---|---|
 | 0 | CTRL | 0 start, 1 idle, 2 prbs, 3 prbs15, 4 override, 15:8 prbs_len | 0 | read/write | start clears when the sequencer takes it |
-| 1 | FFE | 3:0 h | 8 | read/write | post_sel changes on the edge that takes the write, in any state |
+| 1 | FFE | 3:0 h_post, 7:4 h_pre | 8 (h_post 8, h_pre 0) | read/write | the selects change on the edge that takes the write, in any state |
 | 2 | STATUS | 3:0 state, 4 cal_done, 5 cal_fail_pu, 6 cal_fail_pd, 7 timeout, 8 codes_stale, 9 prbs_locked | 0 | read only | bits 4 to 8 clear when a start is taken |
 | 3 | PU_CODE | 4:0 | 16 | read/write | reads the pull-up code in use; a written code is used while CTRL.override is set |
 | 4 | PD_CODE | 4:0 | 16 | read/write | as PU_CODE, for the pull-down |
@@ -188,13 +189,48 @@ never carries the pattern leaves prbs_locked low and the count at 0, so a run is
 | 6, 7 | | | 0 | read only | read zero |
 
 A write with a bit set outside its register's fields is out of range and is ignored, and the
-register keeps its value. For example, 0x0010 written to FFE leaves h as it was, and 0x0020
-written to CTRL changes nothing. A write to STATUS, PRBS_ERR, 6 or 7 is ignored as well.
+register keeps its value. For example, 0x0100 written to FFE leaves both taps as they were, and
+0x0020 written to CTRL changes nothing. A write to STATUS, PRBS_ERR, 6 or 7 is ignored as well.
+FFE has a further rule of its own, below.
 
 The driver codes are the search results, copied in FFE_LOAD, unless CTRL.override is set. A
 calibration that times out leaves the previous codes in place. pub and pd follow the code in use
 one cycle after it changes, and PU_CODE and PD_CODE read back the pins. A code written while
 override is clear is stored and takes effect when override is set.
+
+## FFE taps
+
+The driver has 23 whole slices and two half-slices (A and B) a side, 48 half-slice units in
+all. FFE.h_post puts h_post units on the inverted previous bit and FFE.h_pre puts h_pre units on
+the inverted next bit, and the rest stay on the main cursor. A setting is valid when h_pre is 8
+or less and h_pre + h_post is 20 or less, which keeps the steady level at 8/48 of the full swing
+or more. A write of a setting outside that set is ignored as a whole, like an out-of-range
+write, so neither field nor either select moves. For example, 0x0090 (h_pre 9) and 0x008D
+(h_pre 8, h_post 13) leave FFE as it was, while 0x008C (h_pre 8, h_post 12) is taken.
+
+| Bits | Field | Reset | Valid values |
+|---|---|---|---|
+| 3:0 | h_post | 8 | 0 to 15, with h_pre + h_post ≤ 20 |
+| 7:4 | h_pre | 0 | 0 to 8, with h_pre + h_post ≤ 20 |
+| 15:8 | | 0 | must be written 0 |
+
+Each tap has a thermometer code of whole slices, floor(h / 2), and one half-slice for an odd
+setting. Post slices fill the row from slice 0 up and pre slices from slice 22 down, so the two
+taps never meet on one slice. At the largest settings, h_post = 15 takes slices 0 to 6 and
+h_pre = 8 takes slices 19 to 22, and slices 7 to 18 stay on the main cursor. A slice whose
+selects are both low is on the main cursor.
+
+| Select | Slice | High when |
+|---|---|---|
+| post_sel[i], i = 0 to 6 | whole slice i | i < floor(h_post / 2) |
+| post_sel[7] | half-slice A | h_post is odd |
+| pre_sel[i], i = 0 to 3 | whole slice 22 − i | i < floor(h_pre / 2) |
+| pre_sel[4] | half-slice B | h_pre is odd |
+
+For example, h_pre = 3 and h_post = 5 give post_sel = 1000_0011 and pre_sel = 1_0001: slices 0
+and 1 and half-slice A on the post-cursor, slice 22 and half-slice B on the pre-cursor, and
+slices 2 to 21 on the main cursor. The selects change on the edge that takes the write, in any
+state, and a write in mission neither parks the driver nor disturbs the sequencer.
 
 ## Co-simulation wrapper
 
@@ -262,7 +298,7 @@ took 2.0 CPU seconds for 2.6 µs.
 
 `rtl/tx_digital_synth.sh`, run by `make rtl`, reads the sources with read_slang, synthesises
 tx_digital flat onto the kit's typical Liberty, and writes `build/rtl/tx_digital.v` after
-`check -assert`. The result is 1181 cells, 257 of them flops, and 21644 µm² of cell area. The
+`check -assert`. The result is 1211 cells, 264 of them flops, and 22295 µm² of cell area. The
 ser16to8 netlist and its SPICE subcircuit are built as before. The stock OpenROAD flow
 (`doc/notes/flow.md`) places, routes and times the same sources.
 
@@ -286,13 +322,17 @@ bias, 40 bytes of mission data on d8 at the latency of the data path, a frame wh
 flag never rises (HALT with timeout and park), the mission watchdog, idle and wake, a wake with a
 dead monitor, a PRBS7 and a PRBS15 run of 256 cycles with 4 and 3 injected bit errors (two of them
 in one byte), a run with every bit inverted after lock that saturates at 65535, and the register
-rules above. `tx_digital_cosim_tb.sv` checks the wrapper's bit order from reset to mission. The
+rules above, among them the FFE settings 0x0035 and 0x008C and the ignored writes 0x0090 and
+0x008D. `tx_digital_cosim_tb.sv` checks the wrapper's bit order from reset to mission. The
 tests take about 10 s.
 
 The sequencer's start handling, the PRBS length taken at the start of a run, and the order of
 park and ck_en at idle entry are checked by the logic bench (`doc/notes/logic-bench.md`), whose
 cases write CTRL during a run, write a start during calibration and after a wake time-out, and
-time park against ck_en.
+time park against ck_en. Its FFE cases write every valid (h_pre, h_post) pair in mission and
+place the selects on the slice row, write every invalid pair over two settings and check that
+nothing moves, and hold mission for 72 cycles after each of five writes
+(`doc/notes/logic-ffe-precursor.md`).
 
 A test of the synthesised netlist checks that each bit of d8 is the Q of a flop on ck312 with
 nothing else driving it. The testbenches run on the RTL only. The gate netlist is checked by Yosys

@@ -54,3 +54,7 @@ only the delay figures gave a phase error of 1.2 to 3.3 ps at tt and 1.4 to 4.2 
 
 The glitch check was tried on a scratch copy of the cell with en wired straight into the NAND.
 It reported a 45 ps pulse and `ckbuf_restart_glitch = 1` at tt.
+
+With the pre-cursor tap each phase clocks three mux4 cells, and the buffer was resized for
+that load (`ckbuf-three-muxes.md`). The sizes, loads and figures above are those of the two-mux
+design.

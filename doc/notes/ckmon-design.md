@@ -74,3 +74,7 @@ where a falling edge of the bench's ck312 source met a falling edge of ck0 to th
 With ck312 moved to start at 1.1 ns it stopped again at 175.4 ns, on a falling edge of ck0 alone.
 The bench now keeps the step at 10 ps or less, and all three corners run through. The CPU
 seconds were taken with other simulations running on the machine.
+
+With the pre-cursor tap each phase clocks three mux4 cells, so the ckmon bench now carries
+81 fF of pins and 40 fF of wire on its ckq (`ckbuf-three-muxes.md`). The loads and figures
+above are those of the two-mux design.

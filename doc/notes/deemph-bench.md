@@ -100,3 +100,7 @@ agree to the printed digit, and the row holds the netlister to leaving no post i
 
 A run took 167 s of CPU at tt, 172 s at ss and 183 s at ff (`/usr/bin/time` around `signoff
 sim`), of which the model bench took 80 to 90 s and the 16 decks 82 to 87 s.
+
+With the pre-cursor tap the bench also prints every h_pre at h_post = 0 and three settings with
+both taps on, with one DC sweep a setting (`deemph-precursor.md`). The figures above are those
+of the two-tap bench.

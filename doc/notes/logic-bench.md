@@ -97,6 +97,11 @@ The run took 142 s of CPU: 44 s for the block decks and the link extraction (run
 time) and 98 s for the 35 simulations. The five cases added for the sequencer's start handling,
 PRBS length and idle entry take about 7 s of it.
 
+The three FFE cases of the pre-cursor tap (ffe_pairs, ffe_invalid and ffe_mission,
+`logic-ffe-precursor.md`) bring the bench to 38 cases and 1385 checks, none failed, in a later
+`signoff sim` logic run of 21 December 2026. The counts below in this note are those of the 35
+cases.
+
 The five cases from prbs_length_shorter to restart_after_wake were also run, on the same
 parameters, against the sequencer as it was before the PRBS length was latched, before start
 was taken outside MISSION and HALT, and while park and ck_en still changed on one edge. All

@@ -89,3 +89,7 @@ and the duty error by less than 1.5 ps (first cell).
 
 Not run: the hold side of the data window, because the bench holds the data for 1 ns after each
 window.
+
+The mux4 now has one merge for both outputs, with y and yb split in the last stages
+(`mux4-merge-shared.md`). The sizes and figures above are those of the cell with a merge for
+each output.

@@ -161,3 +161,6 @@ ff). Neither path can change its sizes, since the mismatch rows were tuned on th
 with an added capacitor on the NOR output in copies of the extracted netlist gave 4.4, 7.4
 and 4.8 ps with 6 fF and 6.2, 7.1 and 3.7 ps with 8 fF. Fix: the 7 fF Metal3 load described
 above.
+
+The cell was redrawn for one merge for both outputs, 95.9 by 17.6 µm (`mux4-merge-shared.md`).
+The drawing and figures above are those of the cell with a merge for each output.

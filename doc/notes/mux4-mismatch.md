@@ -90,3 +90,6 @@ not been made.
 `signoff sim signoff/inseries.toml mux4 --corner ss --samples 4` with samples on the rows, and
 scratch copies of its sample decks that printed each edge's delay, with `mm_ok=0` on the
 devices outside one group.
+
+The change was made afterwards, and with it mux4_duty is met at every corner with its samples
+(`mux4-merge-shared.md`).

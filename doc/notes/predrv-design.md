@@ -42,3 +42,7 @@ tt,ss,ff -j 3`, 21 December 2026:
 
 The energy budget is not met. The slice gates alone take 2.2 mW of it at tt, and the
 predrv-gate-energy note gives the reasons.
+
+With the pre-cursor tap the pre-driver selects one of three inputs, and the main path is
+enabled by a NOR of the two selects (`predrv-precursor.md`). The sizes and figures above are
+those of the two-way pre-driver.

@@ -200,3 +200,6 @@ counted as missed and left unjudged. The other three errors are stale bits in th
 (dp_3 of the eighth period, dm_0 and dp_1 of the ninth), because the nibble rank did not load
 on that edge. No measure failed, so the slot checks caught the missing rise. The copy took
 169 CPU s.
+
+The three-stream retimer's bench runs at a 20 ps step with smooth sources; its CPU and the
+step study are in `retime-precursor.md`. The figures above are those of the two-stream bench.

@@ -113,3 +113,6 @@ data held a rail before and after the 50 % point of their local clock (worst flo
 
 Not run: mismatch samples of the retime bench, and the glitch-free start of ck312 with the
 retimer behind it (the ckdiv bench covers the release on its own).
+
+With the pre-cursor tap the retimer makes three streams, and the timing of each is in
+`retime-precursor.md`. The figures above are those of the two-stream retimer.
