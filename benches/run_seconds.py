@@ -40,7 +40,8 @@ def runs(folder):
     """One (section, bench, point, seconds) for every run under folder.
 
     A run is a log beside its command file; section is the first folder under the output
-    folder (spec, faults), bench the next and point the rest.
+    folder (spec, faults), bench the next and point the rest. A log whose own folder (the log's
+    name without .log) holds further runs is a nested signoff run and is left out.
     """
     folder = Path(folder)
     if not folder.is_dir():
@@ -50,6 +51,13 @@ def runs(folder):
     missing = [str(log) for log in logs if not log.is_file()]
     if missing:
         raise RunFolderError(f"a run has a command and no log: {missing[0]}")
+    # A fault's nested signoff run logs into NAME/run.log and writes its runs under NAME/run/, so
+    # its log spans them all and would count them twice.
+    folders = {log.parent for log in logs}
+    nested = {log for log in logs
+              if any(parent == log.with_suffix("") or log.with_suffix("") in parent.parents
+                     for parent in folders)}
+    logs = [log for log in logs if log not in nested]
     found = []
     for log, (born, written) in zip(logs, log_times(logs)):
         seconds = written - born

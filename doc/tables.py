@@ -104,8 +104,8 @@ ENERGY_LABELS = {
     "ser": "16:8 standard cells",
     "ser16to8": "16:8 standard cells",
     "retime": "retime",
-    "mux4": "two mux4",
-    "mux": "two mux4",
+    "mux4": "three mux4",
+    "mux": "three mux4",
     "driver": "driver, pre-drivers and slices",
 }
 
@@ -485,8 +485,8 @@ def deemph_table(run):
                 raise TableError(f"the deemph bench printed no setting h = {h} at {corner}")
             cells.append(fixed(value, 2))
         lines.append([f"{corner} (dB)", *cells])
-    return [f"From the {run.name} (schematic)."] + [""] + markdown(
-        ["h", *(str(h) for h in range(16))], lines)
+    return [f"From the {run.name} (schematic), at h_pre = 0."] + [""] + markdown(
+        ["h_post", *(str(h) for h in range(16))], lines)
 
 
 def preshoot_table(run):

@@ -41,6 +41,29 @@ def test_known_seconds_by_section_bench_and_point(tmp_path):
     assert sums["faults"][0] == 1
 
 
+def test_nested_signoff_run_is_not_counted_twice(tmp_path):
+    make_run(tmp_path, "faults/precursor_uninverted", 160)
+    make_run(tmp_path, "faults/precursor_uninverted", 1, "patch.log")
+    make_run(tmp_path, "faults/precursor_uninverted/run/spec/deemph/tt", 80, "command.log")
+    make_run(tmp_path, "faults/precursor_uninverted/run/spec/deemph/ss", 70, "command.log")
+    found = by_key(run_seconds.runs(tmp_path))
+    assert set(found) == {("faults", "precursor_uninverted", "."),
+                          ("faults", "precursor_uninverted", "run/spec/deemph/tt"),
+                          ("faults", "precursor_uninverted", "run/spec/deemph/ss")}
+    assert found["faults", "precursor_uninverted", "."] == pytest.approx(1, abs=2)
+    count, seconds, _, _ = run_seconds.totals(run_seconds.runs(tmp_path))["faults"]
+    assert count == 3
+    assert seconds == pytest.approx(151, abs=6)
+
+
+def test_a_log_beside_a_folder_without_runs_counts(tmp_path):
+    make_run(tmp_path, "spec/lane", 300)
+    (tmp_path / "spec" / "lane" / "run").mkdir()
+    (tmp_path / "spec" / "lane" / "run" / "waves.npz").write_text("")
+    found = by_key(run_seconds.runs(tmp_path))
+    assert found["spec", "lane", "."] == pytest.approx(300, abs=2)
+
+
 @pytest.mark.parametrize("first, second", [(300, 500), (500, 300)])
 def test_longest_run_in_either_order(tmp_path, first, second):
     make_run(tmp_path, "spec/retime/a_first", first)

@@ -50,7 +50,7 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,44 +58,44 @@ From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inserie
 | `prbs_bits_tt` | bits compared, typical corner | at least 127 | 127 |  |  | schematic lane, extracted mux4 | met |
 | `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
 | `prbs_bits` | bits compared | at least 127 | 127 | 127 | 127 | schematic lane, extracted mux4 | met |
-| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.1 |  | schematic lane, extracted mux4 | met |
-| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.832 |  | schematic lane, extracted mux4 | met |
-| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.832 |  | schematic lane, extracted mux4 | met (stretch) |
-| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
-| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
-| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
-| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met (stretch) |
-| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
-| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 340.3 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.788 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.788 |  | schematic lane, extracted mux4 | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.44 – 50.86 | 49.57 – 51.79 | 47.13 – 49.81 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.34 – 51.72 | 48.01 – 49.66 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.44 – 50.86 | 49.57 – 51.79 | 47.13 – 49.81 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.34 – 51.72 | 48.01 – 49.66 | schematic | met (stretch) |
+| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.82 – 50.17 | 56.90 – 57.34 | 43.67 – 43.96 | schematic | printed |
+| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.95 – 50.07 | 57.13 – 57.32 | 44.50 – 44.59 | schematic | printed |
 | `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
 | `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
 | `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
-| `preshoot_range` | largest pre-cursor setting at h_post = 0: the bit before a transition over the steady level | at least 3 |  |  |  | schematic | not run, pending |
-| `preshoot_step` | largest step between neighbouring pre-cursor settings at h_post = 0 | at most 1.5 |  |  |  | schematic | not run, pending |
-| `preshoot_zero` | the lowest pre-cursor setting is 0 dB: its pre-shoot, in magnitude | at most 0.25 |  |  |  | schematic | not run, pending |
+| `preshoot_range` | largest pre-shoot setting, h_pre = 8 (dB) | at least 3 | 3.515 | 3.504 | 3.519 | schematic | met |
+| `preshoot_step` | largest pre-shoot step (dB) | at most 1.5 | 0.526 | 0.5248 | 0.5264 | schematic | met |
+| `preshoot_zero` | pre-shoot at h_pre = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
 | `prbs_errors_precursor` | PRBS7 at 2.5 Gb/s, far-end pad, h_pre = 2 and h_post = 8, codes from the real logic on the model, transistors | at most 0 |  |  |  | schematic | not run, pending |
 | `prbs_bits_precursor` | bits compared at the far-end pad, h_pre = 2 and h_post = 8, transistors | at least 127 |  |  |  | schematic | not run, pending |
 | `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
 | `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
-| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.25 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
-| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.488 |  |  | schematic lane, extracted mux4 | met |
-| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.8 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.06 |  |  | IBIS-AMI against the lane | met |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.8 | 6.63 | 0.96 | model against the lane | met (stretch) |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.968 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 3.54 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.8 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 3.54 | 9.39 | 1.89 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.049 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1749 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.9152 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1031 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1166 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.156 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8698 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1071 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.68 | 6.41 | 4.384 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 1.338 | 0.97 | 1.973 | extracted | met |
 <!-- end table -->
 
 The lane figures come from one run a corner of 189 simulated bits, of which 127 (one PRBS7 period)
@@ -125,12 +125,33 @@ post mux the bit before. The lane here runs h_post = 8, h_pre = 0; the three-tap
 not built yet. The `deemph` bench gives the driver's DC levels at each setting:
 
 <!-- table deemph -->
+From the CI run of commit c1ec728 (schematic), at h_pre = 0.
+
+| h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 | 4.07 | 4.67 | 5.32 | 6.01 | 6.77 | 7.59 | 8.51 |
+| ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 | 4.06 | 4.66 | 5.30 | 6.00 | 6.75 | 7.58 | 8.49 |
+| ff (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.03 | 2.50 | 2.99 | 3.52 | 4.08 | 4.68 | 5.32 | 6.02 | 6.77 | 7.60 | 8.51 |
 <!-- end table -->
 
 <!-- table preshoot -->
+From the CI run of commit c1ec728 (schematic), at h_post = 0.
+
+| h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 |
+| ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 |
+| ff (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.03 | 2.50 | 2.99 | 3.52 |
 <!-- end table -->
 
 <!-- table ffe_pairs -->
+From the CI run of commit c1ec728 (schematic).
+
+| h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
+|---|---|---|---|---|---|---|
+| 2, 8 | 3.92 | 1.16 | 3.91 | 1.16 | 3.92 | 1.16 |
+| 8, 12 | 12.04 | 9.54 | 12.03 | 9.54 | 12.04 | 9.54 |
+| 5, 15 | 13.53 | 7.04 | 13.51 | 7.04 | 13.53 | 7.04 |
 <!-- end table -->
 
 ## Getting started
@@ -153,12 +174,12 @@ Two commands set up a fresh clone and run it:
 It also prints the CPU seconds of each `signoff run` (GNU time, every process that signoff
 waited for) and the seconds of every run that signoff made, by bench, from its run folders
 (`benches/run_seconds.py`). The CI budget is 8,600 s for the spec check's runs, with no run over
-1,000 s, and 30 minutes on 8 cores. The CI run of 21 December 2026 on commit 7104580, which made
-the tables above, took 997 s (17 minutes) from a clean clone with an empty HOME on 8 cores:
-about 170 s for the build and `make test`, 825 s for `signoff run signoff/inseries.toml` (5,059
-CPU s, its three faults included), with `signoff/mux4.toml` beside it (102 CPU s). Its 116 spec
-runs took 5,320 s, the longest 507 s (the lane at ff). The machine ran that CI faster than the
-one before, and `doc/notes/bench-cpu.md` gives each bench's seconds before and after its cut.
+1,000 s, and 30 minutes on 8 cores. The CI run of 21 December 2026 on commit c1ec728, which made
+the tables above, took 1107 s (18.5 minutes) from a clean clone with an empty HOME on 8 cores,
+of which 908 s went to `signoff run signoff/inseries.toml` (6,018 CPU s, its four faults
+included), with `signoff/mux4.toml` beside it (177 CPU s). Its 116 spec runs took 5,659 s, the
+longest 604 s (the lane at ff), and the faults' runs 487 s. `doc/notes/bench-cpu.md` gives each
+bench's seconds.
 
 ## Sign-off
 

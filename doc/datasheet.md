@@ -197,13 +197,13 @@ build/venv/bin/python doc/tables.py build/signoff/inseries --mux4 build/signoff/
 It rewrites each block between `<!-- table NAME -->` and `<!-- end table -->` and leaves the text
 around it. The statuses are sign-off's own. Only SIGNOFF PASS is signed off, and a row that is
 not met stands in `signoff/pending` with its reason. In the From column, "schematic lane,
-extracted mux4" means that both mux4 in the lane are the netlist extracted from the drawn cell
+extracted mux4" means that the three mux4 in the lane are the netlist extracted from the drawn cell
 (capacitance only) and every other leaf is its schematic with estimated wire loads.
 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -211,44 +211,44 @@ From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inserie
 | `prbs_bits_tt` | bits compared, typical corner | at least 127 | 127 |  |  | schematic lane, extracted mux4 | met |
 | `prbs_errors` | PRBS7 bit errors at the far-end pad | at most 0 | 0 | 0 | 0 | schematic lane, extracted mux4 | met |
 | `prbs_bits` | bits compared | at least 127 | 127 | 127 | 127 | schematic lane, extracted mux4 | met |
-| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 349.1 |  | schematic lane, extracted mux4 | met |
-| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.832 |  | schematic lane, extracted mux4 | met |
-| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.832 |  | schematic lane, extracted mux4 | met (stretch) |
-| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | met |
-| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met |
-| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.53 – 50.72 | 49.67 – 51.60 | 47.22 – 49.70 | schematic | missed (stretch) |
-| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.33 – 51.63 | 48.01 – 49.69 | schematic | met (stretch) |
-| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.90 – 50.06 | 57.00 – 57.19 | 43.74 – 43.88 | schematic | printed |
-| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.91 – 50.10 | 57.06 – 57.35 | 44.48 – 44.64 | schematic | printed |
+| `eye_height` | far-end eye height at 3.5 dB (mVppd) | at least 150 |  | 340.3 |  | schematic lane, extracted mux4 | met |
+| `eye_width` | far-end eye width at 3.5 dB (UI) | at least 0.55 |  | 0.788 |  | schematic lane, extracted mux4 | met |
+| `eye_width_stretch` | far-end eye width, stretch (UI) | at least 0.65, stretch |  | 0.788 |  | schematic lane, extracted mux4 | met (stretch) |
+| `zpu` | pull-up after trim, 10 mismatch samples (Ω) | 46 to 54 | 48.44 – 50.86 | 49.57 – 51.79 | 47.13 – 49.81 | schematic | met |
+| `zpd` | pull-down after trim, 10 mismatch samples (Ω) | 46 to 54 | 49.27 – 50.79 | 50.34 – 51.72 | 48.01 – 49.66 | schematic | met |
+| `zpu_stretch` | pull-up after trim, stretch (Ω) | 48 to 52, stretch | 48.44 – 50.86 | 49.57 – 51.79 | 47.13 – 49.81 | schematic | missed (stretch) |
+| `zpd_stretch` | pull-down after trim, stretch (Ω) | 48 to 52, stretch | 49.27 – 50.79 | 50.34 – 51.72 | 48.01 – 49.66 | schematic | met (stretch) |
+| `zpu_untrimmed` | pull-up at code 16, untrimmed (Ω) | printed | 49.82 – 50.17 | 56.90 – 57.34 | 43.67 – 43.96 | schematic | printed |
+| `zpd_untrimmed` | pull-down at code 16, untrimmed (Ω) | printed | 49.95 – 50.07 | 57.13 – 57.32 | 44.50 – 44.59 | schematic | printed |
 | `deemph_range` | largest de-emphasis setting (dB) | at least 6 | 8.509 | 8.492 | 8.514 | schematic | met |
 | `deemph_step` | largest de-emphasis step (dB) | at most 1.5 | 0.9145 | 0.914 | 0.9147 | schematic | met |
 | `deemph_zero` | de-emphasis at h = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
-| `preshoot_range` | largest pre-cursor setting at h_post = 0: the bit before a transition over the steady level | at least 3 |  |  |  | schematic | not run, pending |
-| `preshoot_step` | largest step between neighbouring pre-cursor settings at h_post = 0 | at most 1.5 |  |  |  | schematic | not run, pending |
-| `preshoot_zero` | the lowest pre-cursor setting is 0 dB: its pre-shoot, in magnitude | at most 0.25 |  |  |  | schematic | not run, pending |
+| `preshoot_range` | largest pre-shoot setting, h_pre = 8 (dB) | at least 3 | 3.515 | 3.504 | 3.519 | schematic | met |
+| `preshoot_step` | largest pre-shoot step (dB) | at most 1.5 | 0.526 | 0.5248 | 0.5264 | schematic | met |
+| `preshoot_zero` | pre-shoot at h_pre = 0 (dB) | at most 0.25 | 0 | 0 | 0 | schematic | met |
 | `prbs_errors_precursor` | PRBS7 at 2.5 Gb/s, far-end pad, h_pre = 2 and h_post = 8, codes from the real logic on the model, transistors | at most 0 |  |  |  | schematic | not run, pending |
 | `prbs_bits_precursor` | bits compared at the far-end pad, h_pre = 2 and h_post = 8, transistors | at least 127 |  |  |  | schematic | not run, pending |
 | `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
 | `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
-| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.62 |  | schematic, extracted mux4 | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.25 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
-| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.488 |  |  | schematic lane, extracted mux4 | met |
-| `model_eye` | model eye height against the lane's (%) | at most 20 | 2.8 |  |  | model against the lane | met |
-| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.06 |  |  | IBIS-AMI against the lane | met |
-| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 2.8 | 6.63 | 0.96 | model against the lane | met (stretch) |
+| `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.968 |  |  | schematic lane, extracted mux4 | met |
+| `model_eye` | model eye height against the lane's (%) | at most 20 | 3.54 |  |  | model against the lane | met |
+| `ami_eye` | IBIS-AMI eye height against the lane's (%) | at most 20 | 2.8 |  |  | IBIS-AMI against the lane | met |
+| `model_eye_corners` | model eye height against the lane's, every corner (%) | at most 20, stretch | 3.54 | 9.39 | 1.89 | model against the lane | met (stretch) |
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.049 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1749 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.9152 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1031 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1166 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.156 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8698 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1071 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
 | `flow_derate` | derate in the slack figures (%) | at least 5 | 5 |  |  | routed logic | met |
-| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 5.68 | 6.41 | 4.384 | extracted | met |
+| `mux4_skew_extracted` | mux4 y/yb skew, drawn cell alone (ps) | at most 10 | 1.338 | 0.97 | 1.973 | extracted | met |
 <!-- end table -->
 
 The lane rows come from one run a corner of 189 simulated bits, of which 127 (one PRBS7 period) are compared. Such
@@ -260,18 +260,18 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | `wake_clock` | wake command to the first gated ckq_0 rise | printed |  | 4.654 |  | schematic, extracted mux4 | printed |
-| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.948 |  | schematic, extracted mux4 | printed |
-| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 8.02 |  | schematic, extracted mux4 | printed |
-| `retime_setup` | worst retime output change before its mux window opens | at least 150 | 409.7 | 249.5 | 517.8 | schematic, extracted mux4 load | met |
-| `retime_hold` | worst retime output change after its mux window closes | at least 150 | 565.2 | 640.0 | 519.1 | schematic, extracted mux4 load | met |
+| `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.947 |  | schematic, extracted mux4 | printed |
+| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 7.649 |  | schematic, extracted mux4 | printed |
+| `retime_setup` | worst retime output change before its mux window opens | at least 150 | 444.1 | 292.5 | 542.0 | schematic, extracted mux4 load | met |
+| `retime_hold` | worst retime output change after its mux window closes | at least 150 | 572.8 | 649.2 | 524.4 | schematic, extracted mux4 load | met |
 | `retime_bits` | retime outputs against the pattern sent, per mux window | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
-| `ckbuf_delay` | clock buffer delay | at most 150 | 104.9 | 143.4 | 80.15 | schematic, extracted mux4 load | met |
-| `ckbuf_phase` | phase error between the four gated buffers | at most 5 | 2.405 | 3.675 | 1.815 | schematic, extracted mux4 load | met |
+| `ckbuf_delay` | clock buffer delay | at most 150 | 94.62 | 128.0 | 72.25 | schematic, extracted mux4 load | met |
+| `ckbuf_phase` | phase error between the four gated buffers | at most 5 | 3.165 | 4.201 | 1.997 | schematic, extracted mux4 load | met |
 | `ckbuf_glitch` | runt pulses on ckq when en stops and restarts it | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
 | `cal_round_pu` | trimmed pull-up replica, half leg on, against 1200 ohm; the search truncates with the replica's half leg off | −0.5 to 0.5 | −0.0512 |  |  | schematic | met |
 | `cal_round_pd` | trimmed pull-down replica, half leg on, against 1200 ohm | −0.5 to 0.5 | −0.0345 |  |  | schematic | met |
@@ -304,14 +304,14 @@ From the CI run of commit 7104580, which ended SIGNOFF OPEN for `signoff/inserie
 | `opamp_pm_vs` | phase margin in tx_cal's level-shift loop (vref across R1 of cal_vshift), probed at the op-amp input | at least 60 | 69.00 | 74.84 | 60.96 | schematic | met |
 | `opamp_settle` | tx_cal's replica loops settle to 0.1 % after a code step of at least 2 %, worse of pull-up and pull-down, node and copy current | at most 10 | 13.49 | 26.39 | 7.508 | schematic | missed, pending |
 | `opamp_settle_vs` | tx_cal's level-shift loop settles to 0.1 % after a 2 % step of vref at the bench source, sense node and vdd - vpuref | at most 10 | 14.57 | 24.11 | 9.712 | schematic | missed, pending |
-| `ckdiv_delay` | divider clock-to-out | at most 250 | 148.7 | 204.3 | 107.5 | schematic | met |
-| `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.80 | 12.8 | 12.8 | schematic | met |
+| `ckdiv_delay` | divider clock-to-out | at most 250 | 145.6 | 199.2 | 104.7 | schematic | met |
+| `ckmon_period` | gated-clock monitor period, eight 1.6 ns periods of ckq | 12.7 to 12.9 | 12.8 | 12.8 | 12.80 | schematic | met |
 | `ckmon_edges` | monitor edges not four ckq rises after the one before, across two stops and restarts of the gated clock | at most 0 | 0 | 0 | 0 | schematic | met |
-| `ckmon_pin` | monitor clock-pin charge over vdd, within 20 % of a retime ckq pin (6 fF at tt) | 4.8 to 7.2 | 5.938 | 5.667 | 6.172 | schematic | met |
-| `mux4_skew` | y against yb | at most 10 | 3.32 – 7.16 | 6.49 – 8.23 | 2.43 – 5.78 | extracted | met |
-| `mux4_duty` | mux output duty error | at most 10 | 4.957 – 8.188 | 9.003 – 13.63 | 3.874 – 6.67 | extracted | missed, pending |
+| `ckmon_pin` | monitor clock-pin charge over vdd, within 20 % of a retime ckq pin (6 fF at tt) | 4.8 to 7.2 | 5.891 | 5.669 | 6.173 | schematic | met |
+| `mux4_skew` | y against yb | at most 10 | 1.616 – 3.51 | 1.9 – 4.17 | 1.33 – 3.39 | extracted | met |
+| `mux4_duty` | mux output duty error | at most 10 | 4.603 – 6.14 | 5.715 – 7.84 | 4.23 – 6.34 | extracted | met |
 | `mux4_bits` | mux output against the pattern sent, per window | at most 0 | 0 | 0 | 0 | extracted | met |
-| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 39.43 | 54.13 | 31.08 | schematic | met |
+| `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 40.26 | 54.96 | 31.54 | schematic | met |
 | `zpu_model` | driver pull-up from the slice tables at the code the logic found on the model | 46 to 54 | 49.97 | 50.95 | 48.84 | model | met |
 | `zpd_model` | driver pull-down from the slice tables at the code the logic found on the model | 46 to 54 | 49.98 | 50.96 | 48.79 | model | met |
 | `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both verifies passed, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
@@ -327,19 +327,19 @@ end at 0 V and compares the bits with those sent. The first 62 of the 189 simula
 reset, latency and 15 bits of warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit 7104580 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit c1ec728 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors / bits compared | 0 / 127 | 0 / 127 | 0 / 127 |
-| far-end eye height (mVppd) | 383.0 | 349.1 | 411.8 |
-| far-end eye width (UI) | 0.873 | 0.832 | 0.884 |
-| energy, whole lane (pJ/bit) | 7.488 | 6.593 | 8.589 |
+| far-end eye height (mVppd) | 380.3 | 340.3 | 408.0 |
+| far-end eye width (UI) | 0.862 | 0.788 | 0.865 |
+| energy, whole lane (pJ/bit) | 7.968 | 7.007 | 9.130 |
 | codes PU / PD, found by the logic on the model | 16 / 16 | 25 / 25 | 9 / 10 |
 | model eye height (mVppd) | 393.8 | 372.3 | 415.7 |
-| model eye height against the lane's (%) | 2.80 | 6.63 | 0.96 |
-| IBIS-AMI eye height (mVppd) | 390.9 | 367.6 | 417.0 |
-| IBIS-AMI eye height against the lane's (%) | 2.06 | 5.30 | 1.28 |
+| model eye height against the lane's (%) | 3.54 | 9.39 | 1.89 |
+| IBIS-AMI eye height (mVppd) | 390.9 | 367.7 | 417.0 |
+| IBIS-AMI eye height against the lane's (%) | 2.80 | 8.04 | 2.21 |
 | link budget eye height, from the model's tables (mVppd) | 511.3 | 481.4 | 542.5 |
 <!-- end table -->
 
@@ -366,7 +366,8 @@ model, and the plot names its run.
 
 ### Energy per bit
 
-The plan budgeted 6.6 pJ/bit at tt and 3.5 dB against the specification's 10 pJ/bit:
+The plan budgeted 6.6 pJ/bit at tt and 3.5 dB against the specification's 10 pJ/bit, for the
+two-tap lane with two mux4:
 
 | Block, at 3.5 dB with PRBS | Plan (mW) | Plan (pJ/bit) |
 |---|---|---|
@@ -384,18 +385,18 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit 7104580 (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit c1ec728 (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| clock buffers, four gated and the always-on one | 0.287 | 0.256 | 0.320 |
-| ckdiv | 0.051 | 0.045 | 0.058 |
+| clock buffers, four gated and the always-on one | 0.412 | 0.368 | 0.460 |
+| ckdiv | 0.051 | 0.046 | 0.059 |
 | ckmon with its and2 and dummies | 0.043 | 0.038 | 0.048 |
 | 16:8 standard cells | 0.084 | 0.075 | 0.096 |
-| retime | 0.109 | 0.096 | 0.123 |
-| two mux4 | 0.470 | 0.417 | 0.532 |
-| driver, pre-drivers and slices | 6.445 | 5.666 | 7.411 |
-| lane, all groups | 7.488 | 6.593 | 8.589 |
+| retime | 0.127 | 0.111 | 0.144 |
+| three mux4 | 0.775 | 0.683 | 0.875 |
+| driver, pre-drivers and slices | 6.476 | 5.685 | 7.448 |
+| lane, all groups | 7.968 | 7.007 | 9.130 |
 <!-- end table -->
 
 ### Impedance after trim
@@ -433,9 +434,9 @@ same cells as the post-cursor ones, so at h_post = 0 each h_pre gives the pre-sh
 h_post gives as de-emphasis, and the 3 dB row rests on h_pre = 8 (3.52 dB ideal).
 
 <!-- table deemph -->
-From the CI run of commit 7104580 (schematic).
+From the CI run of commit c1ec728 (schematic), at h_pre = 0.
 
-| h | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+| h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 | 4.07 | 4.67 | 5.32 | 6.01 | 6.77 | 7.59 | 8.51 |
 | ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 | 4.06 | 4.66 | 5.30 | 6.00 | 6.75 | 7.58 | 8.49 |
@@ -445,17 +446,31 @@ From the CI run of commit 7104580 (schematic).
 Pre-shoot at each h_pre:
 
 <!-- table preshoot -->
+From the CI run of commit c1ec728 (schematic), at h_post = 0.
+
+| h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.02 | 2.49 | 2.99 | 3.51 |
+| ss (dB) | 0.00 | 0.37 | 0.75 | 1.15 | 1.57 | 2.02 | 2.48 | 2.98 | 3.50 |
+| ff (dB) | 0.00 | 0.37 | 0.75 | 1.16 | 1.58 | 2.03 | 2.50 | 2.99 | 3.52 |
 <!-- end table -->
 
 Both taps on, (h_pre, h_post):
 
 <!-- table ffe_pairs -->
+From the CI run of commit c1ec728 (schematic).
+
+| h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
+|---|---|---|---|---|---|---|
+| 2, 8 | 3.92 | 1.16 | 3.91 | 1.16 | 3.92 | 1.16 |
+| 8, 12 | 12.04 | 9.54 | 12.03 | 9.54 | 12.04 | 9.54 |
+| 5, 15 | 13.53 | 7.04 | 13.51 | 7.04 | 13.53 | 7.04 |
 <!-- end table -->
 
 ### Wake
 
 The `wake` bench starts from idle and runs the lane less its 16:8 (clock buffers, ckmon, ckdiv,
-retime, both extracted mux4, driver and pads into 100 Ω) with tx_digital co-simulated on the
+retime, the three extracted mux4, driver and pads into 100 Ω) with tx_digital co-simulated on the
 divider's ck312. It measures from the ck312 edge that takes the wake command to the centre of
 the first bit after which every bit at the pads lies within 5 % of its final level. The row is
 set at ss, where sign-off runs the bench. The runs at tt and ff bind nothing, so `make
@@ -463,14 +478,14 @@ wake-corners` makes them outside CI. With the same lane before d8's output regis
 supply split, they gave 17.45 ns at tt and 16.93 ns at ff (`doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit 7104580 (schematic, extracted mux4).
+From the CI run of commit c1ec728 (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| wake command to settled data (ns) | not run | 17.62 | not run |
+| wake command to settled data (ns) | not run | 17.25 | not run |
 | of which the clock restart, to the first gated edge (ns) | not run | 4.65 | not run |
 | of which the monitor, to the logic's monitor running (ns) | not run | 4.95 | not run |
-| of which park, two settle cycles to settled data (ns) | not run | 8.02 | not run |
+| of which park, two settle cycles to settled data (ns) | not run | 7.65 | not run |
 <!-- end table -->
 
 ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
@@ -487,7 +502,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit 7104580 (model).
+From the CI run of commit c1ec728 (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -563,12 +578,15 @@ than DC resistance (`doc/notes/channel-flat-loss.md`). No compliance with a stan
 
 ## mux4 layout
 
-The 4:1 mux with its output inverters, 148 device instances, is drawn in Magic from the kit's
-device generators by `layout/mux4.tcl` (`make layout`). The y and yb halves are mirror images
-about the data inverters. The cell is 77.5 µm by 17.6 µm. In the CI run of commit ec460e8 its
-own configuration, `signoff/mux4.toml`, passed the kit's DRC deck with no violation and LVS
-(148 devices and 13 ports), and reported 1364 µm² of cell area and 211 fF of extracted wiring
-capacitance. Its row mux4_skew_extracted is in the specification table above.
+The 4:1 mux has one set of four windows and one merge for both outputs, and y and yb split in
+the last stages (a pass gate and an inverter for y, a NAND with park and an inverter for yb).
+Its 206 device instances are drawn in Magic from the kit's device generators by
+`layout/mux4.tcl` (`make layout`), with the merge on the axis, a mirrored window group on each
+side and the split stages at the two ends. The cell is 95.9 µm by 17.6 µm. Each ckq pin loads
+12 µm of gate, against 14 µm in the earlier cell with a merge for each output. In the CI run of
+commit c1ec728 its own configuration, `signoff/mux4.toml`, passed the kit's DRC deck with no
+violation and LVS (206 devices and 13 ports), and reported 1687 µm² of cell area and 173 fF of
+extracted wiring capacitance. Its row mux4_skew_extracted is in the specification table above.
 
 ![mux4 layout](mux4_layout.png)
 
@@ -578,27 +596,28 @@ Five planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit 7104580.
+From the CI run of commit c1ec728.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `ckdiv_driver_width` | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | spec:ckdiv_delay: 514.248 ps (at most 250) at ss |
-| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 180 checks (at most 0) at tt |
+| `ckdiv_driver_width` | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | spec:ckdiv_delay: 510.55 ps (at most 250) at ss |
+| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 183 checks (at most 0) at tt |
 | `replica_copy_1to4` | cal_integ's pull-down copy drawn 1:4 instead of 1:5 | spec:zpd_model: 63.3706 ohm (at least 46, at most 54) at ss |
-| `nor_via` | the via from the mux4's NOR output to its lower row left out of the layout | lvs:mux4: 63 nets in the layout, 61 in the schematic |
+| `precursor_uninverted` | the P side's pre-cursor pre-drivers wired to the pre mux's true output | spec:preshoot_range: 0 dB (at least 3) at tt |
+| `nor_via` | the via up from the mux4's NOR output to its split-stage row left out of the layout | lvs:mux4: 60 nets in the layout, 58 in the schematic |
 <!-- end table -->
 
 ## Unmet and open items
 
-The rows missed in the run above are the calibration loops' settling, the extracted mux4's duty
-error under mismatch at ss, and the pull-up's ±4 % stretch band. The settling rows are judged on
-tx_cal's own loops (the `cal_loop` bench): the replica loops take 13.5 ns at tt and 26.4 ns at
-ss and the level-shift loop 14.6 and 24.1 ns, against 10 ns. These are own block budgets, and
-neither miss stops the lane. The continuous trim simulates the settling after every code change
-and still meets zpu and zpd with no calibration failure, and the lane with the extracted mux4
-meets its eye rows at ss. Each miss has at least three recorded attempts in its note. The
-pre-cursor rows of the specification's later work are not built yet and stand in the list
-below as such.
+The rows missed in the run above are the calibration loops' settling and the pull-up's ±4 %
+stretch band. The settling rows are judged on tx_cal's own loops (the `cal_loop` bench): the
+replica loops take 13.5 ns at tt and 26.4 ns at ss and the level-shift loop 14.6 and 24.1 ns,
+against 10 ns. These are own block budgets, and the miss does not stop the lane. The continuous
+trim simulates the settling after every code change and still meets zpu and zpd with no
+calibration failure. Each miss has at least three recorded attempts in its note. The pre-cursor
+tap is built in the circuits and the logic and its pre-shoot rows are judged on the `deemph`
+bench, while the three-tap lane run (lane_precursor), the model's pre-cursor term and the AMI's
+h_pre are not built yet and stand in the list below as such.
 
 The table below is `signoff/pending`, every open item with its best figure and reason, as it
 stood when the tables were written, so it can hold figures of benches built after the run. The
@@ -611,15 +630,11 @@ As `signoff/pending` stood when the tables were written.
 |---|---|
 | `inseries:spec:opamp_settle` | 26.4 ns (pull-up) and 23.0 ns (pull-down) at ss against 10 ns on tx_cal's own loops (cal_loop, step of one code and the half leg, 2.35 to 2.38 %); tt 13.5 ns, ff 7.5 ns. The 60 deg margin at ff holds the crossover near 60 MHz there and ss crosses over near 20 MHz. Attempts (doc/notes/cal_opamp-settling-spread.md): a sizing search of about 360 points, twice the bias current, a MOS nulling resistor, and a constant-gm op-amp bias in cal_integ (kept: 28.2 against 30.9 ns at equal margin at ff; with the pass cascode gate caps the worst fell from 37.6 ns as drawn). The calibration still trims: imped's continuous transient, which simulates the settling after every code change, meets zpu and zpd and raises no calibration failure or time-out in its 30 mismatch samples at tt, ss and ff (run of 21 December 2026) |
 | `inseries:spec:opamp_settle_vs` | 24.1 ns at ss against 10 ns (cal_loop, 2 % step of vref at the bench source, judged on vsense and vdd - vpuref); tt 14.6 ns, ff 9.7 ns. Same cause as inseries:spec:opamp_settle: the loop crosses over at 22 MHz at ss and its 61.0 deg at ff caps it there. Attempts (doc/notes/cal_opamp-settling-spread.md, doc/notes/cal-loop-margin.md): 4.8 pF on the pass cascode gates (tt 50.7 to 24.5 ns), the constant-gm bias (ss 46.2 to 42.6 ns), the level-shift pass at 24u/1u (ss 42.6 to 24.1 ns); a cap on vpuref slowed it (42 ns at tt). vref is static during a trim, so no trim event makes this step |
-| `inseries:spec:mux4_duty` | 13.63 ps at ss (sample 4) against 10 ps on the extracted mux, with the pads loaded as in the lane; 9.00 to 13.63 ps over its 5 samples at ss (three over), tt up to 8.19, ff up to 6.67, nominal 4.74, 10.67 and 5.20 at tt, ss and ff (bench at an 8 ps step, signoff sim of 21 December 2026; 13.58 ps at the former 5 ps step and 13.57 ps at 1 ps; doc/notes/mux4-cal_cmp-cpu.md, mux4-pad-load.md, mux4-layout.md). On the schematic with its wire loads: 4.8 to 13.1 ps over 10 samples at ss. Attempts (doc/notes/mux4-mismatch.md): larger merge and output with the PMOS split into one-finger instances; a stronger window closing PMOS; larger pair PMOS. The window gates, held by the clock buffers' load, dominate what is left; next is one merge for both outputs |
 | `crossed-opamp_settle` | the own 10 ns of opamp_settle on cal_loop at the crossed corners: 20.3 ns at ss_bcs (ss, 1.14 V, 125 C, bcs), 16.0 at tt_wcs, 15.3 at ss_cold (ss, 1.14 V, -40 C), 14.8 at ff_hot_low (ff, 1.14 V, 125 C), 13.6 at ff_wcs, tt_bcs 9.6 met; the level shift's 10 ns of opamp_settle_vs at every crossing, 13.6 to 26.2 ns (ss_bcs). Same cause and attempts as inseries:spec:opamp_settle (26.4 ns at ss). signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-opamp_gain` | 58.1 dB (level-shift op-amp) and 59.9 dB (pull-down) at the crossed corner ss_bcs (ss, 1.14 V, 125 C, bcs) against the own 60 dB of opamp_gain; ff_hot_low 60.0, every other crossing 64.6 or more, ss 60.8. At 125 C with bcs passives the constant-gm bias gives 14.2 uA (10.0 at tt) and the gates sit at 0.38 to 0.40 V, near the bottom of the sink cascode's range; tx_cal as drawn had 33.7 dB there. A lower sink cascode bias or a longer driver would widen the range, not tried. signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
-| `crossed-mux4` | mux4_skew and mux4_duty at the crossed corners on the extracted mux, 5 mismatch samples: skew 9.38 to 14.26 ps at ss_cold (ss, 1.14 V, -40 C) and 7.21 to 11.90 ps at ff_hot_low (ff, 1.14 V, 125 C), duty error 13.01 to 16.57 and 9.26 to 12.85 ps, against 10 ps; nominal skew 12.17 and 10.10 ps, nominal duty error 11.86 and 11.57 ps. Same cause and next step as inseries:spec:mux4_duty. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5, doc/notes/mux4-pad-load.md, doc/notes/crossed-corners.md |
-| `inseries:spec:preshoot_range` | not built: the pre-cursor tap (third mux4, pre-driver select, retimer stream, FFE h_pre) comes after these repairs; the deemph bench prints no pre-shoot yet |
-| `inseries:spec:preshoot_step` | not built: as preshoot_range |
-| `inseries:spec:preshoot_zero` | not built: as preshoot_range |
-| `inseries:spec:prbs_errors_precursor` | not built: the three-tap lane bench lane_precursor (h_pre = 2, h_post = 8 at tt) follows the pre-cursor tap in transistors and logic |
+| `crossed-mux4` | mux4_duty at the crossed corners on the extracted mux with one merge for both outputs, 5 mismatch samples: duty error 11.33 to 14.84 ps at ss_cold (ss, 1.14 V, -40 C) and 11.61 to 14.24 ps at ff_hot_low (ff, 1.14 V, 125 C) against 10 ps, nominal 10.95 and 11.85 ps; mux4_skew is now met there (3.97 to 7.10 and 2.43 to 5.18 ps). The cell was balanced at tt, ss and ff, where the duty error is 7.84 ps at most; its dependence on the supply at the crossings was not studied. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5 (21 December 2026), doc/notes/mux4-merge-shared.md, doc/notes/crossed-corners.md; the cell with a merge for each output gave 13.01 to 16.57 and 9.26 to 12.85 ps (doc/notes/mux4-pad-load.md) |
+| `inseries:spec:prbs_errors_precursor` | not built: the three-tap lane bench lane_precursor (h_pre = 2, h_post = 8 at tt) is not built yet; the tap itself is in the circuits and the logic and is judged on the deemph bench, and the lane runs h_pre = 0 |
 | `inseries:spec:prbs_bits_precursor` | not built: as prbs_errors_precursor |
 | `inseries:spec:eye_height_precursor` | not built: as prbs_errors_precursor |
 | `inseries:spec:model_eye_precursor` | not built: the model's pre-cursor term and the lane_precursor bench are not built yet |

@@ -65,9 +65,57 @@ pass 8,600 at that speed. Clock sources without corners were tried on the lane a
 the 30 ps step they moved the eye by 2.4 mV at ff, and at 20 ps they saved only 8 %
 (`lane-cpu.md`).
 
-On a machine with two cores the spec check's 5,320 s and the faults' 527 s would take about 50
-minutes, and about 80 minutes at the fourth run's speed with the build, within CI's 120-minute
-limit. These are estimates from the run seconds above, not runs.
+On a machine with two cores the spec check's 5,320 s and the faults' 527 s (about 300 s without
+the nested logs, see below) would take about 50 minutes, and about 80 minutes at the fourth
+run's speed with the build, within CI's 120-minute limit. These are estimates from the run seconds above, not runs.
+
+## The pre-cursor tap
+
+The CI run of commit c1ec728 (21 December 2026, a clean clone with an empty HOME on this 8-core
+machine) carries the pre-cursor tap: three streams in the retimer, a third mux4 on the clock
+buffers (resized for it), the three-way pre-driver, a mux4 with one merge for both outputs, a
+deemph bench of 28 settings and a fourth planted fault. It took 1107 s in all, 908 s and 6,018
+CPU s for `signoff run signoff/inseries.toml` and 177 CPU s for `signoff/mux4.toml`. Run seconds
+from the run folders, against the CI run of 0d3c512 (two-tap):
+
+| Bench | Budget | 0d3c512 | c1ec728 (longest) | What changed |
+|---|---|---|---|---|
+| lane, 3 | 2,000 | 1,401 | 1,626 (604) | third mux4, three-way pre-drivers, larger clock buffers |
+| imped, 31 | 1,700 | 876 | 980 | pre-driver cell |
+| retime, 3 | | 418 | 369 (137) | third stream and mux, smooth sources, 20 ps step (`retime-precursor.md`) |
+| ckbuf, 3 | | 310 | 368 (132) | three mux loads (`ckbuf-three-muxes.md`) |
+| ckmon, 3 | | 91 | 90 | three mux pins |
+| ckdiv, 3 | | 40 | 42 | none |
+| predrv, 3 | | 145 | 161 | pre path and its group, 8 ps step (`predrv-precursor.md`) |
+| the five above | 1,000 | 1,004 | 1,030 | |
+| mux4, 18 | 650 | 612 | 702 (51) | one merge for both outputs, 206 devices against 148 (`mux4-merge-shared.md`) |
+| cal_cmp, 13 | 500 | 257 | 299 | none |
+| wake, ss | 550 | 263 | 329 | as the lane |
+| deemph, 3 | 700 | 288 | 189 (72) | 28 settings, one DC sweep a setting, codes from the calibration decks (`deemph-precursor.md`) |
+| flow | 800 | 214 | 231 | pre_sel outputs |
+| model and logic, 4 | 400 | 180 | 161 | three logic cases |
+| the rest, 37 | 300 | 78 | 113 | |
+| **spec check** | **8,600** | **5,172** | **5,659** | |
+| faults | | 309 | 487 | precursor_uninverted adds 245 s (deemph at three corners) |
+| `signoff/mux4.toml` (CPU) | | 104 | 177 | |
+
+The benches that did not change ran 8 to 16 % slower in this run than in the one before (imped
+980 against 876 s, cal_cmp 299 against 257 s, flow 231 against 214 s), so the machine was more
+loaded. The spec check is within its 8,600 s and no run is near 1,000 s. The faults and
+`signoff/mux4.toml` add 664 s against 800. Two shares read over in this run: the five clock
+benches at 1,030 s against 1,000 and mux4 at 702 s against 650. Scaled by the slowdown of the
+unchanged benches they come to about 920 and 620 s, but a second run is needed before either
+share is called met.
+
+The faults' figures count each fault's bench runs alone. `benches/run_seconds.py` also counted
+each fault's nested `signoff run` log, which spans its bench runs, so until commit c1ec728 the
+faults' sum read well above what they took (827 s printed by this run, 533 s by the run of
+0d3c512, whose faults took 309 s without their nested logs). The script now leaves such a log
+out, and the figures above are from it run again on the same folders.
+
+On a machine with two cores this run's 5,659 s of spec runs and 487 s of faults would take about
+52 minutes, and on one half as fast about 110 minutes with the build, just within CI's 120-minute
+limit. These are estimates from the run seconds, not runs.
 
 ## Block benches
 

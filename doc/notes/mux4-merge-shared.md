@@ -216,3 +216,12 @@ u.
 The sizes came from the mux4 bench's signoff decks run with `ngspice -b` on scratch netlists of
 the cell, first the schematic with estimated wire loads and then the extracted netlist with
 widths scaled in place, each step a Newton step on the skew and duty error at ss.
+
+## Crossed corners
+
+`signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5` on the
+extracted new cell (21 December 2026) gave skew of 3.97 to 7.10 ps at ss_cold and 2.43 to 5.18 ps
+at ff_hot_low, now under 10 ps, but duty error of 11.33 to 14.84 and 11.61 to 14.24 ps (nominal
+10.95 and 11.85 ps). Both crossings have 1.14 V with the other corner's temperature, and the
+cell's balance at those points was not studied. The miss stays in `signoff/pending` as
+crossed-mux4.
