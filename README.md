@@ -178,8 +178,11 @@ waited for) and the seconds of every run that signoff made, by bench, from its r
 the tables above, took 1107 s (18.5 minutes) from a clean clone with an empty HOME on 8 cores,
 of which 908 s went to `signoff run signoff/inseries.toml` (6,018 CPU s, its four faults
 included), with `signoff/mux4.toml` beside it (177 CPU s). Its 116 spec runs took 5,659 s, the
-longest 604 s (the lane at ff), and the faults' runs 487 s. `doc/notes/bench-cpu.md` gives each
-bench's seconds.
+longest 604 s (the lane at ff), and the faults' runs 487 s. A second run, of f936541 (documents
+and the run-seconds script on top of c1ec728), took 1229 s on a more loaded machine, with 6,576 s
+of spec runs. In both runs the mux4 bench and the five clock benches were over their shares of
+the budget, which stands in `signoff/pending`; `doc/notes/bench-cpu.md` gives each bench's
+seconds.
 
 ## Sign-off
 

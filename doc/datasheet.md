@@ -617,7 +617,9 @@ trim simulates the settling after every code change and still meets zpu and zpd 
 calibration failure. Each miss has at least three recorded attempts in its note. The pre-cursor
 tap is built in the circuits and the logic and its pre-shoot rows are judged on the `deemph`
 bench, while the three-tap lane run (lane_precursor), the model's pre-cursor term and the AMI's
-h_pre are not built yet and stand in the list below as such.
+h_pre are not built yet and stand in the list below as such. Two CPU shares of the CI budget, the
+mux4 bench's and the five clock benches', were over in both CI runs of the tap, while the whole
+spec check and the wall time held (`doc/notes/bench-cpu.md`).
 
 The table below is `signoff/pending`, every open item with its best figure and reason, as it
 stood when the tables were written, so it can hold figures of benches built after the run. The
@@ -634,6 +636,7 @@ As `signoff/pending` stood when the tables were written.
 | `crossed-opamp_gain` | 58.1 dB (level-shift op-amp) and 59.9 dB (pull-down) at the crossed corner ss_bcs (ss, 1.14 V, 125 C, bcs) against the own 60 dB of opamp_gain; ff_hot_low 60.0, every other crossing 64.6 or more, ss 60.8. At 125 C with bcs passives the constant-gm bias gives 14.2 uA (10.0 at tt) and the gates sit at 0.38 to 0.40 V, near the bottom of the sink cascode's range; tx_cal as drawn had 33.7 dB there. A lower sink cascode bias or a longer driver would widen the range, not tried. signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
 | `crossed-mux4` | mux4_duty at the crossed corners on the extracted mux with one merge for both outputs, 5 mismatch samples: duty error 11.33 to 14.84 ps at ss_cold (ss, 1.14 V, -40 C) and 11.61 to 14.24 ps at ff_hot_low (ff, 1.14 V, 125 C) against 10 ps, nominal 10.95 and 11.85 ps; mux4_skew is now met there (3.97 to 7.10 and 2.43 to 5.18 ps). The cell was balanced at tt, ss and ff, where the duty error is 7.84 ps at most; its dependence on the supply at the crossings was not studied. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5 (21 December 2026), doc/notes/mux4-merge-shared.md, doc/notes/crossed-corners.md; the cell with a merge for each output gave 13.01 to 16.57 and 9.26 to 12.85 ps (doc/notes/mux4-pad-load.md) |
+| `ci-budget-shares` | two CPU shares of the CI budget are over in both CI runs of the pre-cursor tap (c1ec728, f936541; 21 December 2026): the mux4 bench at 702 and 871 s against its 650 s share, and retime, ckbuf, ckdiv, ckmon and predrv at 1,030 and 1,117 s against 1,000. The benches that did not change ran 1.1 to 1.25 times slower than in the run of 0d3c512, which scales them to about 640 to 710 and 920 s. The spec check's runs (5,659 and 6,576 s against 8,600), the 1,000 s cap on a run (longest 604 and 694 s), the faults with signoff/mux4.toml (664 and 714 s against 800) and the wall time (1107 and 1229 s) hold. doc/notes/bench-cpu.md, The pre-cursor tap |
 | `inseries:spec:prbs_errors_precursor` | not built: the three-tap lane bench lane_precursor (h_pre = 2, h_post = 8 at tt) is not built yet; the tap itself is in the circuits and the logic and is judged on the deemph bench, and the lane runs h_pre = 0 |
 | `inseries:spec:prbs_bits_precursor` | not built: as prbs_errors_precursor |
 | `inseries:spec:eye_height_precursor` | not built: as prbs_errors_precursor |

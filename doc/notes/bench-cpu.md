@@ -75,37 +75,45 @@ The CI run of commit c1ec728 (21 December 2026, a clean clone with an empty HOME
 machine) carries the pre-cursor tap: three streams in the retimer, a third mux4 on the clock
 buffers (resized for it), the three-way pre-driver, a mux4 with one merge for both outputs, a
 deemph bench of 28 settings and a fourth planted fault. It took 1107 s in all, 908 s and 6,018
-CPU s for `signoff run signoff/inseries.toml` and 177 CPU s for `signoff/mux4.toml`. Run seconds
-from the run folders, against the CI run of 0d3c512 (two-tap):
+CPU s for `signoff run signoff/inseries.toml` and 177 CPU s for `signoff/mux4.toml`. The run of
+f936541 took 1229 s, 1035 s and 6,971 CPU s, and 181 CPU s. Run seconds from the run folders,
+against the CI run of 0d3c512 (two-tap):
 
-| Bench | Budget | 0d3c512 | c1ec728 (longest) | What changed |
-|---|---|---|---|---|
-| lane, 3 | 2,000 | 1,401 | 1,626 (604) | third mux4, three-way pre-drivers, larger clock buffers |
-| imped, 31 | 1,700 | 876 | 980 | pre-driver cell |
-| retime, 3 | | 418 | 369 (137) | third stream and mux, smooth sources, 20 ps step (`retime-precursor.md`) |
-| ckbuf, 3 | | 310 | 368 (132) | three mux loads (`ckbuf-three-muxes.md`) |
-| ckmon, 3 | | 91 | 90 | three mux pins |
-| ckdiv, 3 | | 40 | 42 | none |
-| predrv, 3 | | 145 | 161 | pre path and its group, 8 ps step (`predrv-precursor.md`) |
-| the five above | 1,000 | 1,004 | 1,030 | |
-| mux4, 18 | 650 | 612 | 702 (51) | one merge for both outputs, 206 devices against 148 (`mux4-merge-shared.md`) |
-| cal_cmp, 13 | 500 | 257 | 299 | none |
-| wake, ss | 550 | 263 | 329 | as the lane |
-| deemph, 3 | 700 | 288 | 189 (72) | 28 settings, one DC sweep a setting, codes from the calibration decks (`deemph-precursor.md`) |
-| flow | 800 | 214 | 231 | pre_sel outputs |
-| model and logic, 4 | 400 | 180 | 161 | three logic cases |
-| the rest, 37 | 300 | 78 | 113 | |
-| **spec check** | **8,600** | **5,172** | **5,659** | |
-| faults | | 309 | 487 | precursor_uninverted adds 245 s (deemph at three corners) |
-| `signoff/mux4.toml` (CPU) | | 104 | 177 | |
+| Bench | Budget | 0d3c512 | c1ec728 (longest) | f936541 (longest) | What changed |
+|---|---|---|---|---|---|
+| lane, 3 | 2,000 | 1,401 | 1,626 (604) | 1,900 (694) | third mux4, three-way pre-drivers, larger clock buffers |
+| imped, 31 | 1,700 | 876 | 980 | 1,093 | pre-driver cell |
+| retime, 3 | | 418 | 369 (137) | 462 (173) | third stream and mux, smooth sources, 20 ps step (`retime-precursor.md`) |
+| ckbuf, 3 | | 310 | 368 (132) | 324 (113) | three mux loads (`ckbuf-three-muxes.md`) |
+| ckmon, 3 | | 91 | 90 | 100 | three mux pins |
+| ckdiv, 3 | | 40 | 42 | 49 | none |
+| predrv, 3 | | 145 | 161 | 182 | pre path and its group, 8 ps step (`predrv-precursor.md`) |
+| the five above | 1,000 | 1,004 | 1,030 | 1,117 | |
+| mux4, 18 | 650 | 612 | 702 (51) | 871 (69) | one merge for both outputs, 206 devices against 148 (`mux4-merge-shared.md`) |
+| cal_cmp, 13 | 500 | 257 | 299 | 284 | none |
+| wake, ss | 550 | 263 | 329 | 399 | as the lane |
+| deemph, 3 | 700 | 288 | 189 (72) | 292 (113) | 28 settings, one DC sweep a setting, codes from the calibration decks (`deemph-precursor.md`) |
+| flow | 800 | 214 | 231 | 262 | pre_sel outputs |
+| model and logic, 4 | 400 | 180 | 161 | 251 | three logic cases |
+| the rest, 37 | 300 | 78 | 113 | 104 | |
+| **spec check** | **8,600** | **5,172** | **5,659** | **6,576** | |
+| faults | | 309 | 487 | 533 | precursor_uninverted adds 245 and 266 s (deemph at three corners) |
+| `signoff/mux4.toml` (CPU) | | 104 | 177 | 181 | |
 
-The benches that did not change ran 8 to 16 % slower in this run than in the one before (imped
-980 against 876 s, cal_cmp 299 against 257 s, flow 231 against 214 s), so the machine was more
-loaded. The spec check is within its 8,600 s and no run is near 1,000 s. The faults and
-`signoff/mux4.toml` add 664 s against 800. Two shares read over in this run: the five clock
-benches at 1,030 s against 1,000 and mux4 at 702 s against 650. Scaled by the slowdown of the
-unchanged benches they come to about 920 and 620 s, but a second run is needed before either
-share is called met.
+The benches that did not change ran 8 to 16 % slower in the run of c1ec728 than in the one
+before (imped 980 against 876 s, cal_cmp 299 against 257 s, flow 231 against 214 s), and slower
+again in the run of f936541 (documents and this script only on top of c1ec728; imped 1,093 s,
+flow 262 s, logic 59 against 40 s), so the machine was more loaded each time. Both runs passed,
+in 1107 and 1229 s of wall time. The spec check is within its 8,600 s, no run is near 1,000 s,
+and the faults and `signoff/mux4.toml` add 664 and 714 s against 800. Two shares are over in
+both runs: the five clock benches at 1,030 and 1,117 s against 1,000, and mux4 at 702 and 871 s
+against 650. Scaled by the slowdown of the unchanged benches against the run of 0d3c512 (1.1 to
+1.25), the clock benches come to about 920 s and mux4 to about 640 to 710 s, so mux4's share is
+missed on the measured figures and not shown to be met on the scaled ones. The two stand in
+`signoff/pending` as ci-budget-shares. mux4's bench simulates 206 devices where it had 148, and
+the pre-driver loads carry the third select branch; the mux4 bench run here beside the old cell
+took 584 and 609 s against 588 s (`mux4-merge-shared.md`), so the CI figures carry the machine's
+load as much as the cell.
 
 The faults' figures count each fault's bench runs alone. `benches/run_seconds.py` also counted
 each fault's nested `signoff run` log, which spans its bench runs, so until commit c1ec728 the
