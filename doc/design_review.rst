@@ -445,3 +445,5 @@ its CPU budget from the measured runs.
 Two labels of the plan for the pre-cursor tap were also wrong and are mended there: h_pre = 2
 with h_post = 8 gives 3.93 dB of de-emphasis and 1.16 dB of pre-shoot with both taps on, and the
 driver draws 5 to 6 mA on a transition bit and 9 mA on a repeated bit at h = 8.
+The deemph bench prints that setting on the schematic driver: 3.92 dB of de-emphasis and 1.16 dB
+of pre-shoot at tt, ss and ff within 0.01 dB (CI run of commit c1ec728).

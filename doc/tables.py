@@ -471,40 +471,31 @@ def wake_table(run):
     ], "schematic, extracted mux4")
 
 
-def deemph_table(run):
+def sweep_table(run, figure, settings, setting, caption):
+    """One row a corner of the deemph bench's figure for each setting of one tap."""
     figures = run.figures("deemph")
     lines = []
     for corner in CORNERS:
         if corner not in figures:
-            lines.append([f"{corner} (dB)"] + ["not run"] * 16)
+            lines.append([f"{corner} (dB)"] + ["not run"] * settings)
             continue
         cells = []
-        for h in range(16):
-            value = figures[corner].get(f"deemph_h{h:02d}_db")
+        for h in range(settings):
+            value = figures[corner].get(figure.format(h))
             if value is None:
-                raise TableError(f"the deemph bench printed no setting h = {h} at {corner}")
+                raise TableError(f"the deemph bench printed no setting {setting} = {h} at {corner}")
             cells.append(fixed(value, 2))
         lines.append([f"{corner} (dB)", *cells])
-    return [f"From the {run.name} (schematic), at h_pre = 0."] + [""] + markdown(
-        ["h_post", *(str(h) for h in range(16))], lines)
+    return [f"From the {run.name} (schematic), {caption}."] + [""] + markdown(
+        [setting, *(str(h) for h in range(settings))], lines)
+
+
+def deemph_table(run):
+    return sweep_table(run, "deemph_h{:02d}_db", 16, "h_post", "at h_pre = 0")
 
 
 def preshoot_table(run):
-    figures = run.figures("deemph")
-    lines = []
-    for corner in CORNERS:
-        if corner not in figures:
-            lines.append([f"{corner} (dB)"] + ["not run"] * 9)
-            continue
-        cells = []
-        for h_pre in range(9):
-            value = figures[corner].get(f"preshoot_pre{h_pre:02d}_db")
-            if value is None:
-                raise TableError(f"the deemph bench printed no setting h_pre = {h_pre} at {corner}")
-            cells.append(fixed(value, 2))
-        lines.append([f"{corner} (dB)", *cells])
-    return [f"From the {run.name} (schematic), at h_post = 0."] + [""] + markdown(
-        ["h_pre", *(str(h) for h in range(9))], lines)
+    return sweep_table(run, "preshoot_pre{:02d}_db", 9, "h_pre", "at h_post = 0")
 
 
 def ffe_pairs_table(run):

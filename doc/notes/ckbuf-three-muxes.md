@@ -178,3 +178,12 @@ the 15-bit one (`lane-cpu.md`), so it still keeps clear of the UI in which the 1
 The wake bench takes tx_lane as it stands, less the 16:8, so only its tests changed. Neither
 bench has run on the transistor lane yet. Both decks were written with a 1 ps stop and read by
 ngspice, which found their operating points (scratch copies, 21 December 2026).
+
+## With the redrawn mux4
+
+The mux4 with one merge for both outputs (`mux4-merge-shared.md`) has less gate on each ckq pin
+(23.8 to 29.5 fF extracted at tt, against 24.8 to 31.9 fF). In the CI run of commit c1ec728 the
+ckbuf bench with three of them gave 94.62, 128.0 and 72.25 ps of delay and 3.165, 4.201 and
+1.997 ps of phase error at tt, ss and ff (schematic buffers, extracted mux4 load). The delay
+fell by about 1.5 ps at ss, and the phase error at ss rose from 3.03 to 4.20 ps, still under
+5 ps. Which edge moved was not studied.
