@@ -40,9 +40,9 @@ REQUEST_DELAY = 0.3e-9
 # ck312 rises with the logic in idle on ck312, the last of them taking the wake command
 IDLE_RISES = 2
 
-# The reference period starts this long after the command, so a wake of up to 21.6 ns, the
-# row's 20 ns and a little more, still leaves a whole settled pattern period before it.
-WINDOW = 28e-9
+# The reference period starts this long after the command, so a wake of up to 23.6 ns still
+# leaves a whole settled pattern period before it and reads as a figure.
+WINDOW = 30e-9
 
 # tolerance on each bit's final level
 TOLERANCE = 0.05
@@ -50,30 +50,50 @@ TOLERANCE = 0.05
 # a reference level under this share of the largest one is no data level
 REFERENCE_MIN = 0.2
 
-# Clock to output of the logic's flops: the kit's sg13g2_dfrbpq_1 driving 23 fF from a 0.1 ns
-# clock edge, in the Liberty of each corner's library (the slow one at 1.08 V). It must exceed
-# the largest step, so that d_cosim never has to cut back a step that ngspice took.
-LOGIC_DELAY = {"tt": 260e-12, "ss": 390e-12, "ff": 180e-12}
+# Routed tx_digital at each corner's library with no derate (`make flow logic-delays`): each
+# output's rise and fall after the ck312 edge at the block's port that launches it. wclk takes
+# d8's, since it only loads a capacitor here.
+OUTPUT_DELAY = {
+    "ss": {"ck_en": (1.1714e-9, 1.1765e-9), "park": (1.2073e-9, 1.1948e-9),
+           "d8": (1.1211e-9, 1.1053e-9)},
+    "tt": {"ck_en": (0.7295e-9, 0.7336e-9), "park": (0.7502e-9, 0.7429e-9),
+           "d8": (0.6995e-9, 0.6871e-9)},
+    "ff": {"ck_en": (0.4817e-9, 0.4821e-9), "park": (0.4920e-9, 0.4881e-9),
+           "d8": (0.4573e-9, 0.4529e-9)},
+}
+
+# The synchroniser takes mon as it stands at the port this long after the ck312 rise there: the
+# tree's latency at its first flop, less the input buffer and the flop's setup time (same run).
+SAMPLE_DELAY = {
+    "ss": 0.6764e-9 - 0.1327e-9 - 0.2081e-9,
+    "tt": 0.4245e-9 - 0.0797e-9 - 0.1193e-9,
+    "ff": 0.2799e-9 - 0.0513e-9 - 0.0778e-9,
+}
+
+# The logic runs on ck312 delayed to that sampling point, and its outputs leave d_cosim this
+# much later and then pass a digital delay of their own to reach their routed delays. It must
+# exceed the largest step, so that d_cosim never has to cut back a step that ngspice took.
+COSIM_DELAY = 100e-12
 
 # Largest time step. At tt, 20 ps and 40 ps gave the same figures to the printed digit, and the
 # 40 ps run took 5 % less CPU, because the clock and data edges set most of the steps.
 STEP = 40e-12
 
-# the logic's own ck312 edge lies this far at most before what its outputs show
+# the logic's own ck312 edge at the port lies this far at most before what its observed outputs
+# show, which lag it by the sampling delay and the co-simulation delay
 SNAP = 0.8e-9
 
 IDLE = 7
 MISSION = 4
 
-LOGIC_INPUTS = ["ck312", "mon"]
 TO_LANE = ["ck_en", "park", "wclk"] + [f"d8_{k}" for k in range(8)]
 OBSERVED = ["state_3", "state_2", "state_1", "state_0", "running", "timeout", "handed", "ticks"]
 LOGIC_OUTPUTS = TO_LANE + OBSERVED
 
 VECTORS = (["v(pad_p)", "v(pad_n)", "v(ck312)", "v(xlane.ckq_0)", "v(mon)", "v(ck_en)",
-            "v(park)"]
+            "v(park)", "v(ck0)"]
            + [f"v({name}_logic)" for name in OBSERVED])
-NAMES = ["pad_p", "pad_n", "ck312", "ckq_0", "mon", "ck_en", "park"] + OBSERVED
+NAMES = ["pad_p", "pad_n", "ck312", "ckq_0", "mon", "ck_en", "park", "ck0"] + OBSERVED
 
 FIGURES = ("wake_ns", "wake_clock_ns", "wake_monitor_ns", "wake_park_ns")
 
@@ -127,6 +147,15 @@ def wake_events(data, vdd, wake_at):
             raise measure.MeasureError(f"{late} at {events[late] * 1e9:.3f} ns is not after "
                                        f"{early} at {events[early] * 1e9:.3f} ns")
     return events
+
+
+def sampling_margins(points, event, what):
+    """Time from the last sampling point before event to it, and from it to the next one."""
+    points = np.sort(np.asarray(points, dtype=float))
+    before, after = points[points <= event], points[points > event]
+    if not len(before) or not len(after):
+        raise measure.MeasureError(f"no {what} on both sides of {event * 1e9:.3f} ns")
+    return float(event - before[-1]), float(after[0] - event)
 
 
 def centre_offset(time_axis, differential, start, stop, ui):
@@ -297,6 +326,20 @@ def schedule(timing):
     return idle_at, wake_at, stop
 
 
+def output_group(name):
+    """The routed delay that an output to the lane takes: its own, or d8's for d8 and wclk."""
+    return name if name in ("ck_en", "park") else "d8"
+
+
+def output_lag(delay, sample):
+    """Digital delay in ps after d_cosim that brings an output to its routed delay."""
+    lag = delay - sample - COSIM_DELAY
+    if lag <= 0:
+        raise BenchError(f"a routed delay of {delay * 1e12:.1f} ps is under the logic's clock "
+                         f"and co-simulation delays")
+    return lag * 1e12
+
+
 def wake_deck(args, timing, ports, includes, codes, image, datafile):
     """Text of the wake deck."""
     idle_at, wake_at, stop = schedule(timing)
@@ -318,18 +361,28 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
     for k in range(CODE_BITS):
         lines += lane.static_source(f"pd_{k}", (codes[1] >> k) & 1)
 
+    sample = SAMPLE_DELAY[args.corner]
     lines += ["", "* tx_digital on Icarus, on the lane's ck312 once in idle",
               ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p "
               "fall_delay=1p)",
               ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p "
               "t_fall=50p)",
               f'.model wake_logic d_cosim simulation="ivlng" sim_args=["{image}"] '
-              f'delay={LOGIC_DELAY[args.corner] * 1e12:g}p',
-              "alogic_in [" + " ".join(LOGIC_INPUTS) + "] ["
-              + " ".join(f"d_in{k}" for k in range(len(LOGIC_INPUTS))) + "] logic_in",
-              "alogic [" + " ".join(f"d_in{k}" for k in range(len(LOGIC_INPUTS))) + "] ["
-              + " ".join(f"d_{name}" for name in LOGIC_OUTPUTS) + "] wake_logic",
-              "alogic_out [" + " ".join(f"d_{name}" for name in LOGIC_OUTPUTS) + "] ["
+              f'delay={COSIM_DELAY * 1e12:g}p',
+              f".model logic_clock d_buffer(rise_delay={sample * 1e12:.1f}p "
+              f"fall_delay={sample * 1e12:.1f}p)",
+              "alogic_in [ck312 mon] [d_ck312 d_mon] logic_in",
+              "aclock d_ck312 d_clock logic_clock",
+              "alogic [d_clock d_mon] ["
+              + " ".join(f"d_{name}" for name in LOGIC_OUTPUTS) + "] wake_logic"]
+    lines += ["* each output to the lane reaches its routed delay"]
+    for name in TO_LANE:
+        rise, fall = OUTPUT_DELAY[args.corner][output_group(name)]
+        lines += [f".model late_{name} d_buffer(rise_delay={output_lag(rise, sample):.1f}p "
+                  f"fall_delay={output_lag(fall, sample):.1f}p)",
+                  f"alate_{name} d_{name} d_{name}_late late_{name}"]
+    sent = [f"d_{name}_late" for name in TO_LANE] + [f"d_{name}" for name in OBSERVED]
+    lines += ["alogic_out [" + " ".join(sent) + "] ["
               + " ".join(f"{name}_logic" for name in LOGIC_OUTPUTS) + "] logic_out"]
     lines += [f"r{name} {name}_logic {name} {stimulus.SOURCE_OHMS}" for name in TO_LANE]
 
@@ -368,10 +421,10 @@ def parse_args(argv):
     parser = lane.bench_parser(__doc__)
     parser.add_argument("--tmax", type=float, default=STEP, help="largest time step, seconds")
     args = lane.bench_args(parser, argv)
-    if args.corner not in LOGIC_DELAY:
-        parser.error(f"corner {args.corner} has no logic delay; {', '.join(LOGIC_DELAY)} have")
-    if not 0 < args.tmax < min(LOGIC_DELAY.values()):
-        parser.error("the largest step must be positive and under the logic's delay")
+    if args.corner not in OUTPUT_DELAY:
+        parser.error(f"corner {args.corner} has no logic delay; {', '.join(OUTPUT_DELAY)} have")
+    if not 0 < args.tmax < COSIM_DELAY:
+        parser.error("the largest step must be positive and under the co-simulation delay")
     return args
 
 
@@ -420,7 +473,7 @@ def run(args):
 
     # every ck312 rise after the switch reached the logic
     half = args.vdd / 2
-    delay = LOGIC_DELAY[args.corner]
+    delay = SAMPLE_DELAY[args.corner] + COSIM_DELAY
     last = data["time"][-1] - 0.5e-9
     switch = first_after(measure.rising_edges(data["time"], data["handed"], half), 0.0,
                          "switch to ck312") - delay
@@ -436,16 +489,27 @@ def run(args):
     mon_edges = np.sort(np.concatenate([measure.rising_edges(data["time"], data["mon"], half),
                                         measure.falling_edges(data["time"], data["mon"], half)]))
     mon_edge = first_after(mon_edges, events["clock"], "mon edge after the restart")
-    sampled = first_after(ck312, mon_edge, "ck312 rise after the mon edge")
     restart_rises = int(np.sum((ckq >= events["clock"]) & (ckq < mon_edge)))
+
+    # ck_en against the ck0 falls, where ckbuf's resync latch closes, and mon against the
+    # synchroniser's sampling points
+    enable = first_after(measure.rising_edges(data["time"], data["ck_en"], half),
+                         events["command"], "ck_en rise after the wake command")
+    enable_margins = sampling_margins(measure.falling_edges(data["time"], data["ck0"], half),
+                                      enable, "ck0 fall")
+    mon_margins = sampling_margins(ck312 + SAMPLE_DELAY[args.corner], mon_edge,
+                                   "synchroniser sampling point")
 
     print(f"note: codes {code_pu} and {code_pd} from {code_source}; pattern "
           f"{''.join(map(str, bits))} repeated, h = {FFE_SETTING}")
-    print(f"note: command {events['command'] * 1e9:.3f} ns, first ckq_0 "
+    print(f"note: command {events['command'] * 1e9:.3f} ns, ck_en at the lane "
+          f"{enable * 1e9:.3f} ns ({enable_margins[0] * 1e9:.3f} ns after a ck0 fall and "
+          f"{enable_margins[1] * 1e9:.3f} ns before the next), first ckq_0 "
           f"{events['clock'] * 1e9:.3f} ns, mon edge {mon_edge * 1e9:.3f} ns after "
-          f"{restart_rises} ckq rises and {(sampled - mon_edge) * 1e9:.3f} ns before the ck312 "
-          f"rise that samples it, monitor running {events['running'] * 1e9:.3f} ns, park "
-          f"released {events['park'] * 1e9:.3f} ns, settled {settled * 1e9:.3f} ns "
+          f"{restart_rises} ckq rises ({mon_margins[0] * 1e9:.3f} ns after the synchroniser's "
+          f"sampling point and {mon_margins[1] * 1e9:.3f} ns before the one that takes it), "
+          f"monitor running {events['running'] * 1e9:.3f} ns, park released "
+          f"{events['park'] * 1e9:.3f} ns, settled {settled * 1e9:.3f} ns "
           f"({(settled - events['park']) * 1e9:.3f} ns after park)")
     print(f"note: {stop * 1e9:.1f} ns simulated in {cpu:.1f} s CPU ({wall:.1f} s wall), largest "
           f"step {args.tmax * 1e12:g} ps")

@@ -34,7 +34,7 @@ RUNNING_SHOWN = 23.7e-9
 PARK = 30.2e-9
 HALF_BITS = (30.3e-9, 30.7e-9)
 SETTLED = 31.1e-9
-STOP = 46e-9
+STOP = 48e-9
 
 
 def ramps(time, changes, initial, high=VDD, edge=50e-12):
@@ -215,6 +215,41 @@ def test_no_restart_fails():
         wake.wake_events(data, VDD, REQUEST_FALL)
 
 
+# sampling margins
+
+def test_sampling_margins_known_answer():
+    points = [1.0e-9, 2.6e-9, 4.2e-9]
+    assert wake.sampling_margins(points, 3.0e-9, "fall") == pytest.approx((0.4e-9, 1.2e-9))
+    assert wake.sampling_margins(points[::-1], 2.0e-9, "fall") == pytest.approx((1.0e-9, 0.6e-9))
+
+
+def test_event_on_a_sampling_point_counts_as_after_it():
+    assert wake.sampling_margins([1e-9, 2e-9], 1e-9, "fall") == pytest.approx((0.0, 1e-9))
+
+
+@pytest.mark.parametrize("event", [0.5e-9, 2.5e-9])
+def test_event_outside_the_sampling_points_fails(event):
+    with pytest.raises(Error, match="fall"):
+        wake.sampling_margins([1e-9, 2e-9], event, "fall")
+
+
+def test_output_lag_takes_the_clock_and_cosimulation_delays_off():
+    assert wake.output_lag(1.0e-9, 0.3e-9) == pytest.approx(1e12 * (0.7e-9 - wake.COSIM_DELAY))
+
+
+def test_routed_delay_under_the_clock_delay_fails():
+    with pytest.raises(wake.BenchError):
+        wake.output_lag(0.35e-9, 0.3e-9)
+
+
+def test_every_corner_has_a_delay_for_each_output():
+    for corner, delays in wake.OUTPUT_DELAY.items():
+        sample = wake.SAMPLE_DELAY[corner]
+        for name in wake.TO_LANE:
+            for delay in delays[wake.output_group(name)]:
+                assert wake.output_lag(delay, sample) > 0
+
+
 # the whole measurement
 
 def test_wake_known_answer():
@@ -293,10 +328,19 @@ def test_deck_connects_the_logic_and_holds_the_codes():
     text = wake.wake_deck(args, stimulus.LaneTiming(), ports, ["header.sp"], (22, 9),
                           "wake_cosim.vvp", "wake.data")
     assert text.startswith("* ")
-    assert "delay=390p" in text
+    assert "delay=100p" in text
     for name in ["ck_en", "park", "wclk", "d8_0", "d8_7"]:
         assert f"r{name} {name}_logic {name} 100" in text
-    assert "alogic_in [ck312 mon]" in text
+        assert f"alate_{name} d_{name} d_{name}_late late_{name}" in text
+    # the logic's clock at the synchroniser's sampling point, 335.6 ps at ss
+    assert "alogic_in [ck312 mon] [d_ck312 d_mon]" in text
+    assert "logic_clock d_buffer(rise_delay=335.6p fall_delay=335.6p)" in text
+    assert "alogic [d_clock d_mon] [d_ck_en d_park" in text
+    # ck_en rises 1171.4 ps and park falls 1194.8 ps after the port's edge
+    assert "late_ck_en d_buffer(rise_delay=735.8p fall_delay=740.9p)" in text
+    assert "late_park d_buffer(rise_delay=771.7p fall_delay=759.2p)" in text
+    assert "late_d8_3 d_buffer(rise_delay=685.5p" in text
+    assert re.search(r"alogic_out \[d_ck_en_late d_park_late d_wclk_late .* d_state_3 ", text)
     assert "tx_lane_wake" in text and "vword" not in text
     # every supply port of the lane on the one supply
     instance = re.search(r"^xlane .*?tx_lane_wake$", text, re.MULTILINE | re.DOTALL).group(0)

@@ -1,0 +1,31 @@
+# Port delays of the routed tx_digital at one library, with no derate, for the wake bench
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIBERTY)
+
+# parasitics, scaled to the library's corner as in time_routed.tcl
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
+adjust_rc -res_factor $::env(FLOW_RC_SCALE) -cc_factor $::env(FLOW_RC_SCALE) \
+    -gndc_factor $::env(FLOW_RC_SCALE)
+write_spef $::env(FLOW_SPEF)
+
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+read_spef $::env(FLOW_SPEF)
+set_propagated_clock [all_clocks]
+
+# outputs to the lane, from the ck312 edge at the port that launches them
+set lane_outputs [get_ports {ck_en park d8[*]}]
+puts "output_delays rise"
+report_checks -path_delay max -rise_to $lane_outputs -format end -digits 4 -group_path_count 20
+puts "output_delays fall"
+report_checks -path_delay max -fall_to $lane_outputs -format end -digits 4 -group_path_count 20
+
+# The gated-clock monitor's first synchroniser flop: its D path and setup from the port, then
+# its clock latency on the launch side of the next flop.
+set path [lindex [find_timing_paths -path_delay max -from [get_ports ckmon]] 0]
+set first [get_property [get_property $path endpoint] full_name]
+set first [string range $first 0 [string last / $first]]CLK
+puts "output_delays monitor"
+report_checks -path_delay max -from [get_ports ckmon] -format full_clock_expanded -digits 4
+report_checks -path_delay max -from [get_pins $first] -format full_clock_expanded -digits 4
