@@ -8,7 +8,10 @@ module logic_tb;
     localparam real CK312_NS       = 3.2;
     localparam real WCLK_RETURN_NS = 1.0;
     localparam real CKMON_HALF_NS  = 6.4;
-    localparam real CKMON_FIRST_NS = 2.0;
+
+    // first ckmon edge after ck_en rises, as in the wake bench at ss: the routed output delay,
+    // the wait for a ck0 fall, and the gated buffer and ckmon
+    localparam real CKMON_FIRST_NS = 3.9;
 
     // counts of the tx_digital contract, in ck312 cycles
     localparam int RESET_COUNT        = 16;

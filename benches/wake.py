@@ -51,28 +51,29 @@ TOLERANCE = 0.05
 REFERENCE_MIN = 0.2
 
 # Routed tx_digital at each corner's library with no derate (`make flow logic-delays`): each
-# output's rise and fall after the ck312 edge at the block's port that launches it. wclk takes
-# d8's, since it only loads a capacitor here.
+# output's rise and fall after the ck312 edge at the block's port that launches it, the fall for
+# ck_en and the rise for the rest. wclk takes d8's, since it only loads a capacitor here.
 OUTPUT_DELAY = {
-    "ss": {"ck_en": (1.1714e-9, 1.1765e-9), "park": (1.2073e-9, 1.1948e-9),
-           "d8": (1.1211e-9, 1.1053e-9)},
-    "tt": {"ck_en": (0.7295e-9, 0.7336e-9), "park": (0.7502e-9, 0.7429e-9),
-           "d8": (0.6995e-9, 0.6871e-9)},
-    "ff": {"ck_en": (0.4817e-9, 0.4821e-9), "park": (0.4920e-9, 0.4881e-9),
-           "d8": (0.4573e-9, 0.4529e-9)},
+    "ss": {"ck_en": (1.2166e-9, 1.2239e-9), "park": (1.1378e-9, 1.1392e-9),
+           "d8": (1.0811e-9, 1.0766e-9)},
+    "tt": {"ck_en": (0.7567e-9, 0.7633e-9), "park": (0.7099e-9, 0.7116e-9),
+           "d8": (0.6765e-9, 0.6762e-9)},
+    "ff": {"ck_en": (0.4997e-9, 0.5012e-9), "park": (0.4710e-9, 0.4705e-9),
+           "d8": (0.4463e-9, 0.4481e-9)},
 }
 
 # The synchroniser takes mon as it stands at the port this long after the ck312 rise there: the
 # tree's latency at its first flop, less the input buffer and the flop's setup time (same run).
 SAMPLE_DELAY = {
-    "ss": 0.6764e-9 - 0.1327e-9 - 0.2081e-9,
-    "tt": 0.4245e-9 - 0.0797e-9 - 0.1193e-9,
-    "ff": 0.2799e-9 - 0.0513e-9 - 0.0778e-9,
+    "ss": 0.6658e-9 - 0.1078e-9 - 0.1931e-9,
+    "tt": 0.4177e-9 - 0.0656e-9 - 0.1124e-9,
+    "ff": 0.2773e-9 - 0.0433e-9 - 0.0748e-9,
 }
 
-# The logic runs on ck312 delayed to that sampling point, and its outputs leave d_cosim this
-# much later and then pass a digital delay of their own to reach their routed delays. It must
-# exceed the largest step, so that d_cosim never has to cut back a step that ngspice took.
+# The logic runs on ck312 delayed to that sampling point inside the wrapper, and its outputs
+# leave d_cosim this much later and then pass a digital delay of their own to reach their routed
+# delays. It must exceed the largest step, so that d_cosim never has to cut back a step that
+# ngspice took.
 COSIM_DELAY = 100e-12
 
 # Largest time step. At tt, 20 ps and 40 ps gave the same figures to the printed digit, and the
@@ -295,8 +296,9 @@ def wake_lane(text):
     return text, ports
 
 
-def compile_logic(workdir, word, idle_at, wake_at):
-    """Icarus image of the wrapper and tx_digital in workdir, sending word, idle and wake at."""
+def compile_logic(workdir, word, idle_at, wake_at, clock_delay):
+    """Icarus image of the wrapper and tx_digital in workdir, sending word, idle and wake at, on
+    ck312 delayed by clock_delay."""
     image = Path(workdir) / f"{COSIM_TOP}.vvp"
     sources = sorted(str(path) for path in RTL.glob("*.sv")) + [str(WRAPPER)]
     try:
@@ -304,6 +306,7 @@ def compile_logic(workdir, word, idle_at, wake_at):
                                f"-P{COSIM_TOP}.WORD={word}",
                                f"-P{COSIM_TOP}.IDLE_AT={idle_at * 1e9:.6f}",
                                f"-P{COSIM_TOP}.WAKE_AT={wake_at * 1e9:.6f}",
+                               f"-P{COSIM_TOP}.CLOCK_DELAY={clock_delay * 1e9:.6f}",
                                "-o", str(image), *sources],
                               capture_output=True, text=True, timeout=300)
     except FileNotFoundError as error:
@@ -369,11 +372,8 @@ def wake_deck(args, timing, ports, includes, codes, image, datafile):
               "t_fall=50p)",
               f'.model wake_logic d_cosim simulation="ivlng" sim_args=["{image}"] '
               f'delay={COSIM_DELAY * 1e12:g}p',
-              f".model logic_clock d_buffer(rise_delay={sample * 1e12:.1f}p "
-              f"fall_delay={sample * 1e12:.1f}p)",
               "alogic_in [ck312 mon] [d_ck312 d_mon] logic_in",
-              "aclock d_ck312 d_clock logic_clock",
-              "alogic [d_clock d_mon] ["
+              "alogic [d_ck312 d_mon] ["
               + " ".join(f"d_{name}" for name in LOGIC_OUTPUTS) + "] wake_logic"]
     lines += ["* each output to the lane reaches its routed delay"]
     for name in TO_LANE:
@@ -442,7 +442,7 @@ def run(args):
     timing = stimulus.LaneTiming()
     idle_at, wake_at, stop = schedule(timing)
     bits, word = pattern()
-    image = compile_logic(workdir, word, idle_at, wake_at)
+    image = compile_logic(workdir, word, idle_at, wake_at, SAMPLE_DELAY[args.corner])
 
     # ngspice lowercases sim_args, so the image is named relative to the run folder.
     datafile = "wake.data"

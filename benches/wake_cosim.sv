@@ -3,13 +3,15 @@
 // CTRL.idle at IDLE_AT takes it to idle. After the sequencer reaches idle and ck312 has fallen
 // once, the logic runs on the lane's ck312 alone. The wake command is the write that clears
 // CTRL.idle, on the first ck312 rise after WAKE_AT. The serializer takes WORD in every word
-// period, and its d8 and wclk are held low until the switch. The times are in ns.
+// period, and its d8 and wclk are held low until the switch. The logic's ck312 is the input
+// delayed by CLOCK_DELAY, to where its synchroniser takes mon. The times are in ns.
 `timescale 1ns / 1ps
 
 module wake_cosim #(
     parameter logic [15:0] WORD    = 16'd0,
     parameter realtime     IDLE_AT = 0.0,
-    parameter realtime     WAKE_AT = 0.0
+    parameter realtime     WAKE_AT = 0.0,
+    parameter realtime     CLOCK_DELAY = 0.0
 ) (
     input  logic [1:0]  in,
     output logic [18:0] out
@@ -19,7 +21,7 @@ module wake_cosim #(
     localparam logic [3:0] IDLE = 4'd7;
     localparam logic [2:0] CTRL = 3'd0;
 
-    logic        ck312, mon;
+    logic        ck312_port, ck312, mon;
     logic        request = 1'b0;
     logic        ticks = 1'b0;
     logic        rstb = 1'b0;
@@ -34,7 +36,12 @@ module wake_cosim #(
     logic [7:0]  d8;
     logic        ck_en, park;
 
-    assign {ck312, mon} = in;
+    assign {ck312_port, mon} = in;
+
+    // The delay is made here and not by a digital delay in the deck, because d_cosim lost an
+    // output change of the logic when a delayed input event came between that change and its
+    // report.
+    assign #(CLOCK_DELAY) ck312 = ck312_port;
     assign clk = handed ? ck312 : fast;
 
     // reset, then the fast clock until the switch to ck312

@@ -363,8 +363,8 @@ its CPU budget from the measured runs.
        between the park net and the clock buffers' gates. The bench flagged ck_en only when it
        fell with park low.
      - a clipped last UI, untested
-     - Park rises on the edge that enters idle entry and ck_en falls on the next one, a ck312
-       cycle later.
+     - Park rises on the edge that enters idle entry and ck_en falls at least a ck312 cycle
+       later (a cycle and a half, from its falling-edge flop).
      - ``logic`` case idle_park_lead, and the same check at every idle entry of the other cases
      - yes
    * - G4
@@ -441,6 +441,13 @@ its CPU budget from the measured runs.
        transient with trrandom sources sized from ``.noise``. A known answer on one inverter.
      - jitter bench and the tests of its measurement
      - not yet; built with the jitter figures after the pre-cursor tap
+   * - W1
+     - Wake sat on two sampling points
+     - routed logic delay at ss: 21.25 ns
+     - misses the wake row
+     - ck_en from a falling-edge flop: 18.45 ns, margins 0.76 and 1.26 ns
+     - ``wake`` at ss
+     - yes
 
 Two labels of the plan for the pre-cursor tap were also wrong and are mended there: h_pre = 2
 with h_post = 8 gives 3.93 dB of de-emphasis and 1.16 dB of pre-shoot with both taps on, and the

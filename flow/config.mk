@@ -18,7 +18,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+# Repair aims past the 5 % derate that the timing session applies, about 0.15 ns on the
+# longest ck312 paths at the slow library.
+export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
 # floorplan and placement

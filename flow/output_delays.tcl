@@ -14,7 +14,8 @@ read_sdc $::env(FLOW_SDC)
 read_spef $::env(FLOW_SPEF)
 set_propagated_clock [all_clocks]
 
-# outputs to the lane, from the ck312 edge at the port that launches them
+# outputs to the lane; arrivals count from the ck312 rise at the port, so ck_en, launched on
+# the fall, carries the half period of 1.6 ns
 set lane_outputs [get_ports {ck_en park d8[*]}]
 puts "output_delays rise"
 report_checks -path_delay max -rise_to $lane_outputs -format end -digits 4 -group_path_count 20

@@ -28,9 +28,13 @@ set_output_delay {*}$outside -min 0.0 [get_ports {reg_rdata[*]}]
 
 # codes, phases and enables to the analog blocks
 set analog_outputs [get_ports {cal_en cal_win1 cal_win2 cal_rst rep_pub[*] rep_pd[*] rep_halfb
-    rep_half pub[*] pd[*] post_sel[*] pre_sel[*] park ck_en}]
+    rep_half pub[*] pd[*] post_sel[*] pre_sel[*] park}]
 set_output_delay {*}$outside -max 1.0 $analog_outputs
 set_output_delay {*}$outside -min 0.0 $analog_outputs
+
+# ck_en leaves from a flop on the fall of ck312, with the same budget from that edge.
+set_output_delay {*}$outside -clock_fall -max 1.0 [get_ports ck_en]
+set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports ck_en]
 
 # The core launches the word on the rise of wclk and it is taken on the next ck312 edge.
 set_input_delay -clock wclk -max 1.2 [get_ports {word[*]}]

@@ -7,7 +7,7 @@
 module model_top #(
     parameter real WCLK_RETURN_NS = 1.0,
     parameter real CKMON_HALF_NS  = 6.4,
-    parameter real CKMON_FIRST_NS = 2.0
+    parameter real CKMON_FIRST_NS = 3.9      // ck_en to the first ckmon edge, wake bench at ss
 ) (
     input  logic        ck312,
     input  logic        rstb,

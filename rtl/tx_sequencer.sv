@@ -2,7 +2,7 @@
 // idle and wake from mission. Every state has a count in ck312 cycles, and the action at each
 // time-out leaves a working lane running. A start is taken in every state after calibration and
 // goes to bias with park held, and a PRBS run keeps the length it started with. The outputs are
-// flops loaded from the next state, except that ck_en drops a cycle after park rises.
+// flops loaded from the next state, except ck_en, which leaves on the fall of the clock.
 `timescale 1ns / 1ps
 
 module tx_sequencer #(
@@ -74,6 +74,7 @@ module tx_sequencer #(
     logic                   stalled, stalled_next;
     logic                   timeout_event, stale_event;
     logic                   both_valid;
+    logic                   ck_en_next, ck_en_held, leaving_idle;
 
     function automatic logic [COUNT_WIDTH-1:0] last(input int cycles);
         return COUNT_WIDTH'(cycles - 1);
@@ -195,8 +196,8 @@ module tx_sequencer #(
             timeout        <= 1'b0;
             codes_stale    <= 1'b0;
             park           <= 1'b1;
-            ck_en          <= 1'b1;
             cal_en         <= 1'b0;
+            ck_en_held     <= 1'b1;
         end else begin
             state   <= state_next;
             count   <= count_next;
@@ -235,11 +236,26 @@ module tx_sequencer #(
             park   <= !(state_next == PRBS || (state_next == MISSION && !stalled_next));
             cal_en <= state_next == BIAS || state_next == CAL;
 
-            // Park rises on the edge that enters IDLE_ENTRY and ck_en falls on the next one, so
-            // the driver is parked before the last gated edges and no UI is clipped.
-            ck_en  <= !((state == IDLE_ENTRY || state == IDLE)
-                        && (state_next == IDLE_ENTRY || state_next == IDLE));
+            ck_en_held <= ck_en_next;
         end
+    end
+
+    // ck_en leaves from a flop on the falling edge, so it rises half a cycle after the edge that
+    // takes the wake command. At the slow corner its routed delay then brings it to the clock
+    // buffers midway between two ck0 falls, the first gated ck0 rise is one on which ck312 falls,
+    // and the monitor's edge lands midway between the synchroniser's sampling points. It falls
+    // half a cycle after ck_en_held, a cycle and a half after park rises, so the driver is parked
+    // before the last gated edges.
+    assign ck_en_next = !((state == IDLE_ENTRY || state == IDLE)
+                          && (state_next == IDLE_ENTRY || state_next == IDLE));
+
+    // IDLE_ENTRY and IDLE are left only on a start or, from IDLE, when idle clears. The early
+    // rise is decoded from those registers alone, so its half-cycle path stays short.
+    assign leaving_idle = start || (state == IDLE && !idle);
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) ck_en <= 1'b1;
+        else        ck_en <= ck_en_held || leaving_idle;
     end
 
 endmodule

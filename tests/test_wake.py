@@ -332,14 +332,13 @@ def test_deck_connects_the_logic_and_holds_the_codes():
     for name in ["ck_en", "park", "wclk", "d8_0", "d8_7"]:
         assert f"r{name} {name}_logic {name} 100" in text
         assert f"alate_{name} d_{name} d_{name}_late late_{name}" in text
-    # the logic's clock at the synchroniser's sampling point, 335.6 ps at ss
     assert "alogic_in [ck312 mon] [d_ck312 d_mon]" in text
-    assert "logic_clock d_buffer(rise_delay=335.6p fall_delay=335.6p)" in text
-    assert "alogic [d_clock d_mon] [d_ck_en d_park" in text
-    # ck_en rises 1171.4 ps and park falls 1194.8 ps after the port's edge
-    assert "late_ck_en d_buffer(rise_delay=735.8p fall_delay=740.9p)" in text
-    assert "late_park d_buffer(rise_delay=771.7p fall_delay=759.2p)" in text
-    assert "late_d8_3 d_buffer(rise_delay=685.5p" in text
+    assert "alogic [d_ck312 d_mon] [d_ck_en d_park" in text
+    # ck_en rises 1216.6 ps and park falls 1139.2 ps after the port's edge, the logic's clock
+    # 364.9 ps after it at ss
+    assert "late_ck_en d_buffer(rise_delay=751.7p fall_delay=759.0p)" in text
+    assert "late_park d_buffer(rise_delay=672.9p fall_delay=674.3p)" in text
+    assert "late_d8_3 d_buffer(rise_delay=616.2p" in text
     assert re.search(r"alogic_out \[d_ck_en_late d_park_late d_wclk_late .* d_state_3 ", text)
     assert "tx_lane_wake" in text and "vword" not in text
     # every supply port of the lane on the one supply
@@ -408,3 +407,25 @@ def test_toggle_monitor_runs_in_the_cycle_of_its_edge(tmp_path):
     assert len(results) == 1, log
     checks, errors = map(int, results[0])
     assert checks >= 20 and errors == 0, log
+
+
+def test_wrapper_delays_the_logic_clock_on_both_edges(tmp_path):
+    image = tmp_path / "wake_cosim_clock_tb.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-s", "wake_cosim_clock_tb", "-o", str(image),
+                            str(ROOT / "tests" / "cases" / "wake_cosim_clock_tb.sv"),
+                            str(wake.WRAPPER), *sources],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stderr
+    log = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                         timeout=120).stdout
+    results = re.findall(r"^RESULT rose=([\d.]+) fell=([\d.]+)$", log, re.MULTILINE)
+    assert len(results) == 1, log
+    rose, fell = map(float, results[0])
+    assert rose == pytest.approx(10.365, abs=1e-3)
+    assert fell == pytest.approx(11.965, abs=1e-3)
+
+
+def test_logic_image_compiles_with_its_clock_delay(tmp_path):
+    image = wake.compile_logic(tmp_path, 0x1234, 5.9e-9, 10.65e-9, 0.365e-9)
+    assert image.stat().st_size > 0

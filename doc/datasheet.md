@@ -179,10 +179,11 @@ replicas in the same frames. From the release of reset the logic reaches mission
 calibrated codes in 723 ck312 cycles (2.31 µs). The model and the transistor trim give the
 calibration time in the results below.
 
-Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en one ck312 cycle later and
-keeps every code and the FFE setting, so wake needs no new calibration. The logic and ck312 keep
-running, because only the four data-path buffers are gated. Wake raises ck_en, waits for the monitor, and releases
-park two ck312 cycles after the monitor reads running.
+Idle parks the driver (both pads pulled down behind 50 Ω), drops ck_en a ck312 cycle and a half
+later and keeps every code and the FFE setting, so wake needs no new calibration. The logic and
+ck312 keep running, because only the four data-path buffers are gated. Wake raises ck_en half a
+ck312 cycle after the command, from a flop on the falling edge, waits for the monitor, and
+releases park two ck312 cycles after the monitor reads running.
 
 ## Results
 
@@ -471,11 +472,12 @@ From the CI run of commit c1ec728 (schematic).
 
 The `wake` bench starts from idle and runs the lane less its 16:8 (clock buffers, ckmon, ckdiv,
 retime, the three extracted mux4, driver and pads into 100 Ω) with tx_digital co-simulated on the
-divider's ck312. It measures from the ck312 edge that takes the wake command to the centre of
-the first bit after which every bit at the pads lies within 5 % of its final level. The row is
-set at ss, where sign-off runs the bench. The runs at tt and ff bind nothing, so `make
-wake-corners` makes them outside CI. With the same lane before d8's output register and the
-supply split, they gave 17.45 ns at tt and 16.93 ns at ff (`doc/notes/wake-bench.md`).
+divider's ck312, each of its outputs at the routed delay of `make flow logic-delays`. It
+measures from the ck312 edge that takes the wake command to the centre of the first bit after
+which every bit at the pads lies within 5 % of its final level. The row is set at ss, where
+sign-off runs the bench. The runs at tt and ff bind nothing, so `make wake-corners` makes them
+outside CI. On 22 December 2026 they gave 17.87 ns at tt and 17.35 ns at ff against 18.45 ns at
+ss (schematic, extracted mux4, `doc/notes/wake-bench.md`).
 
 <!-- table wake -->
 From the CI run of commit c1ec728 (schematic, extracted mux4).
@@ -489,8 +491,10 @@ From the CI run of commit c1ec728 (schematic, extracted mux4).
 <!-- end table -->
 
 ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
-restart. Before that change the monitor could wait four gated edges, and wake took 24.0 ns at
-ss (`doc/notes/wake-bench.md`).
+restart. ck_en leaves tx_digital on the fall of ck312, and at ss its routed delay brings it to
+the clock buffers 0.76 ns after a ck0 fall and 0.84 ns before the next, and mon to the
+synchroniser 1.26 ns before the sampling point that takes it. Launched on the rise of ck312,
+the same delays gave 21.25 ns at ss (`doc/notes/wake-routed-delay.md`).
 
 ### Real-number model
 

@@ -43,12 +43,12 @@ are parameters only so that each value is written once, and no bench overrides t
 | post_sel | out | 8 | post-cursor selects from FFE.h_post, placed on the slice row as in the FFE section |
 | pre_sel | out | 5 | pre-cursor selects from FFE.h_pre, placed on the slice row as in the FFE section |
 | park | out | 1 | forces the muxes low, every slice pulls down |
-| ck_en | out | 1 | runs the four gated clock buffers, low only in IDLE_ENTRY (from its second cycle) and IDLE |
+| ck_en | out | 1 | runs the four gated clock buffers, changes on the fall of ck312, low only in IDLE_ENTRY (from the middle of its second cycle) and IDLE |
 | ckmon | in | 1 | gated-clock monitor from the ckmon cell, asynchronous, toggles while the gated phases run |
 
 cmp_pu, cmp_pd, both valid flags, ckmon and wclk_ret pass through two synchroniser flops before any
 logic uses them. Every output except reg_rdata comes straight from a flop, so the phases and codes
-never glitch. In reset park and ck_en are high, cal_en is low, the replica and driver codes are
+never glitch. ck_en's flop is clocked on the falling edge, all others on the rising edge. In reset park and ck_en are high, cal_en is low, the replica and driver codes are
 16 with the replica half legs off, and the selects carry h_post = 8 and h_pre = 0.
 
 ## Data path
@@ -124,9 +124,14 @@ made a cycle ahead in the same way.
 
 park is high in every state except MISSION and PRBS, and in MISSION it is high only while the
 watchdog has expired. An edge of wclk_ret releases it on the next cycle. cal_en is high in BIAS
-and CAL. ck_en is low in IDLE and in IDLE_ENTRY from its second cycle on: park rises on the
-edge that enters IDLE_ENTRY, and ck_en falls one ck312 cycle later, so the driver is parked
-before the gated clocks send their last edges. ck_en rises on the edge that leaves IDLE.
+and CAL. ck_en is low in IDLE and in IDLE_ENTRY from the middle of its second cycle on: park
+rises on the edge that enters IDLE_ENTRY, and ck_en falls a cycle and a half later, so the
+driver is parked before the gated clocks send their last edges. ck_en comes from a flop on the
+falling edge of ck312, loaded from the rising-edge value or, to leave IDLE, from the start or
+the cleared CTRL.idle. It therefore rises half a cycle after the edge that takes the wake
+command, half a cycle before the state moves to WAKE. With the routed delay at the slow corner
+this puts ck_en midway between two ck0 falls at the clock buffers, and the monitor's first
+edge midway between two sampling points of its synchroniser (`doc/notes/wake-bench.md`).
 
 The monitor counts as running from the cycle in which it sees an edge of the synchronised ckmon
 until 8 ck312 cycles pass without one. The ckmon cell divides one quarter-rate phase by 8, so it
@@ -138,8 +143,9 @@ last edge.
 Idle is requested by setting CTRL.idle, and the sequencer takes the request in MISSION and at
 the end of FFE_LOAD. A request set during calibration therefore goes from FFE_LOAD straight to
 IDLE_ENTRY, and park never drops. A request set during a PRBS run waits for mission. IDLE_ENTRY
-parks, drops ck_en a cycle later, and waits for the monitor to stop. Clearing CTRL.idle starts
-WAKE, which raises ck_en, waits for the monitor to run again, and enters MISSION, which releases
+parks, drops ck_en a cycle and a half later, and waits for the monitor to stop. Clearing
+CTRL.idle raises ck_en half a cycle later and starts WAKE, which waits for the monitor to run
+again and enters MISSION, which releases
 park, two ck312 cycles after the monitor reads running. A WAKE that timed out keeps waiting, and
 a monitor that starts late still takes the lane to mission.
 

@@ -45,12 +45,15 @@ analog blocks count from the tree's mean arrival (`at_mean_arrival` of the sign-
 (`flow/post_cts.tcl`). The word is timed from wclk as it leaves the block, with the latency of
 the tree and the toggle flop. d8 is timed to the fall of ck312 at the
 port, because the retimer clocks its capture flops from its own ck312 pin outside this tree.
+ck_en leaves from a flop on the falling edge (`wake-routed-delay.md`), so its budget counts from
+that edge.
 
 | Ports | Reference | Max | Min |
 |---|---|---|---|
 | reg_we, reg_addr, reg_wdata, lb8 | ck312 at the mean arrival | 0.8 ns | 0.1 ns |
 | reg_rdata | ck312 at the mean arrival | 0.8 ns | 0.0 ns |
-| codes, phases, park, ck_en | ck312 at the mean arrival | 1.0 ns | 0.0 ns |
+| codes, phases, park | ck312 at the mean arrival | 1.0 ns | 0.0 ns |
+| ck_en | ck312 fall at the mean arrival | 1.0 ns | 0.0 ns |
 | word | wclk rise | 1.2 ns | 0.2 ns |
 | d8 | ck312 fall at the port | 0.25 ns | −0.10 ns |
 | cmp_pu, cmp_pd, cmp_valid_pu, cmp_valid_pd | cal_clk rise | 5.0 ns | 0.0 ns |
@@ -63,20 +66,27 @@ wclk_ret reach only synchronisers, so each keeps a bound of one ck312 period
 
 ## Results
 
-From `signoff sim signoff/inseries.toml flow --out build/h3/flow` on 21 December 2026, after the
-sequencer's restart and PRBS-length changes, routed and extracted:
+From `make flow` on 22 December 2026, with ck_en from a falling-edge flop and a setup margin of
+0.2 ns in the repair, routed and extracted:
 
 | Figure | Slow library | Fast library | Limit |
 |---|---|---|---|
-| worst setup slack, 5 % derate | +0.049 ns | +0.915 ns | at least 0 |
-| worst hold slack, 5 % derate | +0.175 ns | +0.103 ns | at least 0 |
+| worst setup slack, 5 % derate | +0.149 ns | +0.880 ns | at least 0 |
+| worst hold slack, 5 % derate | +0.174 ns | +0.116 ns | at least 0 |
 | detailed-route violations | 0 | | 0 |
 | antenna violations (check_antennas) | 0 | | 0 |
 | clock period as read from the SDC | 3.2 ns | | at most 3.2 ns |
 | derate as written back by the timer | 5 % | | at least 5 % |
 
-The routed design has no slew, capacitance or fanout violation at either library. Both
-libraries meet setup, the slow one with 0.049 ns to spare.
+The routed design has no slew, capacitance or fanout violation at either library. The repair
+aims 0.2 ns past zero (`SETUP_SLACK_MARGIN`), because it times without the 5 % derate that the
+timing session applies, which takes about 0.15 ns on the longest ck312 paths. With 0.05 ns, the
+reroute after the ck_en change missed setup at the slow library by 0.066 ns on a register write
+from reg_we that the change did not touch. The half-cycle path into the ck_en flop has 0.340 ns.
+
+`make logic-delays`, after `make flow`, times the same routed design at the slow, typical and
+fast libraries with no derate and prints each output's delay to the lane and where the
+synchroniser takes ckmon. The wake bench takes its logic delays from it (`wake-bench.md`).
 
 ## Setup at the slow library
 

@@ -51,7 +51,7 @@ before ck_en falls.
 | prbs_length_shorter | CTRL.prbs_len 4 written at cycle 600 of a run of length 8: the run ends at exactly 1024 cycles, CTRL reads back 4, the next run lasts exactly 512 |
 | prbs_length_longer | CTRL.prbs_len 8 written at cycle 100 of a run of length 2: the run ends at exactly 256 cycles, the next run lasts exactly 1024 |
 | start_during_cal | CTRL.start in the second frame: FFE_LOAD goes straight to BIAS, park stays high at every cycle until MISSION, one new BIAS, 705 cycles from it to MISSION, codes against the reference search |
-| idle_park_lead | idle entry from mission: ck_en falls a cycle after park rises (`park_lead_cycles`, `park_lead_ns`); wake after |
+| idle_park_lead | idle entry from mission: ck_en falls at least a cycle after park rises (a cycle and a half, `park_lead_cycles`, `park_lead_ns`); wake after |
 | restart_after_wake | WAKE timed out with the monitor kept stopped: CTRL.start goes to BIAS, park held until MISSION, timeout cleared, codes against the reference search; then idle and wake with the monitor back |
 | long_idle | codes_stale set exactly 2^20 cycles into IDLE and not a cycle before; no timeout, still IDLE, parked, codes kept; wake keeps codes_stale, start clears it |
 | reset_states | rstb asserted mid-cycle in each of the ten states: RESET at once, parked, cal_en low, codes 16, FFE back to 8; after release the lane calibrates again |

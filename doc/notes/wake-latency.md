@@ -62,7 +62,8 @@ rise, which takes it two cycles earlier than in attempt 2. One kit and2 gate bet
 and ckmon's rstb does it. ckmon also drops mon as ck_en falls, an extra edge that idle entry
 already waits out. The behavioural monitors of the logic bench (`benches/logic_tb.sv`) and of the
 model (`model/model_top.sv`) follow it: mon is held low while ck_en is low, and its first edge
-comes 2 ns after ck_en rises, then every 6.4 ns. With the change, the wake bench gave 17.62 ns at
+comes a fixed CKMON_FIRST_NS after ck_en rises, then every 6.4 ns. With the change, the wake bench
+(its logic delay then the bare clock-to-output of one flop, `wake-routed-delay.md`) gave 17.62 ns at
 ss (clock 4.65, monitor 4.95, park 8.02 ns), `signoff sim signoff/inseries.toml logic` gave 0
 failed checks, 4 flagged and 0 unknown outputs, and the model bench at tt was unchanged
 (reset_to_cal 2.288 us, codes 16 and 16).
