@@ -50,7 +50,7 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inserie
 | `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
 | `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
-| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.25 |  | schematic, extracted mux4 | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 18.45 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.968 |  |  | schematic lane, extracted mux4 | met |
 | `model_eye` | model eye height against the lane's (%) | at most 20 | 3.54 |  |  | model against the lane | met |
@@ -87,10 +87,10 @@ From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1166 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.156 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8698 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1071 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1485 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1737 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8795 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1161 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
@@ -125,7 +125,7 @@ post mux the bit before. The lane here runs h_post = 8, h_pre = 0; the three-tap
 not built yet. The `deemph` bench gives the driver's DC levels at each setting:
 
 <!-- table deemph -->
-From the CI run of commit c1ec728 (schematic), at h_pre = 0.
+From the CI run of commit e8264b0 (schematic), at h_pre = 0.
 
 | h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ From the CI run of commit c1ec728 (schematic), at h_pre = 0.
 <!-- end table -->
 
 <!-- table preshoot -->
-From the CI run of commit c1ec728 (schematic), at h_post = 0.
+From the CI run of commit e8264b0 (schematic), at h_post = 0.
 
 | h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ From the CI run of commit c1ec728 (schematic), at h_post = 0.
 <!-- end table -->
 
 <!-- table ffe_pairs -->
-From the CI run of commit c1ec728 (schematic).
+From the CI run of commit e8264b0 (schematic).
 
 | h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
 |---|---|---|---|---|---|---|

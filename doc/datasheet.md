@@ -204,7 +204,7 @@ extracted mux4" means that the three mux4 in the lane are the netlist extracted 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -232,7 +232,7 @@ From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inserie
 | `eye_height_precursor` | far-end inner eye height at h_pre = 2 and h_post = 8, transistors | at least 150 |  |  |  | schematic | not run, pending |
 | `model_eye_precursor` | real-number model's far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
 | `ami_eye_precursor` | IBIS-AMI far-end eye height against the lane's at h_pre = 2 and h_post = 8, magnitude | at most 20 |  |  |  | schematic | not run, pending |
-| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 17.25 |  | schematic, extracted mux4 | met |
+| `wake` | wake from idle to within 5 % (ns) | at most 20 |  | 18.45 |  | schematic, extracted mux4 | met |
 | `reset_cal` | reset to calibrated codes (µs) | at most 10 | 2.288 | 2.288 | 2.288 | model | met |
 | `energy` | energy per bit at 3.5 dB, clock buffers included (pJ/bit) | at most 10 | 7.968 |  |  | schematic lane, extracted mux4 | met |
 | `model_eye` | model eye height against the lane's (%) | at most 20 | 3.54 |  |  | model against the lane | met |
@@ -241,10 +241,10 @@ From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1166 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.156 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8698 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1071 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1485 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1737 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8795 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1161 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
@@ -261,13 +261,13 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit c1ec728, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
 | `wake_clock` | wake command to the first gated ckq_0 rise | printed |  | 4.654 |  | schematic, extracted mux4 | printed |
 | `wake_monitor` | first gated ckq_0 rise to the ck312 edge where the logic's monitor runs | printed |  | 4.947 |  | schematic, extracted mux4 | printed |
-| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 7.649 |  | schematic, extracted mux4 | printed |
+| `wake_park` | monitor running to the pads settled (settle count, park, muxes and driver) | printed |  | 8.849 |  | schematic, extracted mux4 | printed |
 | `retime_setup` | worst retime output change before its mux window opens | at least 150 | 444.1 | 292.5 | 542.0 | schematic, extracted mux4 load | met |
 | `retime_hold` | worst retime output change after its mux window closes | at least 150 | 572.8 | 649.2 | 524.4 | schematic, extracted mux4 load | met |
 | `retime_bits` | retime outputs against the pattern sent, per mux window | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
@@ -328,7 +328,7 @@ end at 0 V and compares the bits with those sent. The first 62 of the 189 simula
 reset, latency and 15 bits of warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit c1ec728 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit e8264b0 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -386,7 +386,7 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit c1ec728 (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit e8264b0 (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -435,7 +435,7 @@ same cells as the post-cursor ones, so at h_post = 0 each h_pre gives the pre-sh
 h_post gives as de-emphasis, and the 3 dB row rests on h_pre = 8 (3.52 dB ideal).
 
 <!-- table deemph -->
-From the CI run of commit c1ec728 (schematic), at h_pre = 0.
+From the CI run of commit e8264b0 (schematic), at h_pre = 0.
 
 | h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -447,7 +447,7 @@ From the CI run of commit c1ec728 (schematic), at h_pre = 0.
 Pre-shoot at each h_pre:
 
 <!-- table preshoot -->
-From the CI run of commit c1ec728 (schematic), at h_post = 0.
+From the CI run of commit e8264b0 (schematic), at h_post = 0.
 
 | h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -459,7 +459,7 @@ From the CI run of commit c1ec728 (schematic), at h_post = 0.
 Both taps on, (h_pre, h_post):
 
 <!-- table ffe_pairs -->
-From the CI run of commit c1ec728 (schematic).
+From the CI run of commit e8264b0 (schematic).
 
 | h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
 |---|---|---|---|---|---|---|
@@ -480,14 +480,14 @@ outside CI. On 22 December 2026 they gave 17.87 ns at tt and 17.35 ns at ff agai
 ss (schematic, extracted mux4, `doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit c1ec728 (schematic, extracted mux4).
+From the CI run of commit e8264b0 (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| wake command to settled data (ns) | not run | 17.25 | not run |
+| wake command to settled data (ns) | not run | 18.45 | not run |
 | of which the clock restart, to the first gated edge (ns) | not run | 4.65 | not run |
 | of which the monitor, to the logic's monitor running (ns) | not run | 4.95 | not run |
-| of which park, two settle cycles to settled data (ns) | not run | 7.65 | not run |
+| of which park, two settle cycles to settled data (ns) | not run | 8.85 | not run |
 <!-- end table -->
 
 ckmon is held in reset while ck_en is low, so mon toggles on the first gated edge after a
@@ -506,7 +506,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit c1ec728 (model).
+From the CI run of commit e8264b0 (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -600,7 +600,7 @@ Five planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit c1ec728.
+From the CI run of commit e8264b0.
 
 | Fault | Slip | Caught by |
 |---|---|---|

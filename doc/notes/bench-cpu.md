@@ -125,6 +125,38 @@ On a machine with two cores this run's 5,659 s of spec runs and 487 s of faults 
 52 minutes, and on one half as fast about 110 minutes with the build, just within CI's 120-minute
 limit. These are estimates from the run seconds, not runs.
 
+## The wake mend
+
+The CI run of commit e8264b0 (22 December 2026, a clean clone with an empty HOME on this 8-core
+machine, nothing else running) carries ck_en from a falling-edge flop, the wake bench with the
+routed logic delays and a 30 ns window, and the flow's 0.2 ns repair margin. It passed in
+1675 s, 1360 s and 9,291 CPU s for `signoff run signoff/inseries.toml` and 265 CPU s for
+`signoff/mux4.toml`. Its spec runs took 8,824 s against 8,600, the longest 933 s (lane at ff)
+against 1,000, and the faults 681 s.
+
+| Bench | Budget | c1ec728 | e8264b0 | Ratio |
+|---|---|---|---|---|
+| lane, 3 | 2,000 | 1,626 | 2,563 | 1.58 |
+| imped, 31 | 1,700 | 980 | 1,610 | 1.64 |
+| the five clock benches | 1,000 | 1,030 | 1,524 | 1.48 |
+| mux4, 18 | 650 | 702 | 882 | 1.26 |
+| cal_cmp, 13 | 500 | 299 | 326 | 1.09 |
+| wake, ss | 550 | 329 | 567 | 1.72 |
+| deemph, 3 | 700 | 189 | 356 | 1.88 |
+| flow | 800 | 231 | 500 | 2.16 |
+| model and logic, 4 | 400 | 161 | 360 | 2.24 |
+| **spec check** | **8,600** | **5,659** | **8,824** | 1.56 |
+
+Only the wake bench, the logic and model benches' RTL and the flow's repair margin changed; the
+lane, imped, mux4, retime, ckbuf and deemph benches are as in c1ec728 and ran 1.26 to 1.88 times
+slower, so the machine was slower on this day. Side by side here on the same day, the wake bench
+before the change took 374.6 s for 47.4 ns and after it 400.2 s for 49.4 ns (7 % more, most of it
+the longer window), and `make flow` took 602 to 654 CPU s before and after the margin change.
+Scaled by the unchanged benches' 1.5 to 1.6, the spec check comes to about 5,600 to 5,900 s. On
+the measured figures the spec check, the lane, mux4, the five clock benches, and the faults with
+`signoff/mux4.toml` (946 s against 800) are over their shares, which `signoff/pending` records
+under ci-budget-shares. The wall time (1675 s) and the longest run (933 s) hold.
+
 ## Block benches
 
 | Bench | Version | tt | ss | ff | How the run was made |
