@@ -1,18 +1,5 @@
 # Port delays of the routed tx_digital at one library, with no derate, for the wake bench
-read_db $::env(FLOW_ODB)
-read_liberty $::env(FLOW_LIBERTY)
-
-# parasitics, scaled to the library's corner as in time_routed.tcl
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
-adjust_rc -res_factor $::env(FLOW_RC_SCALE) -cc_factor $::env(FLOW_RC_SCALE) \
-    -gndc_factor $::env(FLOW_RC_SCALE)
-write_spef $::env(FLOW_SPEF)
-
-set ::clock_tree_built 1
-read_sdc $::env(FLOW_SDC)
-read_spef $::env(FLOW_SPEF)
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] open_routed.tcl]
 
 # outputs to the lane; arrivals count from the ck312 rise at the port, so ck_en, launched on
 # the fall, carries the half period of 1.6 ns

@@ -394,15 +394,20 @@ def test_wake_that_leaves_no_settled_period_before_the_reference_fails():
 
 # the monitor's flag in the logic
 
-def test_toggle_monitor_runs_in_the_cycle_of_its_edge(tmp_path):
-    image = tmp_path / "toggle_monitor_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", "toggle_monitor_tb", "-o", str(image),
-                            str(ROOT / "tests" / "cases" / "toggle_monitor_tb.sv"),
-                            str(ROOT / "rtl" / "toggle_monitor.sv")],
-                           capture_output=True, text=True, timeout=120)
+def icarus_log(tmp_path, top, sources):
+    """What the testbench top, built from sources, prints."""
+    image = tmp_path / f"{top}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
+                            *map(str, sources)], capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stderr
-    log = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         timeout=120).stdout
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                          timeout=120).stdout
+
+
+def test_toggle_monitor_runs_in_the_cycle_of_its_edge(tmp_path):
+    log = icarus_log(tmp_path, "toggle_monitor_tb",
+                     [ROOT / "tests" / "cases" / "toggle_monitor_tb.sv",
+                      ROOT / "rtl" / "toggle_monitor.sv"])
     results = re.findall(r"^RESULT checks=(\d+) errors=(\d+)$", log, re.MULTILINE)
     assert len(results) == 1, log
     checks, errors = map(int, results[0])
@@ -410,15 +415,9 @@ def test_toggle_monitor_runs_in_the_cycle_of_its_edge(tmp_path):
 
 
 def test_wrapper_delays_the_logic_clock_on_both_edges(tmp_path):
-    image = tmp_path / "wake_cosim_clock_tb.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["iverilog", "-g2012", "-s", "wake_cosim_clock_tb", "-o", str(image),
-                            str(ROOT / "tests" / "cases" / "wake_cosim_clock_tb.sv"),
-                            str(wake.WRAPPER), *sources],
-                           capture_output=True, text=True, timeout=120)
-    assert build.returncode == 0, build.stderr
-    log = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         timeout=120).stdout
+    log = icarus_log(tmp_path, "wake_cosim_clock_tb",
+                     [ROOT / "tests" / "cases" / "wake_cosim_clock_tb.sv", wake.WRAPPER,
+                      *sorted((ROOT / "rtl").glob("*.sv"))])
     results = re.findall(r"^RESULT rose=([\d.]+) fell=([\d.]+)$", log, re.MULTILINE)
     assert len(results) == 1, log
     rose, fell = map(float, results[0])
