@@ -30,6 +30,15 @@ crossed: build
 crossed-lane: build
 	signoff sim $(CROSSED_CONFIG) lane --corner $(CROSSED_LANE_CORNERS) -j 2 --out $(CROSSED_DIR)-lane
 
+# the trim at ff, 1.26 V, 125 C with 20 mismatch samples, for the verify frame's flags, outside
+# CI (doc/notes/cal-verify-repeat.md)
+CROSSED_VERIFY_DIR ?= build/crossed-verify
+
+.PHONY: crossed-verify
+
+crossed-verify: build
+	signoff sim $(CROSSED_CONFIG) imped --corner ff_hot --samples 20 -j 4 --out $(CROSSED_VERIFY_DIR)
+
 # wake bench at tt and ff, printed figures outside CI (doc/notes/wake-bench.md)
 WAKE_CORNERS_DIR ?= build/wake-corners
 

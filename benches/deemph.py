@@ -241,7 +241,7 @@ def trimmed_codes(args, workdir):
 
     The model's block decks give the replica tables, and the logic's search on them ends at one
     code a side unless the comparator's offset band spans a code step. Only then, or when the
-    verify would fail at the code, is the model run, for the code that the logic finds on it.
+    end check would flag the code, is the model run, for the code that the logic finds on it.
     """
     if args.codes:
         return args.codes[0], args.codes[1], "set on the command line"

@@ -26,7 +26,7 @@ TOP = "logic_tb"
 
 CASES = (
     "power_up", "state_counts", "cal_nominal", "round_sweep", "reach_inside", "reach_outside",
-    "flag_pu_high", "flag_pu_low", "flag_pd_high", "flag_pd_low",
+    "verify_reversed", "flag_pu_high", "flag_pu_low", "flag_pd_high", "flag_pd_low",
     "hold_mission", "hold_prbs", "hold_idle",
     "timeout_valid_pu", "timeout_valid_pd", "timeout_idle_entry", "timeout_wake", "timeout_wclk",
     "timeout_prbs", "long_idle",

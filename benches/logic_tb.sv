@@ -85,6 +85,7 @@ module logic_tb;
     logic [15:0] reg_rdata;
     logic        cal_en, cal_win1, cal_win2, cal_clk, cal_rst;
     logic        cmp_pu, cmp_pd, cmp_valid_pu, cmp_valid_pd, valid_pu, valid_pd;
+    logic        decision_pu, decision_pd;
     logic [4:0]  rep_pub, rep_pd, pub, pd;
     logic        rep_halfb, rep_half;
     logic [7:0]  post_sel;
@@ -95,6 +96,8 @@ module logic_tb;
     // held-back events and injected errors
     bit          hold_valid_pu = 1'b0;
     bit          hold_valid_pd = 1'b0;
+    bit          reverse_verify_pu = 1'b0;
+    bit          reverse_verify_pd = 1'b0;
     bit          wclk_stopped = 1'b0;
     logic        wclk_stop_level = 1'b0;
     bit          ckmon_kept_running = 1'b0;
@@ -117,7 +120,7 @@ module logic_tb;
         .cal_en(cal_en), .cal_win1(cal_win1), .cal_win2(cal_win2), .cal_clk(cal_clk),
         .cal_rst(cal_rst), .rep_pub(rep_pub), .rep_pd(rep_pd), .rep_halfb(rep_halfb),
         .rep_half(rep_half),
-        .cmp_pu(cmp_pu), .cmp_pd(cmp_pd), .cmp_valid_pu(cmp_valid_pu),
+        .cmp_pu(decision_pu), .cmp_pd(decision_pd), .cmp_valid_pu(cmp_valid_pu),
         .cmp_valid_pd(cmp_valid_pd)
     );
 
@@ -216,6 +219,11 @@ module logic_tb;
     int    frame_cycle, frame_number;
     int    search_pu, search_pd;
     logic [5:0] trial_at_start_pu, trial_at_start_pd;
+
+    // A case may reverse the comparator's decision in the verify frame, as its hysteresis or
+    // noise can on a repeated compare of one code.
+    assign cmp_pu = decision_pu ^ (reverse_verify_pu && in_cal && frame_number == 5);
+    assign cmp_pd = decision_pd ^ (reverse_verify_pd && in_cal && frame_number == 5);
 
     function automatic void frame_error(input string what);
         if (frame_errors == 0) frame_first = $sformatf("%s at %0.1f ns", what, $realtime);
@@ -423,10 +431,12 @@ module logic_tb;
         return code;
     endfunction
 
+    // The flag marks a saturated code: still above at code 0, or still below at 31 with the
+    // half leg on.
     function automatic bit reference_fail(input bit pull_up, input real scale, input int code);
-        if (code < 16) return scale * bank(pull_up, code, 1'b0) > trip(pull_up);
-        if (code < 31) return scale * bank(pull_up, code + 1, 1'b0) <= trip(pull_up);
-        return scale * bank(pull_up, 31, 1'b1) <= trip(pull_up);
+        if (code == 0) return scale * bank(pull_up, 0, 1'b0) > trip(pull_up);
+        if (code == 31) return scale * bank(pull_up, 31, 1'b1) <= trip(pull_up);
+        return 1'b0;
     endfunction
 
     // distance from the trip point with the half leg on, in steps, positive when the replica
@@ -796,6 +806,34 @@ module logic_tb;
             judge_search($sformatf("pass %0d", pass), 1'b1, scale_pu, code_pu, fail_pu, !outside);
             judge_search($sformatf("pass %0d", pass), 1'b0, scale_pd, code_pd, fail_pd, !outside);
         end
+    endtask
+
+    // Interior codes with the comparator's decision reversed in the verify frame, each side
+    // below 16 and above it: the codes stand and neither flag rises.
+    task automatic case_verify_reversed();
+        int  code_pu, code_pd;
+        bit  fail_pu, fail_pd;
+        real low = 13.5;
+        real high = 20.5;
+        real scale_pu, scale_pd;
+        power_up();
+        reach_mission("from reset", code_pu, code_pd);
+        reverse_verify_pu = 1'b1;
+        reverse_verify_pd = 1'b1;
+        for (int pass = 0; pass < 2; pass++) begin
+            scale_pu = scale_for(1'b1, pass == 0 ? high : low);
+            scale_pd = scale_for(1'b0, pass == 0 ? low : high);
+            calibrate($sformatf("pass %0d", pass), scale_pu, scale_pd, code_pu, code_pd, fail_pu,
+                      fail_pd);
+            check(!fail_pu, $sformatf("pu at crossing %0.1f, verify reversed: cal_fail_pu %b",
+                                      pass == 0 ? high : low, fail_pu));
+            check(!fail_pd, $sformatf("pd at crossing %0.1f, verify reversed: cal_fail_pd %b",
+                                      pass == 0 ? low : high, fail_pd));
+            judge_search($sformatf("pass %0d", pass), 1'b1, scale_pu, code_pu, fail_pu, 1'b1);
+            judge_search($sformatf("pass %0d", pass), 1'b0, scale_pd, code_pd, fail_pd, 1'b1);
+        end
+        reverse_verify_pu = 1'b0;
+        reverse_verify_pd = 1'b0;
     endtask
 
     // one replica 45 % off nominal resistance, the other nominal
@@ -1739,6 +1777,7 @@ module logic_tb;
         else if (name == "round_sweep") case_round_sweep();
         else if (name == "reach_inside") case_reach(1'b0);
         else if (name == "reach_outside") case_reach(1'b1);
+        else if (name == "verify_reversed") case_verify_reversed();
         else if (name == "flag_pu_high") case_flag(1'b1, 1'b1);
         else if (name == "flag_pu_low") case_flag(1'b1, 1'b0);
         else if (name == "flag_pd_high") case_flag(1'b0, 1'b1);

@@ -187,7 +187,7 @@ def reset_to_cal(values):
         return values["reset_to_cal_us"], None
     flags = [name for name in ("cal_fail_pu", "cal_fail_pd", "cal_timeout") if values[name]]
     why = ", ".join(flags) if flags else f"no calibrated codes within {values['cal_limit_us']:g} us"
-    return values["cal_limit_us"], (f"calibration did not end with both verifies passing "
+    return values["cal_limit_us"], (f"calibration did not end with both codes unflagged "
                                     f"({why}), so reset_to_cal_us is the run's length")
 
 

@@ -448,6 +448,13 @@ its CPU budget from the measured runs.
      - ck_en from a falling-edge flop: 18.45 ns, margins 0.76 and 1.26 ns
      - ``wake`` at ss
      - yes
+   * - V1
+     - The verify flagged right codes
+     - ff, 1.26 V, 125 °C, sample 4: code 13 (49.1 Ω) with cal_fail_pd
+     - wrong STATUS
+     - flag only saturated codes, 0 and 31
+     - ``verify_reversed``; crossed ``imped`` at ff_hot
+     - yes
 
 Two labels of the plan for the pre-cursor tap were also wrong and are mended there: h_pre = 2
 with h_post = 8 gives 3.93 dB of de-emphasis and 1.16 dB of pre-shoot with both taps on, and the

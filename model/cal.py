@@ -487,18 +487,19 @@ def crossing(column, target):
 def search(column_off, column_on, target):
     """Code and fail flag of the logic's search on a table: MSB first, a bit kept while the
     replica does not exceed the target (the comparator reads "above" only past it), then the
-    verify."""
+    end check, which flags a replica still above at code 0 or still below at code 31 with the
+    half leg on."""
     code = 0
     for k in range(BITS - 1, -1, -1):
         trial = code | 1 << k
         if column_off[trial] <= target:
             code = trial
-    if code < CODES // 2:
-        failed = column_off[code] > target
-    elif code < CODES - 1:
-        failed = column_off[code + 1] <= target
-    else:
+    if code == 0:
+        failed = column_off[0] > target
+    elif code == CODES - 1:
         failed = column_on[CODES - 1] <= target
+    else:
+        failed = False
     return code, int(failed)
 
 
@@ -509,7 +510,7 @@ def target_conductance(params, side):
 
 
 def expected_codes(params, tables, side):
-    """Codes the search may end at, and whether its verify must pass at each.
+    """Codes the search may end at, and whether its end check flags each.
 
     The comparator's offset moves the balance by offset / swing; every code found for a target
     inside that band is accepted."""

@@ -166,7 +166,7 @@ module model_tb;
         result("cal_fail_pu", status[5]);
         result("cal_fail_pd", status[6]);
         result("cal_timeout", status[7]);
-        check(calibrated, "calibration did not end with both verifies passing");
+        check(calibrated, "calibration did not end with both codes unflagged");
 
         // start to mission
         wait_state(MISSION, MISSION_LIMIT, reached, cycles);

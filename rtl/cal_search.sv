@@ -1,7 +1,10 @@
 // Binary search of one replica code, one decision a frame. Five decisions set the code MSB first
 // with the half leg off, and a bit stays set while the comparator reads the replica below its
-// target. A sixth frame verifies the result: below at c for c < 16, above at c + 1 for
-// 16 <= c < 31, and above at 31 with the half leg on for c = 31.
+// target. A sixth frame checks the ends of the bank: fail is set when the replica still reads
+// above at code 0, or still below at code 31 with the half leg on. For any other code the
+// frame's trial repeats a compare that the search has made (below at c for c < 16, above at
+// c + 1 up to 30), and its decision is not used: two reads of one code differ only by the
+// comparator's hysteresis and noise. The frame runs for every code, so the time is fixed.
 `timescale 1ns / 1ps
 
 module cal_search (
@@ -49,7 +52,7 @@ module cal_search (
                 code <= kept;
                 step <= 3'd5;
 
-                // verify trial
+                // end check at 0 and 31; elsewhere a repeat whose decision is not used
                 if (kept < 5'd16) begin
                     trial <= kept;
                 end else if (kept < 5'd31) begin
@@ -59,7 +62,7 @@ module cal_search (
                     half  <= 1'b1;
                 end
             end else begin
-                fail <= code < 5'd16 ? above : !above;
+                fail <= code == 5'd0 ? above : code == 5'd31 && !above;
                 done <= 1'b1;
                 half <= 1'b0;
             end

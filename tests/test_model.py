@@ -192,16 +192,16 @@ def test_crossing_known_answer_and_ends():
     assert cal.crossing(column, 4.2) == pytest.approx(32.0)
 
 
-def test_search_truncates_and_verifies():
+def test_search_truncates_and_flags_only_the_ends():
     tables = linear_tables()
     off, on = tables["g_pd_off"], tables["g_pd_on"]
-    # between codes 15 and 16 the search keeps 15, below the target, and the verify passes
+    # between codes 15 and 16 the search keeps 15, below the target, and raises no flag
     assert cal.search(off, on, (off[15] + off[16]) / 2) == (15, 0)
     assert cal.search(off, on, (off[22] + off[23]) / 2) == (22, 0)
-    # beyond the ends the search saturates and the verify fails
+    # beyond the ends the search saturates and the end check flags it
     assert cal.search(off, on, off[0] * 0.9) == (0, 1)
     assert cal.search(off, on, on[31] * 1.01) == (31, 1)
-    # at 31 the verify uses the half leg: a target between off and on still passes
+    # at 31 the end check uses the half leg: a target between off and on raises no flag
     assert cal.search(off, on, (off[31] + on[31]) / 2) == (31, 0)
 
 
@@ -209,7 +209,7 @@ def test_search_follows_a_non_monotonic_bank_as_the_logic_does():
     column = linear_tables()["g_pd_off"]
     column[16] = column[14]
     # the MSB trial reads below, so the search keeps 16 though the crossing is near 14.5, and
-    # the verify at 17 passes
+    # raises no flag, as at every code but 0 and 31
     assert cal.search(column, column, (column[14] + column[15]) / 2) == (16, 0)
 
 

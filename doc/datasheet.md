@@ -174,8 +174,11 @@ starts, and a write during the run sets the next run.
 A calibration frame is 64 ck312 cycles, two periods of the 9.77 MHz calibration clock. The
 reference current charges the integrator in counts 0 to 23 and the replica current discharges
 it in counts 32 to 55. cal_clk is high in counts 57 and 58, and the logic reads both decisions
-at count 63. Five sign-only decisions and one verify frame set each replica's code, both
-replicas in the same frames. From the release of reset the logic reaches mission with
+at count 63. Five sign-only decisions set each replica's code, both replicas in the same
+frames, and a sixth, the verify frame, raises STATUS.cal_fail_pu or cal_fail_pd only for a
+saturated code: a replica still above its target at code 0, or still below it at code 31 with
+the half leg on. A flag therefore marks a replica at or past the end of the bank's reach, and
+a code between 1 and 30 never raises one. From the release of reset the logic reaches mission with
 calibrated codes in 723 ck312 cycles (2.31 µs). The model and the transistor trim give the
 calibration time in the results below.
 

@@ -87,20 +87,24 @@ the code MSB first with the replica half leg off. A trial starts with the bit se
 stays set while the replica is below the target (cmp low). For example, a pull-down replica that
 crosses its target at 9.6 codes gives the trials 16, 8, 12, 10 and 9, and ends at code 9.
 
-A sixth frame verifies the result c:
+A sixth frame, the verify frame, checks the ends of the bank for the result c:
 
-| Result | Trial in the verify frame | Half leg | Expected decision |
+| Result | Trial in the verify frame | Half leg | Flag raised when the replica reads |
 |---|---|---|---|
-| c < 16 | c | off | below |
-| 16 <= c < 31 | c + 1 | off | above |
-| c = 31 | 31 | on | above |
+| c = 0 | 0 | off | above |
+| 0 < c < 16 | c | off | never (the search read below at c) |
+| 16 <= c < 31 | c + 1 | off | never (the search read above at c + 1) |
+| c = 31 | 31 | on | below |
 
-A failed verify raises cal_fail_pu or cal_fail_pd. A replica that the bank can't reach ends at 0
-or 31 and fails its verify, so a pull-up that is still below at 31.5 codes and a pull-down that is
-above already at code 0 both raise their flag. cal_done rises with the verify frame, whether the
-verify passed or not. From the release of reset the lane takes 16 + 313 + 6 × 64 + 8 = 721
-ck312 cycles, plus the two of the reset synchroniser, to reach mission with calibrated codes
-(2.31 µs).
+cal_fail_pu or cal_fail_pd thus marks a saturated code: a replica that the bank can't reach
+ends at 0 or 31 and raises its flag, so a pull-up that is still below at 31.5 codes and a
+pull-down that is above already at code 0 both do. For any other code the frame repeats a
+compare that the search has made, and two reads of one code differ only through the
+comparator's hysteresis and noise, so its decision is not used
+(`doc/notes/cal-verify-repeat.md`). The frame runs for every code, which keeps the calibration
+time fixed. cal_done rises with the verify frame, whether a flag was raised or not. From the
+release of reset the lane takes 16 + 313 + 6 × 64 + 8 = 721 ck312 cycles, plus the two of the
+reset synchroniser, to reach mission with calibrated codes (2.31 µs).
 
 ## States and time-outs
 
@@ -304,7 +308,7 @@ took 2.0 CPU seconds for 2.6 µs.
 
 `rtl/tx_digital_synth.sh`, run by `make rtl`, reads the sources with read_slang, synthesises
 tx_digital flat onto the kit's typical Liberty, and writes `build/rtl/tx_digital.v` after
-`check -assert`. The result is 1211 cells, 264 of them flops, and 22295 µm² of cell area. The
+`check -assert`. The result is 1211 cells, 265 of them flops, and 22329 µm² of cell area. The
 ser16to8 netlist and its SPICE subcircuit are built as before. The stock OpenROAD flow
 (`doc/notes/flow.md`) places, routes and times the same sources.
 

@@ -34,6 +34,8 @@ rerun on the changed cell:
 | ss 1, pull-down | 27 | −6.714 and −6.470 mV | −6.352 and −6.350 mV |
 | ff 5, pull-down | 10, then 9 | −2.809 and −2.919 mV | 9 read +6.081 and +6.084 mV |
 
-The ss pull-up now ends at code 24, and neither verify fails. Two reads of a code now agree within
-0.012 mV, against a step of about 6 mV a code, so a verify can only disagree with the search when
-the replica sits that close to a comparator's trip point.
+The ss pull-up now ends at code 24, and neither verify fails. Two reads of a code now give
+integrator levels within 0.012 mV, against a step of about 6 mV a code. The comparator's trip
+point still moves with its previous decision, so two reads of one code can still disagree when
+the replica sits within a fraction of a millivolt of it. The verify frame now flags only codes 0
+and 31, where it makes a compare of its own (`cal-verify-repeat.md`).

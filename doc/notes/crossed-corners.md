@@ -163,11 +163,20 @@ zpu and zpd are 50.04, 50.06, 49.82 and 49.84 Ω.
 - opamp_gain: 60.2 dB at ff_hot_low against 60 dB.
 - predrv_edge: 53.2 ps at ss_bcs, as at ss.
 
+## The trim at ff_hot
+
+The file also holds ff_hot, the locked ff corner at 125 °C (ff, bcs, 1.26 V, vref 0.594 V,
+iref 101 µA), and one row of its own, cal_pass_pd_ff_hot: the imped bench's cal_fail_pd at most
+0 in 20 mismatch samples there. `make crossed-verify` runs it. Sample 4 ends its pull-down search
+at code 13 with its last compares within half a millivolt of the comparator's trip point, the
+case of `cal-verify-repeat.md`. `make crossed` leaves ff_hot out.
+
 ## Commands
 
 ```
 make crossed          # every block bench at the six crossings, nominal, -j 3, build/crossed
 make crossed-lane     # the lane at ss_cold and ff_hot_low, -j 2, build/crossed-lane
+make crossed-verify   # imped at ff_hot, 20 samples, -j 4, build/crossed-verify
 ```
 
 `make crossed` runs `signoff sim benches/crossed/crossed.toml BENCHES --corner

@@ -66,13 +66,13 @@ wclk_ret reach only synchronisers, so each keeps a bound of one ck312 period
 
 ## Results
 
-From `make flow` on 22 December 2026, with ck_en from a falling-edge flop and a setup margin of
-0.2 ns in the repair, routed and extracted:
+From `make flow` on 22 December 2026, with ck_en from a falling-edge flop, a setup margin of
+0.2 ns in the repair and the calibration flag of `cal-verify-repeat.md`, routed and extracted:
 
 | Figure | Slow library | Fast library | Limit |
 |---|---|---|---|
-| worst setup slack, 5 % derate | +0.149 ns | +0.880 ns | at least 0 |
-| worst hold slack, 5 % derate | +0.174 ns | +0.116 ns | at least 0 |
+| worst setup slack, 5 % derate | +0.166 ns | +0.872 ns | at least 0 |
+| worst hold slack, 5 % derate | +0.160 ns | +0.113 ns | at least 0 |
 | detailed-route violations | 0 | | 0 |
 | antenna violations (check_antennas) | 0 | | 0 |
 | clock period as read from the SDC | 3.2 ns | | at most 3.2 ns |
@@ -82,7 +82,8 @@ The routed design has no slew, capacitance or fanout violation at either library
 aims 0.2 ns past zero (`SETUP_SLACK_MARGIN`), because it times without the 5 % derate that the
 timing session applies, which takes about 0.15 ns on the longest ck312 paths. With 0.05 ns, the
 reroute after the ck_en change missed setup at the slow library by 0.066 ns on a register write
-from reg_we that the change did not touch. The half-cycle path into the ck_en flop has 0.340 ns.
+from reg_we that the change did not touch. In that first routing with the falling-edge flop, the
+half-cycle path into it had 0.340 ns.
 
 `make logic-delays`, after `make flow`, times the same routed design at the slow, typical and
 fast libraries with no derate and prints each output's delay to the lane and where the

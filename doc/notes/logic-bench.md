@@ -15,6 +15,7 @@ case as its own simulation from power-up. Each case prints one line, `case NAME 
 | Path | Normal | Held back |
 |---|---|---|
 | cmp_valid_pu, cmp_valid_pd | from cal_model | held low, one side at a time |
+| cmp_pu, cmp_pd | from cal_model | reversed through the verify frame, as the comparator's hysteresis or noise can reverse a repeated compare |
 | wclk_ret | wclk delayed 1 ns (the core's launch flop) | stopped low or high |
 | ckmon | toggles every 6.4 ns while ck_en is high | kept running after ck_en falls, or kept stopped after it rises |
 | lb8 | the link model's sliced far end | bits flipped for one ck312 cycle, before tx_digital samples them |
@@ -22,7 +23,9 @@ case as its own simulation from power-up. Each case prints one line, `case NAME 
 The replica scale factors of cal_model are set between calibrations from the testbench. The
 testbench includes `cal_params.svh` as well and runs its own search on the replica tables,
 with the comparator's trip point (the balance of the two windows plus the model's offset),
-so each code is judged against a reference that does not come from the RTL.
+so each code is judged against a reference that does not come from the RTL. The reference
+expects cal_fail only for a saturated code: still above at code 0, or still below at code 31
+with the half leg on.
 
 Two monitors run in every case. Every tx_digital output must stay 0 or 1 from reset on. In
 CAL, every count of every frame must show the phases of the contract's frame table, and the
@@ -41,6 +44,7 @@ before ck_en falls.
 | round_sweep | both replicas' crossing moved from code 16.0 to 17.0 in 0.1 steps and back, 22 calibrations: with the half leg on each code lands within half a step of the trip point |
 | reach_inside | crossings at codes 1.5 and 30.5 (inside the reach of 0 to 31.5), each side at each end: no flag |
 | reach_outside | crossings at codes −1.0 and 32.5, each side at each end: cal_fail |
+| verify_reversed | crossings at codes 13.5 and 20.5, each side at each, with the comparator's decision reversed in the verify frame: codes as the reference search gives them, no cal_fail (`cal-verify-repeat.md`) |
 | flag_pu_high, flag_pu_low, flag_pd_high, flag_pd_low | one replica at 1.45 or 0.55 of its nominal resistance: its cal_fail set, code 31 or 0, the other side unflagged (`flagged`) |
 | hold_mission, hold_prbs, hold_idle | each held for 626 cycles (twice BIAS, the longest count that ends a state): no timeout, codes_stale, park change, code change or PRBS error; PRBS runs for 1024 cycles, so the hold stays below its run length |
 | timeout_valid_pu, timeout_valid_pd | decision-valid held low from frame 1 (pull-up) or frame 3 (pull-down): HALT exactly at the end of that frame, timeout set, parked, no cal_done; CTRL.start then calibrates |
@@ -101,6 +105,13 @@ The three FFE cases of the pre-cursor tap (ffe_pairs, ffe_invalid and ffe_missio
 `logic-ffe-precursor.md`) bring the bench to 38 cases and 1385 checks, none failed, in a later
 `signoff sim` logic run of 21 December 2026. The counts below in this note are those of the 35
 cases.
+
+The case verify_reversed brings the bench to 39 cases and 1413 checks. `signoff sim
+signoff/inseries.toml logic --out build/i25/logic_after`, 22 December 2026, on the mended
+search: none failed, cal_fail_flagged 4, reset_x_outputs 0, 30 s of CPU for the block decks and
+67 s for the simulations. The same bench on the search as it was before
+(`build/i25/logic_before`) failed 10 checks: 8 in verify_reversed and 2 in round_sweep, where a
+crossing exactly on code 17 ended at code 16 with both flags raised (`cal-verify-repeat.md`).
 
 The five cases from prbs_length_shorter to restart_after_wake were also run, on the same
 parameters, against the sequencer as it was before the PRBS length was latched, before start

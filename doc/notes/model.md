@@ -89,7 +89,7 @@ the expected codes and runs again if the search ends elsewhere.
 
 | Figure | Meaning |
 |---|---|
-| reset_to_cal_us | rstb release to cal_done with both verifies passing; without calibrated codes the 20 µs run length, with a note |
+| reset_to_cal_us | rstb release to cal_done with both cal_fail flags low; without calibrated codes the 20 µs run length, with a note |
 | code_pu, code_pd | codes found by the logic |
 | zpu_model_ohm, zpd_model_ohm | driver pull-up and pull-down at those codes, from the slice tables at 0.6 V |
 | start_mission_failures | failed checks of step 2 |

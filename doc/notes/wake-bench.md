@@ -44,7 +44,10 @@ step that ngspice took) and then pass an XSPICE d_buffer with the rest of their 
 | mon taken at the port, after the ck312 rise | 0.365 | 0.240 | 0.159 |
 
 The delays come from `make flow` and `make logic-delays` on 22 December 2026, on the
-sequencer with ck_en from a falling-edge flop. The tree has four buffer levels (0.50 to 0.72 ns at
+sequencer with ck_en from a falling-edge flop. The routing after the change to the calibration
+flags (`cal-verify-repeat.md`) moves them by up to 17 ps (park's rise at ss 1.155 ns, mon taken
+at 0.380 ns). The bench keeps the constants above, for the reason given at the end of this
+note. The tree has four buffer levels (0.50 to 0.72 ns at
 the slow library), and each output passes its flop, an inverter and an output buffer.
 
 | Net | From | To |
@@ -181,3 +184,14 @@ change and its report: with ck312 delayed by an XSPICE d_buffer in the deck, the
 from IDLE_ENTRY to IDLE at ff (4 ps after the previous change, on the fast clock) never reached
 its output, and the bench read IDLE_ENTRY at the command. The wrapper therefore delays ck312
 itself (`CLOCK_DELAY`), and only the outputs pass d_buffers.
+
+d_cosim can still lose output changes that the logic makes on the fast clock. With the delays
+of the later routing (up to 17 ps from the table above), the ss run lost the state's bit 1 and
+park at the logic's move from MISSION to IDLE_ENTRY, kept bit 0 of the move to IDLE a few ps
+later, and stopped with "no park release after the wake command"; at tt and ff the same
+constants ran through (17.874 and 16.947 ns). With the constants in the table, the same logic
+gives 18.45 ns at ss as before (`signoff sim signoff/inseries.toml wake --corner ss`, 22 December
+2026, `build/i25/wake_old`). Here the lost change stopped the bench with an error; before the
+command the bench also checks the state, running and time-out that the logic reports. The
+constants therefore stay until the idle entry is moved off the fast clock, and each new set
+of routed delays must be run at the three corners before it is taken.
