@@ -414,6 +414,10 @@ and mismatch sample. Ten mismatch samples run at each corner. The rows zpu, zpd,
 and untrimmed forms, and the own rows cal_round, cal_pass, cal_timeout and cal_time above hold
 its figures.
 
+The trim holds at the temperature and supply where it ran. Nothing retrims in mission or idle,
+so after a large temperature change a new calibration (CTRL.start) is needed to stay within 46
+to 54 Ω.
+
 A code step moves the slice's conductance by about 2 %, and the search truncates with the replica's
 half leg off while every slice keeps its own half leg on, so the trimmed slice lands within half
 a step of 1200 Ω. The codes against time of a transistor trim at tt (`make cal-trace`,
