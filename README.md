@@ -50,7 +50,7 @@ registers and modes. In the From column,
 the drawn cell and every other leaf is its schematic with estimated wire loads.
 
 <!-- table spec -->
-From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 8c6c38e, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,10 +87,10 @@ From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1485 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1737 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8795 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1161 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1658 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.16 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8724 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1129 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
@@ -125,7 +125,7 @@ post mux the bit before. The lane here runs h_post = 8, h_pre = 0; the three-tap
 not built yet. The `deemph` bench gives the driver's DC levels at each setting:
 
 <!-- table deemph -->
-From the CI run of commit e8264b0 (schematic), at h_pre = 0.
+From the CI run of commit 8c6c38e (schematic), at h_pre = 0.
 
 | h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -135,7 +135,7 @@ From the CI run of commit e8264b0 (schematic), at h_pre = 0.
 <!-- end table -->
 
 <!-- table preshoot -->
-From the CI run of commit e8264b0 (schematic), at h_post = 0.
+From the CI run of commit 8c6c38e (schematic), at h_post = 0.
 
 | h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ From the CI run of commit e8264b0 (schematic), at h_post = 0.
 <!-- end table -->
 
 <!-- table ffe_pairs -->
-From the CI run of commit e8264b0 (schematic).
+From the CI run of commit 8c6c38e (schematic).
 
 | h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
 |---|---|---|---|---|---|---|

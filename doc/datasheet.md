@@ -207,7 +207,7 @@ extracted mux4" means that the three mux4 in the lane are the netlist extracted 
 ### Specification rows
 
 <!-- table spec -->
-From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 8c6c38e, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -244,10 +244,10 @@ From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inserie
 | `logic_failures` | logic bench, failed checks | at most 0 | 0 |  |  | model | met |
 | `cal_fail_flagged` | logic bench, 45 % cases that raised cal_fail | at least 2 | 4 |  |  | model | met |
 | `reset_unknowns` | outputs unknown after reset, Icarus | at most 0 | 0 |  |  | model | met |
-| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1485 |  |  | routed logic | met |
-| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.1737 |  |  | routed logic | met |
-| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8795 |  |  | routed logic | met |
-| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1161 |  |  | routed logic | met |
+| `setup_slow` | setup slack, slow library, 5 % derate (ns) | at least 0 | 0.1658 |  |  | routed logic | met |
+| `hold_slow` | hold slack, slow library, 5 % derate (ns) | at least 0 | 0.16 |  |  | routed logic | met |
+| `setup_fast` | setup slack, fast library, 5 % derate (ns) | at least 0 | 0.8724 |  |  | routed logic | met |
+| `hold_fast` | hold slack, fast library, 5 % derate (ns) | at least 0 | 0.1129 |  |  | routed logic | met |
 | `route_drc` | detailed-route DRC violations | at most 0 | 0 |  |  | routed logic | met |
 | `route_antenna` | antenna violations | at most 0 | 0 |  |  | routed logic | met |
 | `flow_period` | clock period in the flow's constraints (ns) | at most 3.2 | 3.2 |  |  | routed logic | met |
@@ -264,7 +264,7 @@ silent in a transient, so the eye holds no noise.
 The project's own rows hold the blocks to their budgets and cover the design review's fixes.
 
 <!-- table own -->
-From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
+From the CI run of commit 8c6c38e, which ended SIGNOFF OPEN for `signoff/inseries.toml` and SIGNOFF PASS for `signoff/mux4.toml`.
 
 | Row | Figure | Limit | tt | ss | ff | From | Status |
 |---|---|---|---|---|---|---|---|
@@ -279,8 +279,8 @@ From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inserie
 | `ckbuf_glitch` | runt pulses on ckq when en stops and restarts it | at most 0 | 0 | 0 | 0 | schematic, extracted mux4 load | met |
 | `cal_round_pu` | trimmed pull-up replica, half leg on, against 1200 ohm; the search truncates with the replica's half leg off | −0.5 to 0.5 | −0.0512 |  |  | schematic | met |
 | `cal_round_pd` | trimmed pull-down replica, half leg on, against 1200 ohm | −0.5 to 0.5 | −0.0345 |  |  | schematic | met |
-| `cal_pass_pu` | pull-up search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
-| `cal_pass_pd` | pull-down search ends with its verify passing, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
+| `cal_pass_pu` | pull-up search ends without cal_fail_pu, which the verify frame raises only for a code saturated at 0 or 31, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
+| `cal_pass_pd` | pull-down search ends without cal_fail_pd, which the verify frame raises only for a code saturated at 0 or 31, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
 | `cal_timeout` | the logic saw both valid flags in every frame and ended the verify frame, transistor loop | at most 0 | 0 | 0 | 0 | schematic | met |
 | `cal_time` | cal_en rise to the end of the verify frame, tx_digital co-simulated with the transistor loop | printed | 2.230 | 2.230 | 2.230 | schematic | printed |
 | `replica_reach_pu` | code where the pull-up replica crosses 1200 ohm, half leg off | 3 to 28 | 16.45 | 27.25 | 8.097 | schematic | met |
@@ -318,7 +318,7 @@ From the CI run of commit e8264b0, which ended SIGNOFF OPEN for `signoff/inserie
 | `predrv_edge` | 20-80 % edge at the slice's data gates | at most 60 | 40.26 | 54.96 | 31.54 | schematic | met |
 | `zpu_model` | driver pull-up from the slice tables at the code the logic found on the model | 46 to 54 | 49.97 | 50.95 | 48.84 | model | met |
 | `zpd_model` | driver pull-down from the slice tables at the code the logic found on the model | 46 to 54 | 49.98 | 50.96 | 48.79 | model | met |
-| `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both verifies passed, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
+| `start_mission` | reset to mission on the model: MISSION reached, park low, ck_en high, both cal_fail flags low, codes as the replica tables give them | at most 0 | 0 | 0 | 0 | model | met |
 | `after_mission` | after mission on the model: both PRBS runs start, last their written length and lock, no model assertion, each checker's count equal to its eye's bit errors | at most 0 | 0 | 0 | 0 | model | met |
 <!-- end table -->
 
@@ -331,7 +331,7 @@ end at 0 V and compares the bits with those sent. The first 62 of the 189 simula
 reset, latency and 15 bits of warm-up. The energy is the lane supplies' energy over the compared bits.
 
 <!-- table lane -->
-From the CI run of commit e8264b0 (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
+From the CI run of commit 8c6c38e (schematic lane, extracted mux4; model and IBIS-AMI lines as named).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -389,7 +389,7 @@ lane with the extracted mux4. The calibration op-amps, mirrors and comparators a
 in mission, so they are in none of these figures.
 
 <!-- table energy -->
-From the CI run of commit e8264b0 (schematic lane, extracted mux4, pJ/bit).
+From the CI run of commit 8c6c38e (schematic lane, extracted mux4, pJ/bit).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -442,7 +442,7 @@ same cells as the post-cursor ones, so at h_post = 0 each h_pre gives the pre-sh
 h_post gives as de-emphasis, and the 3 dB row rests on h_pre = 8 (3.52 dB ideal).
 
 <!-- table deemph -->
-From the CI run of commit e8264b0 (schematic), at h_pre = 0.
+From the CI run of commit 8c6c38e (schematic), at h_pre = 0.
 
 | h_post | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -454,7 +454,7 @@ From the CI run of commit e8264b0 (schematic), at h_pre = 0.
 Pre-shoot at each h_pre:
 
 <!-- table preshoot -->
-From the CI run of commit e8264b0 (schematic), at h_post = 0.
+From the CI run of commit 8c6c38e (schematic), at h_post = 0.
 
 | h_pre | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -466,7 +466,7 @@ From the CI run of commit e8264b0 (schematic), at h_post = 0.
 Both taps on, (h_pre, h_post):
 
 <!-- table ffe_pairs -->
-From the CI run of commit e8264b0 (schematic).
+From the CI run of commit 8c6c38e (schematic).
 
 | h_pre, h_post | de-emphasis at tt (dB) | pre-shoot at tt (dB) | de-emphasis at ss (dB) | pre-shoot at ss (dB) | de-emphasis at ff (dB) | pre-shoot at ff (dB) |
 |---|---|---|---|---|---|---|
@@ -487,7 +487,7 @@ outside CI. On 22 December 2026 they gave 17.87 ns at tt and 17.35 ns at ff agai
 ss (schematic, extracted mux4, `doc/notes/wake-bench.md`).
 
 <!-- table wake -->
-From the CI run of commit e8264b0 (schematic, extracted mux4).
+From the CI run of commit 8c6c38e (schematic, extracted mux4).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -513,7 +513,7 @@ the codes found and the pads. `doc/notes/model.md` and `doc/notes/model-link.md`
 equations.
 
 <!-- table model -->
-From the CI run of commit e8264b0 (model).
+From the CI run of commit 8c6c38e (model).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -607,12 +607,12 @@ Five planted slips, each a patch applied to a copy of the project, must each fai
 check that passes without them.
 
 <!-- table faults -->
-From the CI run of commit e8264b0.
+From the CI run of commit 8c6c38e.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `ckdiv_driver_width` | ckdiv's ck312 driver PMOS typed 1.2 µm instead of 12 µm | spec:ckdiv_delay: 510.55 ps (at most 250) at ss |
-| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 183 checks (at most 0) at tt |
+| `search_wrong_sense` | the calibration search reads the comparator the wrong way round | spec:logic_failures: 198 checks (at most 0) at tt |
 | `replica_copy_1to4` | cal_integ's pull-down copy drawn 1:4 instead of 1:5 | spec:zpd_model: 63.3706 ohm (at least 46, at most 54) at ss |
 | `precursor_uninverted` | the P side's pre-cursor pre-drivers wired to the pre mux's true output | spec:preshoot_range: 0 dB (at least 3) at tt |
 | `nor_via` | the via up from the mux4's NOR output to its split-stage row left out of the layout | lvs:mux4: 60 nets in the layout, 58 in the schematic |
@@ -647,7 +647,7 @@ As `signoff/pending` stood when the tables were written.
 | `crossed-opamp_gain` | 58.1 dB (level-shift op-amp) and 59.9 dB (pull-down) at the crossed corner ss_bcs (ss, 1.14 V, 125 C, bcs) against the own 60 dB of opamp_gain; ff_hot_low 60.0, every other crossing 64.6 or more, ss 60.8. At 125 C with bcs passives the constant-gm bias gives 14.2 uA (10.0 at tt) and the gates sit at 0.38 to 0.40 V, near the bottom of the sink cascode's range; tx_cal as drawn had 33.7 dB there. A lower sink cascode bias or a longer driver would widen the range, not tried. signoff sim benches/crossed/crossed.toml cal_loop, doc/notes/cal_opamp-crossed-corners.md |
 | `crossed-replica_step` | 2.013 % largest pull-up bank step at the crossed corner ff_wcs (ff, 1.26 V, -40 C, rppd wcs) against the own 2 % of replica_step_pu; ff 1.980 %, pull-down 1.985 % at ff_wcs. A main leg worth about 1.6 more LSB legs, with the bank legs lengthened to keep code 16 at tt, would fix it; that changes slice, slice_half and cal_replica and every trim figure. The trim still passes there (codes 21 and 22, 48.8 and 49.0 ohm). make crossed, doc/notes/slice-step-crossed.md |
 | `crossed-mux4` | mux4_duty at the crossed corners on the extracted mux with one merge for both outputs, 5 mismatch samples: duty error 11.33 to 14.84 ps at ss_cold (ss, 1.14 V, -40 C) and 11.61 to 14.24 ps at ff_hot_low (ff, 1.14 V, 125 C) against 10 ps, nominal 10.95 and 11.85 ps; mux4_skew is now met there (3.97 to 7.10 and 2.43 to 5.18 ps). The cell was balanced at tt, ss and ff, where the duty error is 7.84 ps at most; its dependence on the supply at the crossings was not studied. signoff sim benches/crossed/crossed.toml mux4 --corner ss_cold,ff_hot_low --samples 5 (21 December 2026), doc/notes/mux4-merge-shared.md, doc/notes/crossed-corners.md; the cell with a merge for each output gave 13.01 to 16.57 and 9.26 to 12.85 ps (doc/notes/mux4-pad-load.md) |
-| `ci-budget-shares` | two CPU shares of the CI budget are over in both CI runs of the pre-cursor tap (c1ec728, f936541; 21 December 2026): the mux4 bench at 702 and 871 s against its 650 s share, and retime, ckbuf, ckdiv, ckmon and predrv at 1,030 and 1,117 s against 1,000. The benches that did not change ran 1.1 to 1.25 times slower than in the run of 0d3c512, which scales them to about 640 to 710 and 920 s. The spec check's runs (5,659 and 6,576 s against 8,600), the 1,000 s cap on a run (longest 604 and 694 s), the faults with signoff/mux4.toml (664 and 714 s against 800) and the wall time (1107 and 1229 s) hold. doc/notes/bench-cpu.md, The pre-cursor tap |
+| `ci-budget-shares` | CPU shares of the CI budget over on the measured figures: in both CI runs of the pre-cursor tap (c1ec728, f936541; 21 December 2026) the mux4 bench at 702 and 871 s against its 650 s share, and retime, ckbuf, ckdiv, ckmon and predrv at 1,030 and 1,117 s against 1,000; in the CI run of e8264b0 (22 December 2026), on a day when the unchanged benches ran 1.26 to 1.88 times slower, the spec check at 8,824 s against 8,600, the lane at 2,563 against 2,000, mux4 at 882 and the five clock benches at 1,524. The faults with signoff/mux4.toml came to 664 and 714 s against 800 in the first two runs and 946 s (681 and 265) in e8264b0. Scaled by that day's slowdown, the spec check comes to about 5,600 to 5,900 s. The run of 8c6c38e, on a machine as slow, gave the spec check 8,828 s, lane 2,426, mux4 1,142, the clock benches 1,459 and faults with mux4.toml 956 s. The 1,000 s cap on a run (longest 604, 694, 933 and 887 s) and the wall time (1107, 1229, 1675 and 1628 s) hold. doc/notes/bench-cpu.md, The pre-cursor tap, The wake mend and The calibration flag |
 | `inseries:spec:prbs_errors_precursor` | not built: the three-tap lane bench lane_precursor (h_pre = 2, h_post = 8 at tt) is not built yet; the tap itself is in the circuits and the logic and is judged on the deemph bench, and the lane runs h_pre = 0 |
 | `inseries:spec:prbs_bits_precursor` | not built: as prbs_errors_precursor |
 | `inseries:spec:eye_height_precursor` | not built: as prbs_errors_precursor |

@@ -157,6 +157,27 @@ the measured figures the spec check, the lane, mux4, the five clock benches, and
 `signoff/mux4.toml` (946 s against 800) are over their shares, which `signoff/pending` records
 under ci-budget-shares. The wall time (1675 s) and the longest run (933 s) hold.
 
+## The calibration flag
+
+The CI run of commit 8c6c38e (22 December 2026, same conditions) adds the logic bench's case
+verify_reversed and the mended verify flag; no analog bench changed. It passed in 1628 s, 1340 s
+and 9,028 CPU s for `signoff run signoff/inseries.toml` and 234 CPU s for `signoff/mux4.toml`.
+
+| Bench | Budget | e8264b0 | 8c6c38e |
+|---|---|---|---|
+| lane, 3 | 2,000 | 2,563 | 2,426 |
+| imped, 31 | 1,700 | 1,610 | 1,451 |
+| the five clock benches | 1,000 | 1,524 | 1,459 |
+| mux4, 18 | 650 | 882 | 1,142 |
+| wake, ss | 550 | 567 | 549 |
+| flow | 800 | 500 | 486 |
+| logic, 39 cases | | | 80 |
+| **spec check** | **8,600** | **8,824** | **8,828** |
+
+The faults took 631 s and `signoff/mux4.toml`'s runs 325 s (956 s against 800), and the longest
+run 887 s (lane at ff). The machine ran at about the speed of the e8264b0 run, and the same
+shares stay over (`signoff/pending`, ci-budget-shares). The wall time and the 1,000 s cap hold.
+
 ## Block benches
 
 | Bench | Version | tt | ss | ff | How the run was made |
